@@ -1,0 +1,24 @@
+# Schematic netlist helpers
+# Each schematic script sources this file and the size table, then prints
+# one SPICE subcircuit on stdout.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root sizing sizes.tcl]
+
+# One transistor of the size table, all units merged into one device
+proc mos {name drain gate source bulk device} {
+    global sizes
+    set size [dict get $sizes $device]
+    set model [dict get {nmos sg13_lv_nmos pmos sg13_lv_pmos} [dict get $size type]]
+    set fingers [expr {[dict get $size nf] * [dict get $size units]}]
+    set width [expr {[dict get $size w] * $fingers}]
+    return [format "X%s %s %s %s %s %s w=%gu l=%gu ng=%d m=1" \
+        $name $drain $gate $source $bulk $model $width [dict get $size l] $fingers]
+}
+
+proc subckt {name ports body} {
+    puts "* $name, written from sizing/sizes.tcl by schematic/$name.tcl"
+    puts ".subckt $name $ports"
+    foreach line $body {puts $line}
+    puts ".ends $name"
+}

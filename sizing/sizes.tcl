@@ -1,0 +1,17 @@
+# Balun size table
+# First values, read off sizing/first_sweep.sp (tt, VDS 0.5 V) at gm/ID 14 to 16:
+# at L 0.13 um, gm/ID 15 gives about 6.5 uA/um and gm/ID 14.5 about 7.5 uA/um.
+# The sizing study regenerates this file; until then it is kept as written here.
+#
+# Each device is drawn as units of nf fingers of width w (um), length l (um).
+# Total width = w * nf * units.
+
+set sizes [dict create]
+
+# Main and reference devices M4 and M6, 0.6 mA each at gm/ID 15
+dict set sizes m4  {type nmos w 4.0 l 0.13 nf 12 units 2}
+dict set sizes m6  {type nmos w 4.0 l 0.13 nf 12 units 2}
+
+# Active-inductor loads M10 and M11, 0.3 mA each at gm/ID 14.5
+dict set sizes m10 {type nmos w 5.0 l 0.13 nf 4 units 2}
+dict set sizes m11 {type nmos w 5.0 l 0.13 nf 4 units 2}
