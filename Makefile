@@ -1,0 +1,68 @@
+# Pigtail RF primitives
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export OMP_NUM_THREADS := 1
+
+KIT_MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(KIT_MAGICRC)
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+PRIMITIVE_CELLS := quad_core pair_load
+CELLS := $(PRIMITIVE_CELLS)
+LIBRARY := $(wildcard layout/lib/*.tcl) sizing/sizes.tcl layout/build.tcl
+
+GDS := $(CELLS:%=build/gds/%.gds)
+SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
+
+.PHONY: all layouts schematics signoff test own-tests rerun clean
+
+all: layouts schematics signoff
+
+layouts: $(GDS)
+schematics: $(SCHEMATICS)
+
+# Rebuilt whenever a build script or the library changes
+
+# Draw one cell with the library
+build/gds/%.gds: layout/cells/%.tcl $(LIBRARY)
+	@mkdir -p $(@D)
+	PIGTAIL_CELL=$* PIGTAIL_OUT=$(@D) $(MAGIC) layout/build.tcl > build/gds/$*.build.log 2>&1 < /dev/null \
+		|| { cat build/gds/$*.build.log; exit 1; }
+	@test -s $@ || { echo "no GDS written for $*"; cat build/gds/$*.build.log; exit 1; }
+	@echo "layout: $@"
+
+# Write one schematic from the size table
+build/schematic/%.spice: schematic/%.tcl schematic/netlist.tcl sizing/sizes.tcl
+	@mkdir -p $(@D)
+	tclsh $< > $@.tmp && mv $@.tmp $@
+	@echo "schematic: $@"
+
+# Sign off what was built
+signoff: layouts schematics
+	signoff run signoff/primitives.toml
+
+# Own tests, then sign-off
+test: layouts schematics
+	@tests/step "own tests" tests/run
+	@tests/step "signoff primitives" signoff run signoff/primitives.toml
+
+own-tests: layouts schematics
+	tests/run
+
+# Draw every primitive test cell twice and compare the two GDS files
+rerun:
+	@rm -rf build/rerun
+	@for cell in $(PRIMITIVE_CELLS); do \
+		for copy in first second; do \
+			mkdir -p build/rerun/$$copy; \
+			PIGTAIL_CELL=$$cell PIGTAIL_OUT=build/rerun/$$copy $(MAGIC) layout/build.tcl \
+				> build/rerun/$$copy/$$cell.log 2>&1 < /dev/null \
+				|| { cat build/rerun/$$copy/$$cell.log; exit 1; }; \
+		done; \
+		$(PYTHON) check/gds_xor.py build/rerun/first/$$cell.gds build/rerun/second/$$cell.gds || exit 1; \
+	done
+	@echo "rerun: every primitive cell drew the same twice"
+
+clean:
+	rm -rf build

@@ -1,0 +1,179 @@
+Design review of the attenuator tile
+====================================
+
+The attenuator tile adds the outputs of two identical active baluns with
+opposite sign, following the phase-cancellation attenuator of "A 0.4–3.3 GHz
+low-noise variable gain amplifier with 35 dB tuning range, 4.9 dB NF, and
+40 dBm IIP2". Its tuning range therefore rests on how well each balun balances
+and how closely the trim can match the two. Before any design work began, the
+plan of the tile went through a design review by reviewers who had no part in
+writing it. Each finding in the table below is a failing case that they worked
+through the plan. The row gives the fix that the plan now carries and the test
+or run that must show the fix holds. No requirement of the specification was
+eased to make a finding go away.
+
+The last column tells you whether that test or run exists yet, and which row of
+``signoff/pending`` keeps it open. When the architecture changes later, the
+change goes through the same review before you build on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - With the pair at gm/ID 14 and the inputs at 0.75 V, the tail node sits
+       at 0.20 to 0.24 V. A tail M8 driven straight at VGS 0.7 V then leaves
+       saturation with gds/ID of 1.37 per volt at L 0.18 um, so the imbalance
+       2 (gds/ID)8 / (gm/ID) is about 0.20 and the calibrated range falls to
+       about 18 dB at tt, short of the specification's 20 dB tuning range. The
+       auxiliary pair cannot help, because with a fixed tail current it only
+       shares the transconductance out differently.
+     - High
+     - M8 becomes a long-channel mirror output, fed in each balun by an
+       identical V-to-I bias cell that VB5 or ``vctrl`` drives. Its gds/ID is
+       budgeted at 0.2 per volt or less at every corner, and the plan no
+       longer claims that the auxiliary pair helps.
+     - The sizing study's imbalance and range at tt, ss and ff, and the rows
+       ``tuning_range`` and ``tuning_range_mc``.
+     - Not built yet. The sizing study is open as ``plan:sizing:op_sweeps``,
+       the bias cell as ``plan:cell:bias``, and the rows as
+       ``vva:spec:tuning_range`` and ``vva:spec:tuning_range_mc``.
+   * - R2
+     - The input device's Cgd adds a phase error 2 w Cgd/gm4 of about
+       3.4 degrees at 1 GHz and gm/ID 14, whatever the width. At ``vctrl`` =
+       0 V balun B's M4 is off but still couples ``in`` into ``outp``, so a
+       balun that shows 1.3 degrees alone shows about 5.1 degrees in the tile
+       and fails the specification's 5 degree phase error. Equations (6) and
+       (7) of the paper (Section 2.3) leave this term out and disagree with
+       .ac by about 4 degrees.
+     - High
+     - The tile's maximum-gain phase budget includes the off balun's term, and
+       the tail node capacitance Cs is sized so that the balun alone and the
+       tile lie on opposite sides of zero. The coded equations carry the Cgd
+       term, and the error of the printed equations is reported beside them.
+     - The equation check against .ac, and the rows ``phase_error``,
+       ``phase_error_mc`` and ``balun_phase_error`` run on the schematic of
+       the whole tile from the first balun onward.
+     - Not built yet. The equation check is open as
+       ``plan:sizing:balance_equations``, the balun as ``plan:cell:balun``,
+       and the rows as ``vva:spec:phase_error``, ``vva:spec:phase_error_mc``
+       and ``vva:spec:balun_phase_error`` together with their ``/schematic``
+       rows.
+   * - R3
+     - At a 100 mV tone one LSB moves the differential residual by about
+       0.45 mV. After a preamplifier gain near 9 the rectifier is square-law,
+       so the step beside the best code is about 0.3 mV, below the 0.5 mV
+       hysteresis and about the size of the hold pedestal, and the search
+       stops at the edge of a dead zone or dithers at 16. The XSPICE
+       adc_bridge also has no hysteresis and hands UNKNOWN to a two-state
+       model.
+     - High
+     - The step from b+1 to b+2, with the null between b and b+1, is budgeted
+       at four times the hysteresis at every corner and on the worst sample. A
+       rectifier with conversion gain and a DC gain stage after the filter come
+       ahead of the track-and-hold. The comparator is built from summer, hyst
+       and adc_bridge, and the hold capacitor is sized from the real step.
+     - The detector bench's step figure at the corners and on the worst
+       sample, and the rows ``calibrated_code`` and ``calibrated_code_mc``.
+     - Not built yet. The detector is open as ``plan:cell:detector``, the
+       track-and-hold as ``plan:cell:track_hold``, the comparator in the
+       calibration bench as ``plan:bench:cosim``, and the rows as
+       ``vva:spec:calibrated_code`` and ``vva:spec:calibrated_code_mc``.
+   * - R4
+     - Once every finger is its own device the extracted tile holds some
+       hundreds of devices, and a transient at 1 GHz costs about 250 ms of CPU
+       for each simulated ns. A search of about 1.5 us then takes about 375 s
+       a run, or 4.5 CPU hours over 3 corners and 40 samples, and the
+       inverted-comparator fault runs to the full step limit.
+     - High
+     - One extracted calibration run is timed before the benches are written.
+       The FSM clock is 100 MHz or more with one clock a step, the detector
+       stays near 2 ns, the maximum time step is 20 ps, a run lasts at most
+       350 ns, the search is limited to 32 steps, and each fault names a corner
+       row. The wall time on two cores is budgeted from that measurement.
+     - The step times that the CI script prints, and the calibration bench's
+       run time recorded in its issue.
+     - Not built yet. The calibration bench is open as ``plan:bench:cosim``
+       and the inverted-comparator fault as
+       ``plan:fault:comparator_inverted``. The CI script that prints the step
+       times is not written yet and has no pending row of its own.
+   * - R5
+     - At maximum gain balun B's loads share balun A's current, so each load
+       presents (gm + gmb + gds) at half the current, about 1.4 times the
+       plan's gm10 (2.84 mS against 1.98 mS). With the coupling capacitor's
+       divider and the 300 fF node, a design sized for -3 dB lands near -6 to
+       -7 dB and fails the specification's -6 dB maximum gain. Reaching -3 dB
+       and 3 GHz together needs more current than the plan's table allowed.
+     - Medium
+     - The gain is sized as (gm/ID)6 over twice the load's (gm + gmb + gds)/ID
+       at half the current, with the coupling loss budgeted at 0.5 dB and the
+       whole output node capacitance counted. Each balun is capped at 2.8 mA
+       at tt, and the 1.2 V stack is closed as one budget at every corner.
+     - The sizing study's gain prediction compared with .ac of the balun as a
+       second simulation, and the rows ``max_gain``, ``bandwidth`` and
+       ``supply_current``.
+     - Not built yet. The sizing study is open as ``plan:sizing:op_sweeps``,
+       the balun as ``plan:cell:balun``, and the rows as
+       ``vva:spec:max_gain``, ``vva:spec:bandwidth`` and
+       ``vva:spec:supply_current``.
+   * - R6
+     - VB5 follows ``vdd`` but ``vctrl`` does not. At 1.14 V the DAC's taps
+       drop to 0.608 and 0.722 V, so the null at VB5 = ``vctrl`` = 0.7 V moves
+       from code 16 to code 25, and with a mismatch spread near 3.6 codes
+       sigma several of 40 samples land past code 29 and some past 31. The
+       plan's 12 % trim range was also wrong, since a tail at gm/ID of 4 or
+       more moves by 25 % or more over plus or minus 60 mV.
+     - Medium
+     - ``vctrl`` is specified ratiometric at 0.583 of ``vdd`` (0.7 V at
+       1.2 V), and benches at other supplies drive it that way. The span and
+       LSB are recomputed from the real sensitivity through the bias cell, so
+       that six sigma stays inside codes 2 to 29.
+     - The rows ``trim_headroom`` and ``trim_headroom_mc``, and the crossing
+       run at 1.14 V with a short Monte Carlo.
+     - Not built yet. The rows are open as ``vva:spec:trim_headroom`` and
+       ``vva:spec:trim_headroom_mc``, the trim DAC as ``plan:cell:trim_dac``,
+       and the crossing run as ``plan:run:crossings``.
+   * - R7
+     - With ``fell`` stuck low the search goes 16, 17, 16, 17, steps back and
+       stops at 16 without raising ``fail``. The nominal best code is 15 or
+       16, so ``calibrated_code`` passes with no working detector. At code 31
+       a blocked step compares a code with itself, and the pedestal decides.
+     - Medium
+     - A blocked step counts as a reversal and does not read the comparator.
+       The search opens with a two-code excursion, so a working detector must
+       report a fall, and it ends in ``fail`` when it has seen none.
+     - The Icarus tests with the comparator stuck at each level and with best
+       codes 0 and 31, and the row ``calibrated_code``.
+     - Not built yet. The FSM is open as ``plan:rtl:sign_sign_fsm``, its
+       Icarus tests as ``plan:test:fsm_icarus``, and the row as
+       ``vva:spec:calibrated_code``.
+   * - R8
+     - With the tail current fixed, halving M5 and M7 raises their current
+       density by about 1.56, moves gm/ID from about 14 to 12.6 and lowers the
+       tail capacitance. The range shifts by about 1 dB or even rises, and
+       once R1 is fixed it sits near 30 dB. The planted fault then passes
+       ``spec:tuning_range`` and the signoff faults check fails.
+     - Medium
+     - The sizing study simulates the halved pair on the balun schematic before
+       the fault entry is written, with the balance set by the crossed pair as
+       in equations (6) and (7). The design is never weakened to make the fault
+       fail. If the range holds, the entry stays and ``signoff/pending`` lists
+       it as a miss with the analysis.
+     - The sizing study's run of the halved pair, and the fault entry
+       ``crossed_pair_half``.
+     - Not built yet. The fault is open as ``plan:fault:crossed_pair_half``,
+       the balun schematic and the balance it needs as ``plan:cell:balun`` and
+       ``plan:sizing:balance_equations``, and the tile's faults check as
+       ``vva:faults:*``.
+
+So far only the first primitives of the generator library exist, namely the
+cross-coupled quad, the common-centroid pair and the substrate ring, with their
+layout benches. When the test or run of a finding lands, you update that
+finding's row in this table to say so. Its pending row leaves
+``signoff/pending`` only then.

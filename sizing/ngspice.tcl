@@ -1,0 +1,85 @@
+# ngspice runs from Tcl
+# Source this file; it defines the namespace spice.
+
+namespace eval spice {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+# Model lines for a corner of the kit (tt, ss, ff)
+proc spice::models {corner} {
+    set process [dict get {tt mos_tt ss mos_ss ff mos_ff} $corner]
+    set passive [dict get {tt typ ss wcs ff bcs} $corner]
+    return [join [list \
+        ".lib cornerMOSlv.lib $process" \
+        ".lib cornerRES.lib res_$passive" \
+        ".lib cornerCAP.lib cap_$passive"] \n]
+}
+
+# Run one deck in its own folder and return the figures it printed as a
+# dict. Any error line, a non-zero exit or a missing figure stops the
+# caller with an error; the log stays in the folder.
+proc spice::run {folder deck figures} {
+    global env
+    file delete -force $folder
+    file mkdir $folder
+    set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    file copy $kit [file join $folder .spiceinit]
+    set handle [open [file join $folder deck.sp] w]
+    puts $handle $deck
+    close $handle
+
+    # Run with one thread, from the run folder
+    set env(OMP_NUM_THREADS) 1
+    set env(PDK) ihp-sg13g2
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.sp > run.log 2>@1} message]
+    cd $here
+    set log [read_file [file join $folder run.log]]
+    if {$status} {
+        error "ngspice failed in $folder: [lindex [split $message \n] 0]"
+    }
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line]} {
+            error "ngspice error in $folder: $line"
+        }
+    }
+    return [parse_figures $log $figures $folder]
+}
+
+# Pick "name = number" lines for the names asked for; each must appear once
+proc spice::parse_figures {log figures where} {
+    set result [dict create]
+    foreach line [split $log \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {[lsearch -exact $figures $name] < 0} continue
+        if {![string is double -strict $value]} {
+            error "figure $name in $where is not a number: $value"
+        }
+        if {[dict exists $result $name]} {
+            error "figure $name is printed twice in $where"
+        }
+        dict set result $name $value
+    }
+    foreach name $figures {
+        if {![dict exists $result $name]} {
+            error "figure $name is missing in $where"
+        }
+    }
+    return $result
+}
+
+proc spice::read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# A bench deck with its title line replaced by a header
+proc spice::wrap_bench {bench header} {
+    set lines [split [read_file $bench] \n]
+    return [join [concat [list "* [file tail $bench], standalone"] [split $header \n] [lrange $lines 1 end]] \n]
+}

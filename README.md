@@ -1,0 +1,55 @@
+# Pigtail RF primitives
+
+Pigtail is a Tcl library of Magic layout generators for the IHP SG13G2 process. It draws the matched structures that receiver tiles keep needing: common-centroid pairs, cross-coupled quads, ratioed mirrors, rppd strings, cap_cmim arrays, and substrate and n-well guard rings. Every generator takes a parameter dictionary and draws exactly one cell, and drawing it again gives the same cell.
+
+The library is proved on a phase-cancellation attenuator tile built from the low-voltage devices at 1.2 V: two matched active baluns, a 5-bit rppd trim DAC, a residual detector with a track-and-hold, and a sign-sign calibration search. The tile follows the attenuator of "A 0.4–3.3 GHz low-noise variable gain amplifier with 35 dB tuning range, 4.9 dB NF, and 40 dBm IIP2" (Sections 2.1 and 2.3).
+
+## Set-up
+
+You need Magic, netgen, KLayout (with its Python module in `$PYTHON_EXE`), ngspice, tclsh, and the sign-off command `signoff`, with the IHP SG13G2 kit under `$PDK_ROOT`. The Makefile sets `PDK=ihp-sg13g2`, because the machine's default kit is another.
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout, netlist and view from source into `build/`, then runs `signoff` on what it built |
+| `make test` | runs the whole test suite: the own tests in `tests/`, then `signoff run` on every configuration |
+
+A design counts as signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the one list of what is still unmet. CI prints it on every run.
+
+Other targets are `make rerun` (draws every primitive test cell twice and compares the GDS files with an XOR), `make signoff` and `make clean`.
+
+## Generators
+
+The library lives in `layout/lib/` as the Tcl package `pigtail`, which Magic loads after the kit's magicrc. Unit transistors come from the kit's own device generator. The library places, routes, ties off and surrounds them.
+
+| Procedure | Draws |
+|---|---|
+| `pigtail::cc_pair` | devices A and B in ABBA order, one tied-off dummy at each row end, shared or separate sources, inside a substrate ring |
+| `pigtail::quad` | two devices, each split into halves on the diagonals (A B over B A), with dummies and a substrate ring |
+| `pigtail::substrate_ring` | a closed ptap ring on Metal1, contacted on every side, labelled `vss` |
+
+Each row of units has its own source track group below it and its own gate and drain group above it, on Metal3. Gate and drain tracks are ordered as gate A, drain A, drain B, gate B, so each drain sees its own gate on one side and the other drain on the other. Every vertical wire spans its whole group, so all units of a device see the same wire lengths and crossings. Tracks of one net in different groups are joined by Metal4 straps at both ends. Ports are labelled on their track at the cell's centre line.
+
+A cell is built by a script in `layout/cells/` that reads its sizes from `sizing/sizes.tcl`. Schematics in `schematic/` are written apart from the layout and read the same size table.
+
+## Test cells and their figures
+
+| Cell | Contents | Offset (limit 200 uV) | Drain capacitance mismatch (limit 2 %) |
+|---|---|---|---|
+| `quad_core` | M4 and M6 of one balun, 96 um each, shared source `s` | 2.6 uV | 0.58 % |
+| `pair_load` | the two active-inductor loads, 40 um each, sources at the outputs | 85 uV | 0.53 % |
+
+The figures are the worst of tt, ss and ff from `signoff run signoff/primitives.toml` on 2026-12-22, on netlists extracted with R and C. The pair's offset comes from the source track, where the outer A units sit farther from the `vdd` port than the inner B units.
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| `layout/lib/` | the generator library |
+| `layout/cells/` | one build script for each cell |
+| `schematic/` | schematic scripts, one subcircuit each |
+| `sizing/` | the size table, the first gm/ID sweep and the ngspice helpers |
+| `bench/` | ngspice decks that signoff runs |
+| `check/` | own checks: GDS XOR and extracted-netlist reading |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review table |
+| `tests/` | own tests; `tests/cases/` holds their inputs |
