@@ -43,7 +43,9 @@ signoff: layouts schematics
 	signoff run signoff/primitives.toml
 
 # Own tests, then sign-off
-test: layouts schematics
+test:
+	@tests/step "layouts and netlists" $(MAKE) --no-print-directory layouts schematics
+	@tests/step "generator rerun" $(MAKE) --no-print-directory rerun
 	@tests/step "own tests" tests/run
 	@tests/step "signoff primitives" signoff run signoff/primitives.toml
 

@@ -99,10 +99,10 @@ change goes through the same review before you build on it.
        row. The wall time on two cores is budgeted from that measurement.
      - The step times that the CI script prints, and the calibration bench's
        run time recorded in its issue.
-     - Not built yet. The calibration bench is open as ``plan:bench:cosim``
-       and the inverted-comparator fault as
-       ``plan:fault:comparator_inverted``. The CI script that prints the step
-       times is not written yet and has no pending row of its own.
+     - Partly built. ``.ci/run`` prints the time of every step it runs
+       (layouts, generator rerun, own tests, sign-off). The calibration bench
+       is open as ``plan:bench:cosim`` and the inverted-comparator fault as
+       ``plan:fault:comparator_inverted``.
    * - R5
      - At maximum gain balun B's loads share balun A's current, so each load
        presents (gm + gmb + gds) at half the current, about 1.4 times the
@@ -177,3 +177,65 @@ cross-coupled quad, the common-centroid pair and the substrate ring, with their
 layout benches. When the test or run of a finding lands, you update that
 finding's row in this table to say so. Its pending row leaves
 ``signoff/pending`` only then.
+
+Second review
+-------------
+
+A second reading of the plan against the specification gave four more cases.
+None of the parts they concern is built yet, so each rule below is carried by
+the part's pending row until the part lands with a bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 15 15
+
+   * - ID
+     - Failing case
+     - Rule for the part
+     - Shortest run so far
+     - Status
+   * - S1
+     - The specification's corners pair slow with hot and fast with cold, so
+       process and temperature move the threshold in opposite directions. At
+       slow and cold, or fast and hot, they add, and a V-to-I bias cell with a
+       quarter volt across its resistor loses or gains tail current that no
+       corner row sees. Bandwidth can then fall at slow and cold, and supply
+       current rise at fast and hot.
+     - The headroom, current and bandwidth budgets are closed at ss and ff at
+       both -40 C and 85 C, and at 1.14 V, and a make target runs the tile
+       benches at these crossings outside CI.
+     - One NMOS (10 um by 0.5 um) with an ideal 2.5 kohm source resistor at
+       0.7 V gate: 99.6 uA at tt and 27 C, 81.3 uA at ss and -40 C (90.9 uA at
+       ss and 85 C), 116.0 uA at ff and 85 C (107.8 uA at ff and -40 C). The
+       case holds in direction, with about a fifth rather than a third.
+     - Not built yet, ``plan:run:crossings`` and ``plan:cell:bias``.
+   * - S2
+     - Far from the null the square law asks the detector for hundreds of
+       millivolts, so a gain stage sized for the null saturates, two codes far
+       out read the same, and a search that starts 14 codes from the null can
+       stop early. The mismatch samples rarely reach that far.
+     - ``det_out`` falls by at least four times the comparator hysteresis on
+       every step from code 18 down to a best code of 2, and from 16 up to 29,
+       at the highest detector gain, shown by a bench that shifts ``vctrl``.
+     - None, the detector is not drawn.
+     - Not built yet, ``plan:cell:detector``.
+   * - S3
+     - With the null midway between codes b and b+1 the step from b+1 to b+2
+       is 1.5² - 0.5² = 2 square-law units, not three, so a detector sized on
+       three units can lose the step to pedestal, droop and hysteresis and
+       settle two codes out.
+     - The detector is sized so that two square-law units are at least four
+       times the hysteresis, with the null midway between codes, at every
+       corner and on the worst mismatch sample.
+     - The arithmetic above.
+     - Not built yet, ``plan:cell:detector`` and ``plan:cell:track_hold``.
+   * - S4
+     - The FSM pulses ``sample`` only after a step, so the first comparison
+       reads a hold capacitor that was never sampled. With a dead detector
+       that first read can count as the required fall, and the search then
+       ends with ``done`` and no ``fail``.
+     - On ``start`` the FSM sets code 16, waits for the detector to settle and
+       pulses ``sample`` before its first step, and it counts falls only from
+       comparisons made after that.
+     - None, the FSM is not written.
+     - Not built yet, ``plan:rtl:sign_sign_fsm`` and ``plan:test:fsm_icarus``.
