@@ -10,12 +10,12 @@ PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 PRIMITIVE_CELLS := quad_core pair_load
 CELLS := $(PRIMITIVE_CELLS)
-LIBRARY := $(wildcard layout/lib/*.tcl) sizing/sizes.tcl layout/build.tcl
+LIBRARY := $(wildcard layout/lib/*.tcl) sizing/sizes.tcl layout/build.tcl layout/post_gds.py
 
 GDS := $(CELLS:%=build/gds/%.gds)
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: all layouts schematics signoff test own-tests rerun clean
+.PHONY: all layouts schematics signoff test own-tests rerun check-rings clean
 
 all: layouts schematics signoff
 
@@ -30,6 +30,7 @@ build/gds/%.gds: layout/cells/%.tcl $(LIBRARY)
 	PIGTAIL_CELL=$* PIGTAIL_OUT=$(@D) $(MAGIC) layout/build.tcl > build/gds/$*.build.log 2>&1 < /dev/null \
 		|| { cat build/gds/$*.build.log; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; cat build/gds/$*.build.log; exit 1; }
+	$(PYTHON) layout/post_gds.py $@
 	@echo "layout: $@"
 
 # Write one schematic from the size table
@@ -61,10 +62,18 @@ rerun:
 			PIGTAIL_CELL=$$cell PIGTAIL_OUT=build/rerun/$$copy $(MAGIC) layout/build.tcl \
 				> build/rerun/$$copy/$$cell.log 2>&1 < /dev/null \
 				|| { cat build/rerun/$$copy/$$cell.log; exit 1; }; \
+			$(PYTHON) layout/post_gds.py build/rerun/$$copy/$$cell.gds || exit 1; \
 		done; \
 		$(PYTHON) check/gds_xor.py build/rerun/first/$$cell.gds build/rerun/second/$$cell.gds || exit 1; \
 	done
 	@echo "rerun: every primitive cell drew the same twice"
+
+# Check rings and dummies of every cell against its rule file
+check-rings: layouts
+	@for cell in $(CELLS); do \
+		$(PYTHON) check/rings.py build/gds/$$cell.gds check/rules/$$cell.toml || exit 1; \
+	done
+	@echo "check-rings: every cell has its rings and dummies"
 
 clean:
 	rm -rf build

@@ -15,3 +15,9 @@ dict set sizes m6  {type nmos w 4.0 l 0.13 nf 12 units 2}
 # Active-inductor loads M10 and M11, 0.3 mA each at gm/ID 14.5
 dict set sizes m10 {type nmos w 5.0 l 0.13 nf 4 units 2}
 dict set sizes m11 {type nmos w 5.0 l 0.13 nf 4 units 2}
+
+# Unit rppd bar of the trim DAC's R-2R ladder (w, l in um)
+dict set sizes rladder {w 1.0 l 10.0}
+
+# Unit cap_cmim of the coupling capacitor and ratioed sections (w, l in um)
+dict set sizes cunit {w 5.0 l 5.0}

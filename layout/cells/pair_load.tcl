@@ -15,3 +15,4 @@ pigtail::cc_pair [dict merge $m10 {
         B {g gn d outn s vdd}
     }
 }]
+pigtail::guard_ring {name pair_load}

@@ -14,3 +14,4 @@ pigtail::quad [dict merge $m4 {
         B {g vref d outp s s}
     }
 }]
+pigtail::guard_ring {name quad_core}

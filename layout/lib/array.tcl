@@ -1,0 +1,360 @@
+# Matched arrays: pair, quad and mirror
+
+# Matched array: the engine behind the pair, the quad and the mirror
+#
+# params: name type w l nf rows devices, and optional routing keys.
+# rows is a list of strings such as "DABBAD" (bottom row first). Every row
+# has its own source track group on one side and its own gate and drain
+# group on the other; odd rows are flipped, so that rows 0 and 1 face each
+# other with their gate and drain groups. devices maps each letter to
+# {g NET d NET s NET}. Tracks of one net in different groups are joined by
+# Metal4 straps at both ends.
+proc pigtail::matched_array {params} {
+    set params [with_defaults $params]
+    set name [dict get $params name]
+    set w [dict get $params w]
+    set l [dict get $params l]
+    set nf [dict get $params nf]
+    set rows [dict get $params rows]
+    set devices [dict get $params devices]
+    check_rows $rows $devices
+
+    new_cell $name
+
+    set active [unit_geometry $w $l $nf]
+    set dummy_geo [unit_geometry $w $l [dict get $params dummy_nf]]
+    set unit_h [expr {[lindex [dict get $active gate_bar] 1] - [lindex [dict get $active source_bar] 0]}]
+    set group_gap [dict get $params group_gap]
+    set space [dict get $params track_space]
+
+    # Groups bottom to top: S0 R0 T0 T1 R1 S1 S2 R2 T2 ...; a flipped row
+    # takes its groups in reverse order, so the stack is point-symmetric
+    set nrows [llength $rows]
+    set stack {}
+    for {set r 0} {$r < $nrows} {incr r} {
+        set row [list [lindex $rows $r]]
+        set source [list source [source_nets $row $devices] [dict get $params source_track_w] $r]
+        set signal [list signal [signal_nets $row $devices] [dict get $params track_w] $r]
+        if {$r % 2 == 0} {
+            lappend stack $source [list row $r] $signal
+        } else {
+            lset signal 1 [lreverse [lindex $signal 1]]
+            lset source 1 [lreverse [lindex $source 1]]
+            lappend stack $signal [list row $r] $source
+        }
+    }
+
+    # Assign heights
+    set y 0.0
+    set groups {}
+    set row_y {}
+    foreach item $stack {
+        if {[lindex $item 0] eq "row"} {
+            set r [lindex $item 1]
+            if {$r % 2 == 0} {
+                lappend row_y [expr {$y - [lindex [dict get $active source_bar] 0]}]
+            } else {
+                lappend row_y [expr {$y + [lindex [dict get $active gate_bar] 1]}]
+            }
+            set y [expr {$y + $unit_h + $group_gap}]
+            continue
+        }
+        lassign $item kind nets tw r
+        set bottom $y
+        set centres {}
+        foreach net $nets {
+            lappend centres [expr {$y + $tw / 2.0}]
+            set y [expr {$y + $tw + $space}]
+        }
+        set top [expr {$y - $space}]
+        lappend groups [dict create kind $kind nets $nets row $r \
+            bottom $bottom top $top centres $centres width $tw]
+        set y [expr {$top + $group_gap}]
+    }
+    set stack_top [expr {$y - $group_gap}]
+
+    # Place the rows
+    set placed_rows {}
+    for {set r 0} {$r < $nrows} {incr r} {
+        lappend placed_rows [place_row $params [lindex $rows $r] [lindex $row_y $r] [expr {$r % 2}] $r]
+    }
+
+    # Horizontal extent of the devices
+    set xmin 1e9
+    set xmax -1e9
+    foreach placed $placed_rows {
+        foreach unit $placed {
+            lassign $unit letter xc is_dummy
+            set half [dict get [expr {$is_dummy ? $dummy_geo : $active}] half_width]
+            set xmin [expr {min($xmin, $xc - $half)}]
+            set xmax [expr {max($xmax, $xc + $half)}]
+        }
+    }
+
+    # Straps join a net's tracks in different groups, one at each end
+    set strap_nets [strap_nets $groups]
+    set strap_w [dict get $params strap_w]
+    set strap_pitch [expr {$strap_w + [dict get $params strap_space]}]
+    set ring_gap [dict get $params ring_gap]
+    set strap_x [dict create]
+    set k 0
+    foreach net $strap_nets {
+        set offset [expr {$ring_gap + $k * $strap_pitch + $strap_w / 2.0}]
+        dict set strap_x $net [list [expr {$xmin - $offset}] [expr {$xmax + $offset}]]
+        incr k
+    }
+    set strap_room [expr {[llength $strap_nets] * $strap_pitch}]
+    set inner_left [expr {$xmin - $ring_gap - $strap_room}]
+    set inner_right [expr {$xmax + $ring_gap + $strap_room}]
+    set inner_bottom [expr {-$ring_gap}]
+    set inner_top [expr {$stack_top + $ring_gap}]
+    set ring_w [dict get $params ring_w]
+    set track_left [expr {$inner_left - $ring_w - [dict get $params port_reach]}]
+    set track_right [expr {$inner_right + $ring_w + [dict get $params port_reach]}]
+
+    # Draw tracks, with a label on each net's first track at the centre line
+    set labelled {}
+    foreach group $groups {
+        foreach net [dict get $group nets] centre [dict get $group centres] {
+            set half [expr {[dict get $group width] / 2.0}]
+            set y1 [expr {$centre - $half}]
+            set y2 [expr {$centre + $half}]
+            rect metal3 $track_left $y1 $track_right $y2
+            if {[dict exists $strap_x $net]} {
+                foreach xs [dict get $strap_x $net] {
+                    via via3 $xs $centre
+                }
+            }
+            if {[lsearch -exact $labelled $net] < 0} {
+                lappend labelled $net
+                port_label $net metal3 -0.1 $y1 0.1 $y2
+            }
+        }
+    }
+
+    # Draw straps on Metal4 over the span of each net's tracks
+    dict for {net xs} $strap_x {
+        set ys {}
+        foreach group $groups {
+            set i [lsearch -exact [dict get $group nets] $net]
+            if {$i >= 0} {lappend ys [lindex [dict get $group centres] $i]}
+        }
+        set half_strap [expr {$strap_w / 2.0}]
+        foreach xs $xs {
+            rect metal4 [expr {$xs - $half_strap}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+                [expr {$xs + $half_strap}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        }
+    }
+
+    # Route every unit to its own row's groups
+    for {set r 0} {$r < $nrows} {incr r} {
+        set flip [expr {$r % 2}]
+        set origin [lindex $row_y $r]
+        foreach group $groups {
+            if {[dict get $group row] == $r} {
+                set own([dict get $group kind]) $group
+            }
+        }
+        foreach unit [lindex $placed_rows $r] {
+            lassign $unit letter xc is_dummy
+            if {$is_dummy} {
+                # reach the middle of the ring on this unit's side
+                set reach [expr {$ring_w / 2.0}]
+                set side [expr {$xc < 0 ? $inner_left - $reach : $inner_right + $reach}]
+                route_dummy $dummy_geo $xc $origin $flip $side
+                continue
+            }
+            route_unit $active $xc $origin $flip [dict get $devices $letter] \
+                $own(signal) $own(source)
+        }
+    }
+
+    # Leave the ring to guard_ring: record where it goes
+    set ring_kind [expr {[dict get $params type] eq "nmos" ? "sub" : "nwell"}]
+    set bulk_net [expr {$ring_kind eq "sub" ? "vss" : "vdd"}]
+    if {[dict exists $params bulk]} {set bulk_net [dict get $params bulk]}
+    property pigtail_ring [list $ring_kind $inner_left $inner_bottom $inner_right $inner_top $ring_w $bulk_net]
+
+    select clear
+    return $name
+}
+
+# Map a local unit y to the layout, for a unit at origin with or without flip
+proc pigtail::to_global {origin flip y} {
+    return [expr {$flip ? $origin - $y : $origin + $y}]
+}
+
+# Route one active unit: sources to the source group, gate and drain to the
+# signal group. Every vertical spans its whole group, so that all units see
+# the same wire lengths and crossings.
+proc pigtail::route_unit {geo xc origin flip nets signal source} {
+    set columns [dict get $geo columns]
+    lassign [dict get $geo gate_bar] gb1 gb2
+    lassign [dict get $geo source_bar] sb1 sb2
+    lassign [dict get $geo contact] c1 c2
+    set gate_net [dict get $nets g]
+    set drain_net [dict get $nets d]
+    set source_net [dict get $nets s]
+    set gate_centre [group_centre $signal $gate_net]
+    set drain_centre [group_centre $signal $drain_net]
+    set source_centre [group_centre $source $source_net]
+    set signal_far [dict get $signal [expr {$flip ? "bottom" : "top"}]]
+    set source_far [dict get $source [expr {$flip ? "top" : "bottom"}]]
+    set left [expr {$xc + [lindex $columns 0] - 0.15}]
+    set right [expr {$xc + [lindex $columns end] + 0.15}]
+
+    # gate bar and source bar on Metal1 across the unit
+    rect metal1 $left [to_global $origin $flip $gb1] $right [to_global $origin $flip $gb2]
+    rect metal1 $left [to_global $origin $flip $sb1] $right [to_global $origin $flip $sb2]
+    set gate_via [expr {($gb1 + $gb2) / 2.0}]
+    set source_via [expr {($sb1 + $sb2) / 2.0}]
+
+    set i 0
+    foreach column $columns {
+        set x [expr {$xc + $column}]
+        if {$i % 2 == 0} {
+            # even column: source down, gate up
+            rect metal1 [expr {$x - 0.15}] [to_global $origin $flip $sb1] \
+                [expr {$x + 0.15}] [to_global $origin $flip $c1]
+            via via1 $x [to_global $origin $flip $source_via]
+            rect metal2 [expr {$x - 0.145}] [to_global $origin $flip [expr {$source_via + 0.105}]] \
+                [expr {$x + 0.145}] $source_far
+            via via2 $x $source_centre
+            via via1 $x [to_global $origin $flip $gate_via]
+            rect metal2 [expr {$x - 0.145}] [to_global $origin $flip [expr {$gate_via - 0.105}]] \
+                [expr {$x + 0.145}] $signal_far
+            via via2 $x $gate_centre
+        } else {
+            # odd column: drain up through the gate bar
+            rect metal2 [expr {$x - 0.1}] [to_global $origin $flip [expr {$c1 + 0.04}]] \
+                [expr {$x + 0.1}] $signal_far
+            via via2 $x $drain_centre
+        }
+        incr i
+    }
+}
+
+# Tie a dummy off: every column and the gate to the ring on its side
+proc pigtail::route_dummy {geo xc origin flip side} {
+    set columns [dict get $geo columns]
+    lassign [dict get $geo gate_bar] gb1 gb2
+    lassign [dict get $geo source_bar] sb1 sb2
+    lassign [dict get $geo contact] c1 c2
+    set left [expr {$xc + [lindex $columns 0] - 0.15}]
+    set right [expr {$xc + [lindex $columns end] + 0.15}]
+    if {$side < $xc} {set left $side} else {set right $side}
+    rect metal1 $left [to_global $origin $flip $gb1] $right [to_global $origin $flip $gb2]
+    rect metal1 $left [to_global $origin $flip $sb1] $right [to_global $origin $flip $sb2]
+    foreach column $columns {
+        set x [expr {$xc + $column}]
+        rect metal1 [expr {$x - 0.15}] [to_global $origin $flip $sb1] \
+            [expr {$x + 0.15}] [to_global $origin $flip $c1]
+    }
+}
+
+# Net lists of the track groups
+
+proc pigtail::check_rows {rows devices} {
+    foreach row $rows {
+        set letters [split $row ""]
+        if {[lindex $letters 0] ne "D" || [lindex $letters end] ne "D"} {
+            error "pigtail: row $row needs a dummy at each end"
+        }
+        foreach letter [lrange $letters 1 end-1] {
+            if {$letter eq "D"} {error "pigtail: row $row has a dummy inside the row"}
+            if {![dict exists $devices $letter]} {error "pigtail: row $row uses device $letter, which has no nets"}
+        }
+    }
+}
+
+proc pigtail::row_letters {rows} {
+    set letters {}
+    foreach row $rows {
+        foreach letter [split $row ""] {
+            if {$letter ne "D" && [lsearch -exact $letters $letter] < 0} {lappend letters $letter}
+        }
+    }
+    return [lsort $letters]
+}
+
+# Gate and drain nets in mirror order: g1 d1 ... dN gN for the first and
+# last devices, so that each drain has its own gate on one side and another
+# drain on the other
+proc pigtail::signal_nets {rows devices} {
+    set letters [row_letters $rows]
+    set half [expr {([llength $letters] + 1) / 2}]
+    set order {}
+    foreach letter [lrange $letters 0 [expr {$half - 1}]] {
+        lappend order [dict get $devices $letter g] [dict get $devices $letter d]
+    }
+    foreach letter [lrange $letters $half end] {
+        lappend order [dict get $devices $letter d] [dict get $devices $letter g]
+    }
+    set nets {}
+    foreach net $order {
+        if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
+    }
+    return $nets
+}
+
+proc pigtail::source_nets {rows devices} {
+    set nets {}
+    foreach letter [row_letters $rows] {
+        set net [dict get $devices $letter s]
+        if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
+    }
+    return $nets
+}
+
+# Centre of a net's track in a group
+proc pigtail::group_centre {group net} {
+    set i [lsearch -exact [dict get $group nets] $net]
+    if {$i < 0} {error "pigtail: net $net has no track in its group"}
+    return [lindex [dict get $group centres] $i]
+}
+
+# Nets that appear in more than one track group
+proc pigtail::strap_nets {groups} {
+    set count [dict create]
+    foreach group $groups {
+        foreach net [dict get $group nets] {dict incr count $net}
+    }
+    set nets {}
+    dict for {net n} $count {
+        if {$n > 1} {lappend nets $net}
+    }
+    return [lsort $nets]
+}
+
+# Generators
+
+# Common-centroid pair: A and B in ABBA order, dummies at the row ends.
+# params: name type w l nf units (per device, even) per_row (units of one
+# device in a row), nets {A {g d s} B {g d s}}; shared source when both s are
+# the same net.
+proc pigtail::cc_pair {params} {
+    set units [dict get $params units]
+    set per_row [expr {[dict exists $params per_row] ? [dict get $params per_row] : $units}]
+    if {$units % 2 != 0 || $per_row % 2 != 0 || $units % $per_row != 0} {
+        error "pigtail: cc_pair needs even units ($units) in rows of an even count that divides it ($per_row)"
+    }
+    set rows {}
+    for {set r 0} {$r < $units / $per_row} {incr r} {
+        set pattern [expr {$r % 2 == 0 ? "ABBA" : "BAAB"}]
+        lappend rows "D[string repeat $pattern [expr {$per_row / 2}]]D"
+    }
+    dict set params rows $rows
+    dict set params devices [dict get $params nets]
+    return [matched_array $params]
+}
+
+# Cross-coupled quad: each device in two halves on the diagonals
+# (A B over B A), with dummies at the row ends.
+proc pigtail::quad {params} {
+    set halves [expr {[dict exists $params units] ? [dict get $params units] / 2 : 1}]
+    dict set params rows [list \
+        "D[string repeat A $halves][string repeat B $halves]D" \
+        "D[string repeat B $halves][string repeat A $halves]D"]
+    dict set params devices [dict get $params nets]
+    return [matched_array $params]
+}

@@ -1,0 +1,91 @@
+# Guard rings
+
+# Closed ptap ring on Metal1 around the box {x1 y1 x2 y2}, width wide,
+# contacted on every side, with its port label on the bottom side
+proc pigtail::draw_substrate_ring {inner width net} {
+    ring_sides $inner $width ptap ptapc
+    ring_label $inner $width $net
+}
+
+# Closed ntap ring in n-well on Metal1, with the n-well over everything
+# inside it
+proc pigtail::draw_nwell_ring {inner width net} {
+    variable nwell_overlap
+    lassign $inner x1 y1 x2 y2
+    set grow [expr {$width + $nwell_overlap}]
+    rect nwell [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    ring_sides $inner $width ntap ntapc
+    ring_label $inner $width $net
+}
+
+# Four sides of diffusion, contacts and Metal1
+proc pigtail::ring_sides {inner width diffusion contact} {
+    lassign $inner x1 y1 x2 y2
+    set o1 [expr {$x1 - $width}]
+    set o2 [expr {$y1 - $width}]
+    set o3 [expr {$x2 + $width}]
+    set o4 [expr {$y2 + $width}]
+    set sides [list \
+        [list $o1 $o2 $o3 $y1] [list $o1 $y2 $o3 $o4] \
+        [list $o1 $o2 $x1 $o4] [list $x2 $o2 $o3 $o4]]
+    foreach side $sides {
+        lassign $side a b c d
+        rect $diffusion $a $b $c $d
+        rect $contact [expr {$a + 0.12}] [expr {$b + 0.12}] [expr {$c - 0.12}] [expr {$d - 0.12}]
+        rect metal1 [expr {$a + 0.05}] [expr {$b + 0.05}] [expr {$c - 0.05}] [expr {$d - 0.05}]
+    }
+}
+
+# Port label on the middle of the bottom side
+proc pigtail::ring_label {inner width net} {
+    lassign $inner x1 y1 x2 y2
+    set xm [expr {($x1 + $x2) / 2.0}]
+    port_label $net metal1 [expr {$xm - 0.1}] [expr {$y1 - $width + 0.1}] [expr {$xm + 0.1}] [expr {$y1 - 0.1}]
+}
+
+# Guard ring of a cell drawn by a generator, where the generator left room
+# for it. params: name (the cell).
+proc pigtail::guard_ring {params} {
+    set name [dict get $params name]
+    if {[lsearch -exact [cellname list allcells] $name] < 0} {
+        error "pigtail: guard_ring: no cell $name is drawn"
+    }
+    load $name
+    set ring [cellname list property $name pigtail_ring]
+    if {$ring eq ""} {error "pigtail: guard_ring: cell $name has no room left for a ring"}
+    lassign $ring kind x1 y1 x2 y2 width net
+    if {$kind eq "sub"} {
+        draw_substrate_ring [list $x1 $y1 $x2 $y2] $width $net
+    } else {
+        draw_nwell_ring [list $x1 $y1 $x2 $y2] $width $net
+    }
+    select clear
+    return $name
+}
+
+# Substrate guard ring as a cell of its own.
+# params: name, box {x1 y1 x2 y2} (um, the ring's inside), optional ring_w
+# and net (default vss).
+proc pigtail::ring_sub {params} {
+    set params [with_defaults $params]
+    set net [expr {[dict exists $params net] ? [dict get $params net] : "vss"}]
+    lassign [dict get $params box] x1 y1 x2 y2
+    if {$x2 <= $x1 || $y2 <= $y1} {error "pigtail: ring_sub box [dict get $params box] is empty"}
+    new_cell [dict get $params name]
+    draw_substrate_ring [dict get $params box] [dict get $params ring_w] $net
+    select clear
+    return [dict get $params name]
+}
+
+# N-well guard ring as a cell of its own, with the n-well over its inside.
+# params: name, box {x1 y1 x2 y2}, optional ring_w and net (default vdd).
+proc pigtail::ring_nwell {params} {
+    set params [with_defaults $params]
+    set net [expr {[dict exists $params net] ? [dict get $params net] : "vdd"}]
+    lassign [dict get $params box] x1 y1 x2 y2
+    if {$x2 <= $x1 || $y2 <= $y1} {error "pigtail: ring_nwell box [dict get $params box] is empty"}
+    new_cell [dict get $params name]
+    draw_nwell_ring [dict get $params box] [dict get $params ring_w] $net
+    select clear
+    return [dict get $params name]
+}

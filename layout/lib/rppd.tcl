@@ -1,0 +1,1 @@
+# rppd resistor strings

@@ -1,0 +1,84 @@
+# Unit transistors and rows
+
+# Make (once) a unit device from the kit's generator and return its cell
+# name. Vias to Metal2 go on the odd columns only (the drain side); the even
+# columns are left on Metal1 for the source bar below the unit.
+proc pigtail::unit_cell {type w l nf {dummy 0}} {
+    variable unit_cells
+    set key [list $type $w $l $nf $dummy]
+    if {[dict exists $unit_cells $key]} {
+        return [dict get $unit_cells $key]
+    }
+    if {$nf % 2 != 0} {
+        error "pigtail: a unit needs an even finger count, got nf $nf"
+    }
+    set drain_vias [expr {$dummy ? 0 : 100}]
+    set device [dict get {nmos sg13_lv_nmos pmos sg13_lv_pmos} $type]
+    set name [magic::gencell_makecell sg13g2::$device \
+        w $w l $l nf $nf topc 1 botc 0 conn_gates 1 \
+        viagate 0 viadrn 0 viasrc $drain_vias doports 0 guard 0]
+    dict set unit_cells $key $name
+    return $name
+}
+
+# Local geometry of a unit (y up, gate contacts on top)
+proc pigtail::unit_geometry {w l nf} {
+    variable column_extra
+    variable diff_offset
+    variable contact_inset
+    set pitch [expr {$l + $column_extra}]
+    set columns {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend columns [expr {($i - $nf / 2.0) * $pitch}]
+    }
+    set diff_top [expr {$w / 2.0 - $diff_offset}]
+    set diff_bot [expr {-$w / 2.0 - $diff_offset}]
+    set half_width [expr {[lindex $columns end] + 0.08 + $contact_inset}]
+    return [dict create pitch $pitch columns $columns \
+        diff_top $diff_top diff_bot $diff_bot half_width $half_width \
+        gate_bar [list [expr {$diff_top + 0.115}] [expr {$diff_top + 0.325}]] \
+        source_bar [list [expr {$diff_bot - 0.42}] [expr {$diff_bot - 0.21}]] \
+        contact [list [expr {$diff_bot + $contact_inset}] [expr {$diff_top - $contact_inset}]]]
+}
+
+# Row placement
+
+# Place one row of units. Letters name devices; D is a dummy. Returns a list
+# of placed units: {letter x_origin}.
+proc pigtail::place_row {params row y0 flip row_index} {
+    set type [dict get $params type]
+    set w [dict get $params w]
+    set l [dict get $params l]
+    set nf [dict get $params nf]
+    set dummy_nf [dict get $params dummy_nf]
+    set gap [dict get $params unit_gap]
+
+    set active [unit_geometry $w $l $nf]
+    set dummy [unit_geometry $w $l $dummy_nf]
+    set orientation [expr {$flip ? "v" : "0"}]
+
+    # total width, so that the row is centred on x = 0
+    set total 0.0
+    foreach letter [split $row ""] {
+        set g [expr {$letter eq "D" ? $dummy : $active}]
+        set total [expr {$total + 2 * [dict get $g half_width] + $gap}]
+    }
+    set x [expr {-($total - $gap) / 2.0}]
+
+    set placed {}
+    set index 0
+    foreach letter [split $row ""] {
+        set is_dummy [expr {$letter eq "D"}]
+        set g [expr {$is_dummy ? $dummy : $active}]
+        set cell [unit_cell $type $w $l [expr {$is_dummy ? $dummy_nf : $nf}] $is_dummy]
+        set half [dict get $g half_width]
+        set xc [snap [expr {$x + $half}]]
+        box values 0 0 0 0
+        getcell $cell $orientation child 0 0 parent ${xc}um [snap $y0]um
+        identify [format "u%d_%d%s" $row_index $index $letter]
+        lappend placed [list $letter $xc $is_dummy]
+        set x [expr {$x + 2 * $half + $gap}]
+        incr index
+    }
+    return $placed
+}
