@@ -16,6 +16,16 @@ dict set sizes m6  {type nmos w 4.0 l 0.13 nf 12 units 2}
 dict set sizes m10 {type nmos w 5.0 l 0.13 nf 4 units 2}
 dict set sizes m11 {type nmos w 5.0 l 0.13 nf 4 units 2}
 
+# Tail mirror of the bias cell: reference M9 and output M8 (ratio 8),
+# 250 uA into the reference and 2 mA out, long channel
+dict set sizes m8  {type nmos w 5.0 l 1.0 nf 4 units 8}
+dict set sizes m9  {type nmos w 5.0 l 1.0 nf 4 units 1}
+
+# PMOS mirror of the bias cell: reference M12 and output M13 (ratio 2),
+# 125 uA from the V-to-I device in, 250 uA out to M9
+dict set sizes m12 {type pmos w 4.0 l 1.0 nf 4 units 1}
+dict set sizes m13 {type pmos w 4.0 l 1.0 nf 4 units 2}
+
 # Unit rppd bar of the trim DAC's R-2R ladder (w, l in um)
 dict set sizes rladder {w 1.0 l 10.0}
 

@@ -175,6 +175,15 @@ proc pigtail::matched_array {params} {
     if {[dict exists $params bulk]} {set bulk_net [dict get $params bulk]}
     property pigtail_ring [list $ring_kind $inner_left $inner_bottom $inner_right $inner_top $ring_w $bulk_net]
 
+    # Tracks of the ring's own net are tied to the ring where they cross it
+    set taps {}
+    foreach group $groups {
+        foreach net [dict get $group nets] centre [dict get $group centres] {
+            if {$net eq $bulk_net} {lappend taps [list $centre [dict get $group width]]}
+        }
+    }
+    property pigtail_ring_taps $taps
+
     select clear
     return $name
 }
@@ -357,4 +366,49 @@ proc pigtail::quad {params} {
         "D[string repeat B $halves][string repeat A $halves]D"]
     dict set params devices [dict get $params nets]
     return [matched_array $params]
+}
+
+# Ratioed mirror: reference R (diode) and output O of ratio times as many
+# units, interleaved about one centroid, dummies at both row ends.
+# params: name type w l nf ratio (1 to 8) ref_units (default 1), nets
+# {ref NET out NET source NET}. When both unit counts are odd no single row
+# is symmetric, so two rows are drawn, the second the reverse of the first.
+proc pigtail::mirror {params} {
+    set ratio [dict get $params ratio]
+    if {![string is integer -strict $ratio] || $ratio < 1 || $ratio > 8} {
+        error "pigtail: mirror ratio must be 1 to 8, got $ratio"
+    }
+    set ref_units [expr {[dict exists $params ref_units] ? [dict get $params ref_units] : 1}]
+    set out_units [expr {$ratio * $ref_units}]
+    set nets [dict get $params nets]
+    dict set params devices [dict create \
+        R [list g [dict get $nets ref] d [dict get $nets ref] s [dict get $nets source]] \
+        O [list g [dict get $nets ref] d [dict get $nets out] s [dict get $nets source]]]
+    if {$ref_units % 2 == 1 && $out_units % 2 == 1} {
+        set row [interleave $ref_units $out_units]
+        dict set params rows [list "D${row}D" "D[string reverse $row]D"]
+    } else {
+        dict set params rows [list "D[palindrome $ref_units $out_units]D"]
+    }
+    return [matched_array $params]
+}
+
+# Spread r units of R evenly among o units of O
+proc pigtail::interleave {r o} {
+    set total [expr {$r + $o}]
+    set letters [lrepeat $total O]
+    for {set i 0} {$i < $r} {incr i} {
+        lset letters [expr {int(($i + 0.5) * $total / $r)}] R
+    }
+    return [join $letters ""]
+}
+
+# Symmetric row of r R units and o O units, R towards the middle
+proc pigtail::palindrome {r o} {
+    set half [interleave [expr {$r / 2}] [expr {$o / 2}]]
+    if {$r / 2 == 0} {set half [string repeat O [expr {$o / 2}]]}
+    set middle ""
+    if {$r % 2} {set middle R}
+    if {$o % 2} {set middle O}
+    return "${half}${middle}[string reverse $half]"
 }

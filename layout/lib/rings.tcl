@@ -36,6 +36,20 @@ proc pigtail::ring_sides {inner width diffusion contact} {
     }
 }
 
+# Metal3 track down to the ring's Metal1 at (x, y): one column of via1 and
+# via2 cuts over the track's width
+proc pigtail::ring_tap {x y track_w} {
+    set count [expr {max(1, int(($track_w - 0.1) / 0.42))}]
+    set span [expr {($count - 1) * 0.42}]
+    set half [expr {max(0.2, $span / 2.0 + 0.15)}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y - $half}] [expr {$x + 0.2}] [expr {$y + $half}]
+    for {set i 0} {$i < $count} {incr i} {
+        set yc [expr {$y - $span / 2.0 + $i * 0.42}]
+        via via1 $x $yc
+        via via2 $x $yc
+    }
+}
+
 # Port label on the middle of the bottom side
 proc pigtail::ring_label {inner width net} {
     lassign $inner x1 y1 x2 y2
@@ -58,6 +72,14 @@ proc pigtail::guard_ring {params} {
         draw_substrate_ring [list $x1 $y1 $x2 $y2] $width $net
     } else {
         draw_nwell_ring [list $x1 $y1 $x2 $y2] $width $net
+    }
+
+    # Drop each track of the ring's net to both vertical sides
+    foreach tap [cellname list property $name pigtail_ring_taps] {
+        lassign $tap centre track_w
+        foreach x [list [expr {$x1 - $width / 2.0}] [expr {$x2 + $width / 2.0}]] {
+            ring_tap $x $centre $track_w
+        }
     }
     select clear
     return $name
