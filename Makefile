@@ -27,16 +27,16 @@ schematics: $(SCHEMATICS)
 # Draw one cell with the library
 build/gds/%.gds: layout/cells/%.tcl $(LIBRARY)
 	@mkdir -p $(@D)
-	PIGTAIL_CELL=$* PIGTAIL_OUT=$(@D) $(MAGIC) layout/build.tcl > build/gds/$*.build.log 2>&1 < /dev/null \
+	@PIGTAIL_CELL=$* PIGTAIL_OUT=$(@D) $(MAGIC) layout/build.tcl > build/gds/$*.build.log 2>&1 < /dev/null \
 		|| { cat build/gds/$*.build.log; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; cat build/gds/$*.build.log; exit 1; }
-	$(PYTHON) layout/post_gds.py $@
+	@$(PYTHON) layout/post_gds.py $@
 	@echo "layout: $@"
 
 # Write one schematic from the size table
 build/schematic/%.spice: schematic/%.tcl schematic/netlist.tcl sizing/sizes.tcl
 	@mkdir -p $(@D)
-	tclsh $< > $@.tmp && mv $@.tmp $@
+	@tclsh $< > $@.tmp && mv $@.tmp $@
 	@echo "schematic: $@"
 
 # Sign off what was built

@@ -1,4 +1,4 @@
-# Extracted netlist reading and drain capacitance by hand
+# Extracted netlist reading and drain capacitance from drawn sizes
 # Source this file; it defines the namespace extracted.
 
 namespace eval extracted {

@@ -49,7 +49,7 @@ foreach {bench cell pins} {quad quad_core {outn outp in vref} pair pair_load {ou
 }
 
 # Drain capacitance of the quad against the drawn areas and perimeters
-puts "quad: drain capacitance by hand from the extracted areas, perimeters and wiring"
+puts "quad: drain capacitance from the extracted areas, perimeters and wiring"
 set netlist [extracted::read build/extracted/quad_core.spice quad_core]
 set vr [expr {0.54 * 1.2}]
 set hand_a [dict get [extracted::drain_cap $netlist outn $vr] total_ff]

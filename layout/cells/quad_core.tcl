@@ -1,13 +1,7 @@
 # Cell quad_core: M4 and M6 of one balun
-set m4 [dict get $sizes m4]
-set m6 [dict get $sizes m6]
-foreach key {type w l nf units} {
-    if {[dict get $m4 $key] ne [dict get $m6 $key]} {
-        error "quad_core: M4 and M6 differ in $key"
-    }
-}
+set unit [pigtail::common_unit $sizes {m4 m6} {type w l nf units}]
 
-pigtail::quad [dict merge $m4 {
+pigtail::quad [dict merge $unit {
     name quad_core
     nets {
         A {g in   d outn s s}

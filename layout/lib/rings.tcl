@@ -85,29 +85,24 @@ proc pigtail::guard_ring {params} {
     return $name
 }
 
-# Substrate guard ring as a cell of its own.
-# params: name, box {x1 y1 x2 y2} (um, the ring's inside), optional ring_w
-# and net (default vss).
-proc pigtail::ring_sub {params} {
+# Guard ring as a cell of its own: kind sub (ptap, net vss by default) or
+# nwell (ntap in n-well, net vdd by default).
+# params: name, kind, box {x1 y1 x2 y2} (um, the ring's inside), optional
+# ring_w and net.
+proc pigtail::ring {params} {
     set params [with_defaults $params]
-    set net [expr {[dict exists $params net] ? [dict get $params net] : "vss"}]
+    set kind [dict get $params kind]
+    if {$kind ni {sub nwell}} {error "pigtail: ring kind must be sub or nwell, got $kind"}
+    set net [expr {$kind eq "sub" ? "vss" : "vdd"}]
+    if {[dict exists $params net]} {set net [dict get $params net]}
     lassign [dict get $params box] x1 y1 x2 y2
-    if {$x2 <= $x1 || $y2 <= $y1} {error "pigtail: ring_sub box [dict get $params box] is empty"}
+    if {$x2 <= $x1 || $y2 <= $y1} {error "pigtail: ring box [dict get $params box] is empty"}
     new_cell [dict get $params name]
-    draw_substrate_ring [dict get $params box] [dict get $params ring_w] $net
-    select clear
-    return [dict get $params name]
-}
-
-# N-well guard ring as a cell of its own, with the n-well over its inside.
-# params: name, box {x1 y1 x2 y2}, optional ring_w and net (default vdd).
-proc pigtail::ring_nwell {params} {
-    set params [with_defaults $params]
-    set net [expr {[dict exists $params net] ? [dict get $params net] : "vdd"}]
-    lassign [dict get $params box] x1 y1 x2 y2
-    if {$x2 <= $x1 || $y2 <= $y1} {error "pigtail: ring_nwell box [dict get $params box] is empty"}
-    new_cell [dict get $params name]
-    draw_nwell_ring [dict get $params box] [dict get $params ring_w] $net
+    if {$kind eq "sub"} {
+        draw_substrate_ring [dict get $params box] [dict get $params ring_w] $net
+    } else {
+        draw_nwell_ring [dict get $params box] [dict get $params ring_w] $net
+    }
     select clear
     return [dict get $params name]
 }

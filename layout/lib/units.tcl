@@ -82,3 +82,17 @@ proc pigtail::place_row {params row y0 flip row_index} {
     }
     return $placed
 }
+
+# Size-table entries of devices drawn from one unit: the first entry, once
+# every listed key agrees
+proc pigtail::common_unit {sizes devices {keys {type w l nf}}} {
+    set first [dict get $sizes [lindex $devices 0]]
+    foreach device [lrange $devices 1 end] {
+        foreach key $keys {
+            if {[dict get $sizes $device $key] ne [dict get $first $key]} {
+                error "pigtail: [lindex $devices 0] and $device differ in $key"
+            }
+        }
+    }
+    return $first
+}

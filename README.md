@@ -25,7 +25,8 @@ The library lives in `layout/lib/` as the Tcl package `pigtail`, which Magic loa
 |---|---|
 | `pigtail::cc_pair` | devices A and B in ABBA order, one tied-off dummy at each row end, shared or separate sources, inside a substrate ring |
 | `pigtail::quad` | two devices, each split into halves on the diagonals (A B over B A), with dummies and a substrate ring |
-| `pigtail::ring_sub` | a closed ptap ring on Metal1 around a given box, contacted on every side, labelled `vss` |
+| `pigtail::ring` | a closed ptap ring (substrate) or ntap ring in n-well on Metal1 around a given box, contacted on every side, labelled `vss` or `vdd` |
+| `pigtail::guard_ring` | the ring of a cell drawn by the generators above, where the generator left room for it, tied to the cell's tracks of the same net |
 
 Each row of units has its own source track group below it and its own gate and drain group above it, on Metal3. Gate and drain tracks are ordered as gate A, drain A, drain B, gate B, so each drain sees its own gate on one side and the other drain on the other. Every vertical wire spans its whole group, so all units of a device see the same wire lengths and crossings. Tracks of one net in different groups are joined by Metal4 straps at both ends. Ports are labelled on their track at the cell's centre line.
 
