@@ -22,3 +22,11 @@ proc subckt {name ports body} {
     foreach line $body {puts $line}
     puts ".ends $name"
 }
+
+# One unit rppd bar of the size table, in the form of the kit's symbol
+proc rppd {name plus minus bulk device} {
+    global sizes
+    set size [dict get $sizes $device]
+    return [format "X%s %s %s %s rppd w=%ge-6 l=%ge-6 m=1 b=0" \
+        $name $plus $minus $bulk [dict get $size w] [dict get $size l]]
+}

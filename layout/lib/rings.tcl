@@ -75,7 +75,11 @@ proc pigtail::guard_ring {params} {
     }
 
     # Drop each track of the ring's net to both vertical sides
-    foreach tap [cellname list property $name pigtail_ring_taps] {
+    set taps {}
+    foreach pair [cellname list property $name] {
+        if {[lindex $pair 0] eq "pigtail_ring_taps"} {set taps [lindex $pair 1]}
+    }
+    foreach tap $taps {
         lassign $tap centre track_w
         foreach x [list [expr {$x1 - $width / 2.0}] [expr {$x2 + $width / 2.0}]] {
             ring_tap $x $centre $track_w
