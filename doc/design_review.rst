@@ -172,11 +172,11 @@ change goes through the same review before you build on it.
        ``plan:sizing:balance_equations``, and the tile's faults check as
        ``vva:faults:*``.
 
-So far only the first primitives of the generator library exist, namely the
-cross-coupled quad, the common-centroid pair and the substrate ring, with their
-layout benches. When the test or run of a finding lands, you update that
-finding's row in this table to say so. Its pending row leaves
-``signoff/pending`` only then.
+So far the generator library has its common-centroid pair, cross-coupled quad,
+ratioed mirror, rppd string and both guard rings, with their layout benches.
+None of the tile's blocks is drawn yet. When the test or run of a finding
+lands, you update that finding's row in this table to say so. Its pending row
+leaves ``signoff/pending`` only then.
 
 Second review
 -------------
@@ -204,10 +204,12 @@ the part's pending row until the part lands with a bench that shows it.
      - The headroom, current and bandwidth budgets are closed at ss and ff at
        both -40 C and 85 C, and at 1.14 V, and a make target runs the tile
        benches at these crossings outside CI.
-     - One NMOS (10 um by 0.5 um) with an ideal 2.5 kohm source resistor at
-       0.7 V gate: 99.6 uA at tt and 27 C, 81.3 uA at ss and -40 C (90.9 uA at
-       ss and 85 C), 116.0 uA at ff and 85 C (107.8 uA at ff and -40 C). The
-       case holds in direction, with about a fifth rather than a third.
+     - ``tclsh sizing/crossings_probe.tcl`` (2026-12-22): one NMOS (10 um
+       by 0.5 um) over an rppd source resistor (2.38 kohm at tt), gate at
+       0.583 of ``vdd``. It draws 103.2 uA at tt and 27 C, 87.6 uA at ss and
+       85 C, but 79.1 uA at ss and -40 C and 69.9 uA there at 1.14 V, a third
+       less. At ff it draws 121.7 uA at -40 C and 128.4 uA at 85 C. The case
+       holds.
      - Not built yet, ``plan:run:crossings`` and ``plan:cell:bias``.
    * - S2
      - Far from the null the square law asks the detector for hundreds of

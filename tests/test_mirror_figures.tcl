@@ -59,4 +59,19 @@ foreach name {tail bias} reference {250e-6 125e-6} sign {1 -1} {
     verdict [expr {abs($shift - $sign * 1.0) < 0.05}] ${name}_error_known \
         "(shift [format %.3f $shift] %, expected [expr {$sign * 1.0}] %)"
 }
+
+# Tail ratio with the output held at the tail node of the balun rather than
+# at the reference's voltage. 0.24 V is the top of the tail-node range that
+# the design review's first finding works out; the sizing study will replace it.
+set tail_node 0.24
+set holder "Etail tail_out 0 tail_ref 0 1"
+if {[string first $holder $bench_text] < 0} {
+    verdict 0 tail_ratio_at_tail_node "(bench/mirror.sp has no line '$holder' to move)"
+} else {
+    set edits [list $holder "Etail tail_out 0 tail_node 0 1\nVtail_node tail_node 0 $tail_node"]
+    set run [bench_run $work/tail_node $edits]
+    set error [dict get $run tail_error_pct]
+    verdict [expr {abs($error) <= 1.0}] tail_ratio_at_tail_node \
+        "(tail output at $tail_node V: error [format %.2f $error] %, limit 1 %)"
+}
 exit $status

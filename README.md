@@ -25,6 +25,8 @@ The library lives in `layout/lib/` as the Tcl package `pigtail`, which Magic loa
 |---|---|
 | `pigtail::cc_pair` | devices A and B in ABBA order, one tied-off dummy at each row end, shared or separate sources, inside a substrate ring |
 | `pigtail::quad` | two devices, each split into halves on the diagonals (A B over B A), with dummies and a substrate ring |
+| `pigtail::mirror` | a reference and an output of 1 to 8 times its units, interleaved about one centroid, dummies at both row ends; NMOS in a substrate ring, PMOS in an n-well ring |
+| `pigtail::rppd_string` | unit rppd bars in a row with a dummy bar at each end, as a plain string with taps or as the legs of an R-2R ladder, inside a substrate ring |
 | `pigtail::ring` | a closed ptap ring (substrate) or ntap ring in n-well on Metal1 around a given box, contacted on every side, labelled `vss` or `vdd` |
 | `pigtail::guard_ring` | the ring of a cell drawn by the generators above, where the generator left room for it, tied to the cell's tracks of the same net |
 
@@ -39,7 +41,15 @@ A cell is built by a script in `layout/cells/` that reads its sizes from `sizing
 | `quad_core` | M4 and M6 of one balun, 96 um each, shared source `s` | 2.6 uV | 0.58 % |
 | `pair_load` | the two active-inductor loads, 40 um each, sources at the outputs | 85 uV | 0.53 % |
 
+| Cell | Contents | Figure | Worst | Limit |
+|---|---|---|---|---|
+| `mirror_tail` | tail mirror of a bias cell, M9 to M8 at 1:8, L 1 um | ratio error, output at the reference's voltage | 0.53 % | 1 % |
+| `mirror_bias_p` | PMOS mirror of a bias cell, 1:2, in an n-well ring | ratio error, output at the reference's voltage | 0.02 % | 1 % |
+| `rppd_string` | the five R-2R legs of the trim DAC, one bar a 2R leg | INL against the line through codes 0 and 31 | 0.0006 LSB | 0.25 LSB |
+
 The figures are the worst of tt, ss and ff from `signoff run signoff/primitives.toml` on 2026-12-22, on netlists extracted with R and C. The pair's offset comes from the source track, where the outer A units sit farther from the `vdd` port than the inner B units.
+
+The mirror bench holds each output at its reference's voltage. In the balun the tail mirror's output sits at the tail node, near 0.24 V, and there its ratio is off by 10.9 % at tt (the own test `tail_ratio_at_tail_node`, a listed miss in `signoff/pending`). The cap_cmim array and its ratio figure are not built yet.
 
 ## Folders
 
@@ -48,7 +58,7 @@ The figures are the worst of tt, ss and ff from `signoff run signoff/primitives.
 | `layout/lib/` | the generator library |
 | `layout/cells/` | one build script for each cell |
 | `schematic/` | schematic scripts, one subcircuit each |
-| `sizing/` | the size table, the first gm/ID sweep and the ngspice helpers |
+| `sizing/` | the size table, the first gm/ID sweep, the ngspice helpers and the crossing probe of a V-to-I device |
 | `bench/` | ngspice decks that signoff runs |
 | `check/` | own checks: GDS XOR and extracted-netlist reading |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
