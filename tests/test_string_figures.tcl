@@ -141,7 +141,7 @@ verdict [expr {[kit_param $sample res_typ rsh_rppd] == 260.0}] kit_param_section
 verdict [fails {kit_param $sample res_wcs rsh_rppd}] kit_param_missing ""
 verdict [fails {kit_param ".LIB res_typ\n.param rsh_rppd = abc\n.ENDL" res_typ rsh_rppd}] kit_param_garbled ""
 
-# Unit resistance by hand from the kit's sheet resistance and the size table
+# Calculate the unit resistance from the kit's sheet resistance and the size table
 set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 set rsh [kit_param [spice::read_file $kit/cornerRES.lib] res_typ rsh_rppd]
 set models [spice::read_file $kit/resistors_mod.lib]
