@@ -1,22 +1,34 @@
-* Mirror ratio of the tail and bias mirrors
-* Each output is held at its reference's voltage, so that only the layout
-* separates the two sides. The drawn ratios are those of sizing/sizes.tcl;
-* tests/test_mirror_figures.tcl fails when they differ.
+* Mirror ratio of the tail and bias mirrors at the tile's operating point
+* The bias mirror feeds the tail mirror's diode, as in the bias cell. The
+* tail mirror's output is the tail node of quad_core, whose gates sit at the
+* input common mode and drains at the output common mode. Baux stands in for
+* the auxiliary pair M5 and M7, which shares the tail node and the gate
+* voltages and takes aux_share of the tail current (0.8 of 2 mA in
+* sizing/sizes.tcl), so that M4 and M6 carry their own 0.6 mA each.
+* tests/test_mirror_figures.tcl fails when the drawn ratios differ from
+* the size table.
 
 .param tail_ratio = 8
-.param tail_ref = 250u
 .param bias_ratio = 2
 .param bias_ref = 125u
+.param vcm_in = {0.625 * vdd}
+.param vcm_out = {0.54 * vdd}
+.param aux_share = 0.4
 
-Xtail tail_ref tail_out vss mirror_tail
 Xbias bias_ref bias_out vdd mirror_bias_p
+Vbias_meter bias_out tail_ref 0
+Xtail tail_ref tail_out vss mirror_tail
+Vtail_meter tail_node tail_out 0
+Xquad outn outp in vref tail_node vss quad_core
 
 Vss vss 0 0
 Vdd vdd 0 {vdd}
-Itail vdd tail_ref {tail_ref}
-Etail tail_out 0 tail_ref 0 1
 Ibias bias_ref 0 {bias_ref}
-Ebias bias_out 0 bias_ref 0 1
+Vin in 0 {vcm_in}
+Vref vref 0 {vcm_in}
+Vouta outn 0 {vcm_out}
+Voutb outp 0 {vcm_out}
+Baux vdd tail_node I = {aux_share / (1 - aux_share)} * (-i(vouta) - i(voutb))
 
 * Carry the drawn ratios into the control block
 Vtail_ratio tail_ratio 0 {tail_ratio}
@@ -24,14 +36,19 @@ Vbias_ratio bias_ratio 0 {bias_ratio}
 
 .control
 op
-let tail_gain = abs(i(etail)) / (@itail[dc])
-let bias_gain = abs(i(ebias)) / (@ibias[dc])
+print all > nodes.txt
+
+* ratio of each mirror from its measured input and output
+let tail_gain = i(vtail_meter) / i(vbias_meter)
+let bias_gain = i(vbias_meter) / (@ibias[dc])
 let tail_error_pct = (tail_gain / v(tail_ratio) - 1) * 100
 let bias_error_pct = (bias_gain / v(bias_ratio) - 1) * 100
 let ratio_error_pct = abs(tail_error_pct)
 print ratio_error_pct
 let ratio_error_pct = abs(bias_error_pct)
 print ratio_error_pct
-print tail_gain bias_gain tail_error_pct bias_error_pct
+let tail_node_v = v(tail_node)
+let tail_gate_v = v(tail_ref)
+print tail_gain bias_gain tail_error_pct bias_error_pct tail_node_v tail_gate_v
 .endc
 .end

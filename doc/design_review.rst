@@ -174,6 +174,7 @@ change goes through the same review before you build on it.
 
 So far the generator library has its common-centroid pair, cross-coupled quad,
 ratioed mirror, rppd string and both guard rings, with their layout benches.
+The cap_cmim array is not built yet.
 None of the tile's blocks is drawn yet. When the test or run of a finding
 lands, you update that finding's row in this table to say so. Its pending row
 leaves ``signoff/pending`` only then.
@@ -241,3 +242,129 @@ the part's pending row until the part lands with a bench that shows it.
        comparisons made after that.
      - None, the FSM is not written.
      - Not built yet, ``plan:rtl:sign_sign_fsm`` and ``plan:test:fsm_icarus``.
+
+Review of the library
+---------------------
+
+The landed library, its benches and its own tests were reviewed in turn.
+Each case below was shown by a run on the extracted test cells at tt unless
+stated. The figures after each fix are from ``signoff run
+signoff/primitives.toml`` on 2026-12-22 unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - The mirror bench held the tail mirror's output at its diode's voltage
+       (about 0.5 V), but in the tile M8's drain is the quad's tail node. Held
+       at 0.22 V the tail mirror delivered 13.3 % less than its drawn ratio at
+       tt. The bias mirror was also held at its own diode's voltage, not at
+       M9's gate.
+     - High
+     - ``bench/mirror.sp`` now measures each mirror where the tile uses it.
+       The bias mirror feeds M9's diode, and the tail mirror's output is the
+       tail node of ``quad_core`` at the input and output common modes, with a
+       stand-in for the auxiliary pair's share of the tail current. The sizing
+       study holds its R1 budget at this tail node, not at the diode voltage.
+     - Row ``mirror_ratio_error``, and the own tests
+       ``tail_ratio_at_tail_node`` and ``tail_node_range``.
+     - Not met, listed. The tail node sits at 0.230, 0.216 and 0.243 V at
+       tt, ss and ff, where the tail mirror is off by -10.4, -15.6 and
+       -8.2 %. The bias mirror is off by -0.50, -1.09 and +0.09 %. The row
+       ``primitives:spec:mirror_ratio_error`` stays open until the sizing
+       study (``plan:sizing:op_sweeps``) resizes M8, M9 and the bias mirror.
+   * - L2
+     - In ``mirror_tail`` the whole 2.25 mA left through the source track and
+       reached the ``vss`` port on the guard ring through one via1 and one
+       via2 cut at each end. The sources sat up to 23.5 mV above the pin,
+       which took that much of M8's headroom, and the ratio depended on the
+       pin a router would pick. The sources of ``mirror_bias_p`` sat up to
+       4.7 mV below ``vdd``. Both figures are from the new mirror bench on
+       the cells of commit cc7d04c at tt.
+     - High
+     - ``guard_ring`` labels the ring only when no track of its net carries
+       current, so the supply port sits on the source track. A mirror's source
+       track is 2 um wide, and every source column has a via1 cut every
+       0.42 um along the finger and a column of via2 cuts across the track.
+     - Own row ``mirror_source_drop`` (at most 2 mV), fed by
+       ``check/source_drop.py``, which ``tests/test_source_drop.tcl`` holds
+       against a hand calculation and bad inputs. The fault
+       ``ring_port_label`` puts the port back on the ring and must fail that
+       row.
+     - Fixed. The largest drop is 1.09 mV in ``mirror_tail`` (ff) and
+       0.31 mV in ``mirror_bias_p``. With the fault applied, ``signoff sim
+       signoff/primitives.toml mirror --corner tt`` on a patched copy gave
+       7.6 mV.
+   * - L3
+     - ``pair_load`` had an offset of 52 to 85 uV. Each output track had its
+       port on the centre line, so the outer A units sat 1.5 unit pitches
+       from their port and the inner B units 0.5. The README blamed the
+       ``vdd`` track.
+     - Medium
+     - ``cc_pair`` moves each drain port along its track until both devices
+       see the same mean resistance to it. The balance counts the risers as
+       well, because the B drain track lies one pitch farther from the row,
+       which alone gives about -23 uV. Wider output tracks were tried first
+       and only traded one term for the other (-18 uV at 1.2 um, -58 uV at
+       2 um). The README is corrected.
+     - Row ``pair_offset`` and the own tests ``pair_offset_known_a`` and
+       ``pair_offset_known_b``.
+     - Fixed. The offset is 3.0 uV at worst (ff), against 70 uV at tt with
+       both ports on the centre line after the L2 changes (``signoff sim
+       signoff/primitives.toml pair --corner tt``).
+   * - L4
+     - The generators drew the wrong cell when sizes changed. With M4 and M6
+       at 3 units the quad drew 2 units each. With M8 at 3 units the mirror
+       drew both devices twice and LVS failed. The cell scripts divided unit
+       counts as integers, so 6 output units over 4 would draw a ratio of 1.
+     - High
+     - Every generator refuses a size that it cannot draw exactly, with an
+       error naming the generator, the parameter and the value. The mirror
+       takes both unit counts and refuses two odd counts and a ratio that is
+       not whole or above 8. Unit widths below 0.3 um are refused, since the
+       kit's generator then widens the diffusion and moves the contacts. The
+       schematic scripts refuse a unit or finger count that is not whole.
+     - ``tests/test_refusals.sh``, 36 cases, each limit next to a drawable
+       neighbour.
+     - Fixed. Units 0.30 to 0.40 um wide are drawn exactly but fail the
+       kit's Metal1 area and spacing rules (a probe on a two-finger quad), and
+       no test cell uses them. This is not mended yet.
+   * - L5
+     - ``tests/run`` skipped a test script that was not executable, passed
+       when no script ran, and accepted a crash of a whole script once any
+       listed miss named it.
+     - High
+     - A script that is not executable fails, a run with no script fails, a
+       non-zero exit counts only when that script printed a listed-miss FAIL,
+       and every script must end with ``CASES n`` giving its case count.
+     - ``tests/test_runner.sh``, 14 cases on made-up scripts.
+     - Fixed.
+   * - L6
+     - The own tests compared ``offset_signed_uv``, ``tail_error_pct`` and
+       ``bias_error_pct`` in their known cases, but signoff judges
+       ``offset_uv`` and ``ratio_error_pct``. Halving either judged figure in
+       its bench left the own tests passing.
+     - Medium
+     - Each known case also compares the judged figure: ``offset_uv`` in the
+       quad and pair, and each printed ``ratio_error_pct`` of the mirror bench,
+       tail first and bias second.
+     - ``tests/test_bench_figures.tcl`` and ``tests/test_mirror_figures.tcl``.
+     - Fixed. Halving ``offset_uv`` in both offset benches, or
+       ``ratio_error_pct`` in the mirror bench, fails four and two cases.
+   * - L7
+     - The README listed cap_cmim arrays, which are not built, and left the
+       mirror and the rppd string out of its tables. This document said that
+       only the pair, the quad and the substrate ring existed. The currents of
+       row S1 named no deck and did not reproduce.
+     - Medium
+     - Both documents describe what is built. Row S1 carries the figures of
+       the committed probe ``sizing/crossings_probe.tcl``.
+     - Reading both documents against the repository.
+     - Fixed.

@@ -9,6 +9,11 @@ source [file join $root sizing sizes.tcl]
 proc mos {name drain gate source bulk device} {
     global sizes
     set size [dict get $sizes $device]
+    foreach key {nf units} {
+        if {![regexp {^[1-9][0-9]*$} [dict get $size $key]]} {
+            error "schematic: $device $key must be a whole number of 1 or more, got '[dict get $size $key]'"
+        }
+    }
     set model [dict get {nmos sg13_lv_nmos pmos sg13_lv_pmos} [dict get $size type]]
     set fingers [expr {[dict get $size nf] * [dict get $size units]}]
     set width [expr {[dict get $size w] * $fingers}]

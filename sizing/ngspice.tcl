@@ -16,9 +16,10 @@ proc spice::models {corner} {
 }
 
 # Run one deck in its own folder and return the figures it printed as a
-# dict. Any error line, a non-zero exit or a missing figure stops the
+# dict. Names in repeated may be printed more than once and come back as a
+# list. Any error line, a non-zero exit or a missing figure stops the
 # caller with an error; the log stays in the folder.
-proc spice::run {folder deck figures} {
+proc spice::run {folder deck figures {repeated {}}} {
     global env
     file delete -force $folder
     file mkdir $folder
@@ -44,26 +45,31 @@ proc spice::run {folder deck figures} {
             error "ngspice error in $folder: $line"
         }
     }
-    return [parse_figures $log $figures $folder]
+    return [parse_figures $log $figures $folder $repeated]
 }
 
-# Pick "name = number" lines for the names asked for; each must appear once
-proc spice::parse_figures {log figures where} {
+# Pick "name = number" lines for the names asked for; each must appear
+# once, or at least once when it is listed in repeated
+proc spice::parse_figures {log figures where {repeated {}}} {
     set result [dict create]
     foreach line [split $log \n] {
         if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
             continue
         }
-        if {[lsearch -exact $figures $name] < 0} continue
-        if {![string is double -strict $value]} {
+        if {$name ni $figures && $name ni $repeated} continue
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
             error "figure $name in $where is not a number: $value"
+        }
+        if {$name in $repeated} {
+            dict lappend result $name $value
+            continue
         }
         if {[dict exists $result $name]} {
             error "figure $name is printed twice in $where"
         }
         dict set result $name $value
     }
-    foreach name $figures {
+    foreach name [concat $figures $repeated] {
         if {![dict exists $result $name]} {
             error "figure $name is missing in $where"
         }

@@ -7,11 +7,19 @@ source check/extracted.tcl
 
 set work build/tests/bench_figures
 set status 0
+set count 0
 
 proc verdict {ok name detail} {
-    global status
+    global status count
+    incr count
     puts "[expr {$ok ? "PASS" : "FAIL"}] $name $detail"
     if {!$ok} {set status 1}
+}
+
+proc finish {} {
+    global status count
+    puts "CASES $count"
+    exit $status
 }
 
 # Run a bench on an extracted cell at tt, with an edit of its text
@@ -24,8 +32,8 @@ proc bench_run {bench cell folder {edits {}}} {
 # Extract both cells as signoff does
 puts "extracting quad_core and pair_load"
 if {[catch {exec signoff extract signoff/primitives.toml quad_core pair_load 2>@1} message]} {
-    puts "FAIL extraction $message"
-    exit 1
+    verdict 0 extraction $message
+    finish
 }
 
 # Offset: a copy with a known gate offset on one side
@@ -45,6 +53,11 @@ foreach {bench cell pins} {quad quad_core {outn outp in vref} pair pair_load {ou
         set measured [dict get $run offset_signed_uv]
         verdict [extracted::agrees [expr {$measured - $base_uv}] [expr {$sign * $known_uv}] 0.05] \
             ${bench}_offset_known_$side "(measured [format %.1f $measured] uV, expected [format %.1f $expected] uV)"
+
+        # Judged magnitude in the same run
+        set judged [dict get $run offset_uv]
+        verdict [extracted::agrees $judged [expr {abs($expected)}] 0.05] \
+            ${bench}_offset_uv_known_$side "(judged offset_uv [format %.1f $judged] uV, expected [format %.1f [expr {abs($expected)}]] uV)"
     }
 }
 
@@ -74,4 +87,4 @@ foreach side {a b} net {outn outp} {
         quad_cd_mismatch_known_$side \
         "(bench [format %.2f [dict get $run cd_mismatch_pct]] %, hand [format %.2f $hand_pct] %, larger side $larger)"
 }
-exit $status
+finish

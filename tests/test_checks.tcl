@@ -6,10 +6,12 @@ source sizing/ngspice.tcl
 source check/extracted.tcl
 
 set status 0
+set count 0
 set cases tests/cases/checks
 
 proc expect {name ok} {
-    global status
+    global status count
+    incr count
     puts "[expr {$ok ? "PASS" : "FAIL"}] $name"
     if {!$ok} {set status 1}
 }
@@ -25,6 +27,12 @@ expect figures_read [expr {[dict get [spice::parse_figures $log {offset_uv cd_mi
 expect figures_missing [fails {spice::parse_figures $log {offset_uv cd_a_ff} log}]
 expect figures_garbled [fails {spice::parse_figures "offset_uv = nan(0x1)\n" {offset_uv} log}]
 expect figures_twice [fails {spice::parse_figures "offset_uv = 1\noffset_uv = 2\n" {offset_uv} log}]
+set twice [spice::parse_figures "ratio_error_pct = 2\nratio_error_pct = 1\n" {} log ratio_error_pct]
+expect figures_repeated_in_order [expr {[dict get $twice ratio_error_pct] eq {2 1}}]
+expect figures_repeated_missing [fails {spice::parse_figures "offset_uv = 1\n" {offset_uv} log ratio_error_pct}]
+expect figures_nan [fails {spice::parse_figures "offset_uv = nan\n" {offset_uv} log}]
+expect figures_infinite [fails {spice::parse_figures "offset_uv = -inf\n" {offset_uv} log}]
+expect figures_repeated_garbled [fails {spice::parse_figures "ratio_error_pct = 1\nratio_error_pct = nan\n" {} log ratio_error_pct}]
 
 # Extracted netlists
 set netlist [extracted::read $cases/good.spice pairnet]
@@ -49,4 +57,5 @@ expect agrees_inside_low [extracted::agrees 70.1 100 0.3]
 expect agrees_past_low [expr {![extracted::agrees 69.9 100 0.3]}]
 expect agrees_sign [expr {![extracted::agrees -100 100 0.3]}]
 expect agrees_garbled [fails {extracted::agrees abc 100 0.3}]
+puts "CASES $count"
 exit $status

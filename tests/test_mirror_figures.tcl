@@ -7,71 +7,103 @@ source sizing/sizes.tcl
 
 set work build/tests/mirror_figures
 set status 0
-set figures {tail_gain bias_gain tail_error_pct bias_error_pct}
+set count 0
+set figures {tail_gain bias_gain tail_error_pct bias_error_pct tail_node_v}
+set cells {mirror_tail mirror_bias_p quad_core}
 
 proc verdict {ok name detail} {
-    global status
+    global status count
+    incr count
     puts "[expr {$ok ? "PASS" : "FAIL"}] $name $detail"
     if {!$ok} {set status 1}
 }
 
+proc finish {} {
+    global status count
+    puts "CASES $count"
+    exit $status
+}
+
 # Run the mirror bench on the extracted cells at tt, with an edit of its text
 proc bench_run {folder {edits {}}} {
-    global figures
-    set header [join [list [spice::models tt] ".param vdd=1.2" \
-        ".include [file normalize build/extracted/mirror_tail.spice]" \
-        ".include [file normalize build/extracted/mirror_bias_p.spice]"] \n]
-    set deck [string map $edits [spice::wrap_bench bench/mirror.sp $header]]
-    return [spice::run $folder $deck $figures]
+    global figures cells
+    set lines [list [spice::models tt] ".param vdd=1.2"]
+    foreach cell $cells {
+        lappend lines ".include [file normalize build/extracted/$cell.spice]"
+    }
+    set bench [spice::wrap_bench bench/mirror.sp [join $lines \n]]
+    foreach {old new} $edits {
+        if {[string first $old $bench] < 0} {error "bench/mirror.sp has no line '$old' to edit"}
+    }
+    set deck [string map $edits $bench]
+    return [spice::run $folder $deck $figures ratio_error_pct]
 }
 
 # Drawn ratios in the bench and in the size table
 set bench_text [spice::read_file bench/mirror.sp]
 foreach {name output reference} {tail m8 m9 bias m13 m12} {
-    set drawn [expr {[dict get $sizes $output units] / [dict get $sizes $reference units]}]
+    set drawn [expr {double([dict get $sizes $output units]) / [dict get $sizes $reference units]}]
     set found [regexp "\\.param ${name}_ratio = (\\d+)" $bench_text -> written]
     verdict [expr {$found && $written == $drawn}] ${name}_ratio_in_bench "(bench [expr {$found ? $written : "none"}], size table $drawn)"
     set ratio($name) $drawn
 }
 
-# Extract both mirrors as signoff does
-puts "extracting mirror_tail and mirror_bias_p"
-if {[catch {exec signoff extract signoff/primitives.toml mirror_tail mirror_bias_p 2>@1} message]} {
-    puts "FAIL extraction $message"
-    exit 1
+# Extract the cells as signoff does
+puts "extracting $cells"
+if {[catch {exec signoff extract signoff/primitives.toml {*}$cells 2>@1} message]} {
+    verdict 0 extraction $message
+    finish
 }
 
-# Current gain against the drawn unit counts
-set base [bench_run $work/base]
+# Gain at equal drain voltages against the drawn unit counts: the tail
+# output is held at its diode's voltage in place of the quad
+puts "mirror: tail output held at the reference's voltage"
+set held [list \
+    "Xquad outn outp in vref tail_node vss quad_core" "Ehold tail_node 0 tail_ref 0 1" \
+    "Baux vdd tail_node" "* Baux vdd tail_node"]
+set equal [bench_run $work/equal $held]
 foreach name {tail bias} {
-    set gain [dict get $base ${name}_gain]
+    set gain [dict get $equal ${name}_gain]
     verdict [expr {abs($gain / $ratio($name) - 1) < 0.05}] ${name}_gain_drawn \
         "(bench [format %.3f $gain], drawn $ratio($name))"
 }
 
-# Error with 1 % of the output current sunk beside each output; the NMOS
-# output then draws more from its holding source, the PMOS output less
-foreach name {tail bias} reference {250e-6 125e-6} sign {1 -1} {
+# Judged figure and error with 1 % of the output current sunk beside each
+# output; the tail meter then carries more, the bias meter less. The same
+# current is fed into the tail node, so that the quad's share stays put.
+puts "mirror: known 1 % currents beside each output"
+set base [bench_run $work/base]
+foreach name {tail bias} index {0 1} output {tail_out bias_out} reference {250e-6 125e-6} sign {1 -1} {
     set extra [expr {0.01 * $ratio($name) * $reference}]
-    set edits [list "Vss vss 0 0" "Vss vss 0 0\nIknown ${name}_out 0 $extra"]
-    set run [bench_run $work/known_$name $edits]
+    set known "Iknown $output 0 $extra"
+    if {$name eq "tail"} {append known "\nIfeed vdd tail_node $extra"}
+    set run [bench_run $work/known_$name [list "Vss vss 0 0" "Vss vss 0 0\n$known"]]
     set shift [expr {[dict get $run ${name}_error_pct] - [dict get $base ${name}_error_pct]}]
     verdict [expr {abs($shift - $sign * 1.0) < 0.05}] ${name}_error_known \
         "(shift [format %.3f $shift] %, expected [expr {$sign * 1.0}] %)"
+    set judged [lindex [dict get $run ratio_error_pct] $index]
+    set expected [expr {abs([dict get $base ${name}_error_pct] + $sign * 1.0)}]
+    verdict [expr {abs($judged - $expected) < 0.05}] ${name}_ratio_error_known \
+        "(judged ratio_error_pct [format %.3f $judged] %, expected [format %.3f $expected] %)"
 }
 
-# Tail ratio with the output held at the tail node of the balun rather than
-# at the reference's voltage. 0.24 V is the top of the tail-node range that
-# the design review's first finding works out; the sizing study will replace it.
-set tail_node 0.24
-set holder "Etail tail_out 0 tail_ref 0 1"
-if {[string first $holder $bench_text] < 0} {
-    verdict 0 tail_ratio_at_tail_node "(bench/mirror.sp has no line '$holder' to move)"
+# Tail node within the range that the quad puts it in
+set tail_node [dict get $base tail_node_v]
+verdict [expr {$tail_node > 0.15 && $tail_node < 0.35}] tail_node_range \
+    "(tail node [format %.3f $tail_node] V)"
+
+# Tail ratio at the tail node, as the bench judges it
+set error [lindex [dict get $base ratio_error_pct] 0]
+verdict [expr {$error <= 1.0}] tail_ratio_at_tail_node \
+    "(tail output at [format %.3f $tail_node] V: error [format %.2f $error] %, limit 1 %)"
+
+# Source drop from the same run, through the bench's own script
+puts "mirror: source drop of the base run"
+set cellfiles [join [lmap cell $cells {file normalize build/extracted/$cell.spice}] ,]
+if {[catch {exec python3 check/source_drop.py --dir=$work/base --deck=deck.sp --cells=$cellfiles xtail:vss xbias:vdd} output]} {
+    verdict 0 source_drop_runs $output
 } else {
-    set edits [list $holder "Etail tail_out 0 tail_node 0 1\nVtail_node tail_node 0 $tail_node"]
-    set run [bench_run $work/tail_node $edits]
-    set error [dict get $run tail_error_pct]
-    verdict [expr {abs($error) <= 1.0}] tail_ratio_at_tail_node \
-        "(tail output at $tail_node V: error [format %.2f $error] %, limit 1 %)"
+    set drops [regexp -all -inline -line {^source_drop_mv = (\S+)$} $output]
+    verdict [expr {[llength $drops] == 4}] source_drop_runs "([string map {\n " "} $output])"
 }
-exit $status
+finish

@@ -7,6 +7,7 @@ python=${PYTHON_EXE:-python3}
 check=check/gds_xor.py
 cases=build/tests/rerun
 failed=0
+count=0
 
 # Start from a fresh case folder
 rm -rf "$cases"
@@ -50,6 +51,7 @@ expect() {
 
 # Report one case
 verdict() {
+    count=$((count + 1))
     if [ "$2" -eq 0 ]; then
         echo "PASS $1"
     else
@@ -97,4 +99,5 @@ verdict no_top_cell $?
 expect 2 "$cases/two_top_cells.gds: 2 top cells" "$cases/base.gds" "$cases/two_top_cells.gds"
 verdict two_top_cells $?
 
+echo "CASES $count"
 exit "$failed"

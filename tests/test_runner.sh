@@ -5,6 +5,7 @@ cd "$(dirname "$0")/.."
 
 work=build/tests/runner
 failed=0
+cases=0
 
 # Write one made-up test script: its lines, then its exit status
 script() {
@@ -19,14 +20,27 @@ script() {
     chmod +x "$folder/test_$name.sh"
 }
 
-# Run the runner on one case folder and compare its exit status
+# Run the runner on one case folder; match its exit status and every pattern
 expect() {
     local case_name=$1 want=$2 folder=$work/$1
+    shift 2
     echo "runner: $case_name (want exit $want)"
     TESTS_DIR=$folder PENDING=$folder/pending tests/run > "$folder.log" 2>&1
     local status=$?
-    sed 's/^/   /' "$folder.log" | grep -E 'failed:|stale|not reported|own tests:'
-    if [ "$status" -eq "$want" ]; then
+    grep -E '^(failed:|own tests:)' "$folder.log" | sed 's/^/   /'
+    local ok=1
+    if [ "$status" -ne "$want" ]; then
+        echo "   got exit $status"
+        ok=0
+    fi
+    for pattern in "$@"; do
+        if ! grep -Eq -- "$pattern" "$folder.log"; then
+            echo "   output lacks /$pattern/"
+            ok=0
+        fi
+    done
+    cases=$((cases + 1))
+    if [ "$ok" -eq 1 ]; then
         echo "PASS $case_name"
     else
         echo "FAIL $case_name (exit $status)"
@@ -37,42 +51,84 @@ expect() {
 rm -rf "$work"
 
 # A clean script passes
-script $work/clean demo 0 "PASS one" "PASS two"
+script $work/clean demo 0 "PASS one" "PASS two" "CASES 2"
 : > $work/clean/pending
-expect clean 0
+expect clean 0 "^own tests: 2 passed, 0 failed, 0 listed misses$"
 
 # An unlisted failing case fails
-script $work/unlisted demo 1 "PASS one" "FAIL two"
+script $work/unlisted demo 1 "PASS one" "FAIL two" "CASES 2"
 : > $work/unlisted/pending
-expect unlisted 1
+expect unlisted 1 "^failed: demo:two$" "^own tests: 1 passed, 1 failed, 0 listed misses$"
 
-# A listed failing case is a miss
-script $work/listed demo 1 "PASS one" "FAIL two"
+# A listed failing case is a miss, and so its script may exit non-zero
+script $work/listed demo 1 "PASS one" "FAIL two" "CASES 2"
 echo "misses:demo:two  reason" > $work/listed/pending
-expect listed 0
+expect listed 0 "^own tests: 1 passed, 0 failed, 1 listed misses$"
 
 # A listed case that passes is a stale row
-script $work/stale demo 0 "PASS one" "PASS two"
+script $work/stale demo 0 "PASS one" "PASS two" "CASES 2"
 echo "misses:demo:two  reason" > $work/stale/pending
-expect stale 1
+expect stale 1 "stale miss: demo:two passes" "^failed: demo:two \(stale miss\)$" \
+    "^own tests: 1 passed, 1 failed, 0 listed misses$"
 
-# A listed case that the script never reports fails, also on a crash
-script $work/unreported demo 1 "PASS one"
+# A listed case that the script never reports fails
+script $work/unreported demo 0 "PASS one" "CASES 1"
 echo "misses:demo:two  reason" > $work/unreported/pending
-expect unreported 1
+expect unreported 1 "^failed: demo:two \(listed, not reported\)$" \
+    "^own tests: 1 passed, 1 failed, 0 listed misses$"
 
-# A non-zero exit with no failing case fails
-script $work/bad_exit demo 3 "PASS one"
+# A non-zero exit with only passing cases fails
+script $work/bad_exit demo 3 "PASS one" "CASES 1"
 : > $work/bad_exit/pending
-expect bad_exit 1
+expect bad_exit 1 "demo exited 3 without a failing case" "^failed: demo \(exit 3\)$" \
+    "^own tests: 1 passed, 1 failed, 0 listed misses$"
+
+# A listed miss of one script does not excuse the exit of another
+script $work/other_exit first 1 "FAIL two" "CASES 1"
+script $work/other_exit second 3 "PASS one" "CASES 1"
+echo "misses:first:two  reason" > $work/other_exit/pending
+expect other_exit 1 "^failed: second \(exit 3\)$" "^own tests: 1 passed, 1 failed, 1 listed misses$"
+
+# A script that crashes after a listed miss fails on its missing CASES line
+script $work/crash demo 1 "PASS one" "FAIL two"
+echo "misses:demo:two  reason" > $work/crash/pending
+expect crash 1 "demo did not end with a line CASES n \(exit 1\)" "^failed: demo \(no CASES line\)$" \
+    "^own tests: 1 passed, 1 failed, 1 listed misses$"
+
+# A CASES line that is not the last line counts as missing
+script $work/cases_early demo 0 "PASS one" "CASES 1" "PASS two"
+: > $work/cases_early/pending
+expect cases_early 1 "^failed: demo \(no CASES line\)$" "^own tests: 2 passed, 1 failed, 0 listed misses$"
+
+# A CASES count that disagrees with the cases printed fails
+script $work/cases_wrong demo 0 "PASS one" "PASS two" "CASES 3"
+: > $work/cases_wrong/pending
+expect cases_wrong 1 "demo ended with CASES 3 but printed 2 cases" "^failed: demo \(CASES 3, 2 printed\)$" \
+    "^own tests: 2 passed, 1 failed, 0 listed misses$"
 
 # A script that reports nothing fails
-script $work/silent demo 0
+script $work/silent demo 0 "CASES 0"
 : > $work/silent/pending
-expect silent 1
+expect silent 1 "demo reported no case \(exit 0\)" "^failed: demo \(no case reported\)$" \
+    "^own tests: 0 passed, 1 failed, 0 listed misses$"
+
+# A script that is not executable fails, named, beside one that runs
+script $work/not_executable demo 0 "PASS one" "CASES 1"
+script $work/not_executable other 0 "PASS one" "CASES 1"
+chmod -x $work/not_executable/test_demo.sh
+: > $work/not_executable/pending
+expect not_executable 1 "test_demo.sh is not an executable file" "^failed: demo \(not executable\)$" \
+    "^own tests: 1 passed, 1 failed, 0 listed misses$"
+
+# An empty tests folder fails
+mkdir -p $work/empty
+: > $work/empty/pending
+expect empty 1 "^failed: no test script ran$" "^own tests: 0 passed, 1 failed, 0 listed misses$"
 
 # A missing pending list fails
-script $work/no_pending demo 0 "PASS one"
-expect no_pending 1
+script $work/no_pending demo 0 "PASS one" "CASES 1"
+expect no_pending 1 "no pending list at $work/no_pending/pending" \
+    "^own tests: 0 passed, 1 failed, 0 listed misses$"
 
+echo "CASES $cases"
 exit $failed

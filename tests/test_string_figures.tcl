@@ -9,6 +9,7 @@ source check/extracted.tcl
 set work build/tests/string_figures
 set cases tests/cases/string
 set status 0
+set count 0
 set figures {inl_lsb inl_signed_max_lsb inl_signed_min_lsb lsb_mv out16_v zero_v}
 set bits 5
 
@@ -17,7 +18,8 @@ set config signoff/primitives.toml
 if {[info exists env(PIGTAIL_STRING_CONFIG)]} {set config $env(PIGTAIL_STRING_CONFIG)}
 
 proc verdict {ok name detail} {
-    global status
+    global status count
+    incr count
     puts "[expr {$ok ? "PASS" : "FAIL"}] $name $detail"
     if {!$ok} {set status 1}
 }
@@ -25,6 +27,13 @@ proc verdict {ok name detail} {
 # True when the script raises an error
 proc fails {script} {
     return [catch {uplevel 1 $script}]
+}
+
+# Close with the count of cases printed
+proc finish {} {
+    global status count
+    puts "CASES $count"
+    exit $status
 }
 
 # Hand calculation
@@ -155,8 +164,8 @@ puts "hand: unit bar [format %.1f $unit_hand] ohm (sheet $rsh ohm, heads [format
 # Extract the cell as signoff does
 puts "extracting rppd_string with $config"
 if {[catch {exec signoff extract $config rppd_string 2>@1} message]} {
-    puts "FAIL extraction $message"
-    exit 1
+    verdict 0 extraction $message
+    finish
 }
 
 # Drawn bars in the extracted netlist: every unit and both dummies
@@ -226,4 +235,4 @@ foreach {leg source fraction} {b4 Bb4 0.02 b0 Bb0 0.10 term Vterm 0.10} {
     verdict [expr {[extracted::agrees $measured $hand 0.05] && $signs_agree}] inl_known_$leg \
         "(bench [format %.4f $measured] LSB from [format %.4f [dict get $run inl_signed_min_lsb]] to [format %.4f [dict get $run inl_signed_max_lsb]], hand [format %.4f $hand] LSB from [format %.4f $hand_low] to [format %.4f $hand_high])"
 }
-exit $status
+finish

@@ -112,7 +112,10 @@ proc pigtail::matched_array {params} {
     set track_left [expr {$inner_left - $ring_w - [dict get $params port_reach]}]
     set track_right [expr {$inner_right + $ring_w + [dict get $params port_reach]}]
 
-    # Draw tracks, with a label on each net's first track at the centre line
+    # Place ports on the centre line, or where balanced nets see equal tracks
+    set port_x [balanced_ports $params $placed_rows $groups $row_y]
+
+    # Draw tracks, with a label on each net's first track
     set labelled {}
     foreach group $groups {
         foreach net [dict get $group nets] centre [dict get $group centres] {
@@ -127,7 +130,8 @@ proc pigtail::matched_array {params} {
             }
             if {[lsearch -exact $labelled $net] < 0} {
                 lappend labelled $net
-                port_label $net metal3 -0.1 $y1 0.1 $y2
+                set x [expr {[dict exists $port_x $net] ? [dict get $port_x $net] : 0.0}]
+                port_label $net metal3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
             }
         }
     }
@@ -188,6 +192,63 @@ proc pigtail::matched_array {params} {
     return $name
 }
 
+# Port positions of the nets listed under balance (drain nets of one row).
+# A unit's current runs up its drain risers and along its net's track to the
+# port, so units far from the port, or under a farther track, sit higher.
+# Each listed net's port is moved off the centre line until the mean drop of
+# its units equals that of the worst listed net with its port on the centre
+# line. Risers count as track of the same sheet resistance, scaled by width.
+proc pigtail::balanced_ports {params placed_rows groups row_y} {
+    set ports [dict create]
+    if {![dict exists $params balance] || [llength $placed_rows] != 1} {
+        return $ports
+    }
+    set devices [dict get $params devices]
+    set risers [expr {[dict get $params nf] / 2 * 0.2}]
+    set drops [dict create]
+    set riser_drop [dict create]
+    foreach net [dict get $params balance] {
+        set positions {}
+        foreach unit [lindex $placed_rows 0] {
+            lassign $unit letter xc is_dummy
+            if {!$is_dummy && [dict get $devices $letter d] eq $net} {lappend positions $xc}
+        }
+        if {[llength $positions] == 0} {error "pigtail: balance net $net has no unit in the row"}
+        foreach group $groups {
+            if {[dict get $group kind] eq "signal" && $net in [dict get $group nets]} {
+                set height [expr {abs([group_centre $group $net] - [lindex $row_y 0])}]
+                dict set riser_drop $net [expr {$height * [dict get $group width] / $risers}]
+            }
+        }
+        dict set ports $net $positions
+        dict set drops $net [expr {[mean_track_drop $positions 0.0] + [dict get $riser_drop $net]}]
+    }
+    set target [tcl::mathfunc::max {*}[dict values $drops]]
+    set reach [tcl::mathfunc::max {*}[lmap unit [lindex $placed_rows 0] {expr {abs([lindex $unit 1])}}]]
+    dict for {net positions} $ports {
+        set x 0.0
+        while {[mean_track_drop $positions $x] + [dict get $riser_drop $net] < $target - 1e-9 && $x < $reach} {
+            set x [expr {$x + 0.005}]
+        }
+        dict set ports $net [snap $x]
+    }
+    return $ports
+}
+
+# Mean drop of units at positions, in units of current times track length,
+# with the port at x0
+proc pigtail::mean_track_drop {positions x0} {
+    set sum 0.0
+    foreach a $positions {
+        foreach b $positions {
+            set da [expr {$a - $x0}]
+            set db [expr {$b - $x0}]
+            if {$da * $db >= 0} {set sum [expr {$sum + min(abs($da), abs($db))}]}
+        }
+    }
+    return [expr {$sum / [llength $positions]}]
+}
+
 # Map a local unit y to the layout, for a unit at origin with or without flip
 proc pigtail::to_global {origin flip y} {
     return [expr {$flip ? $origin - $y : $origin + $y}]
@@ -228,7 +289,20 @@ proc pigtail::route_unit {geo xc origin flip nets signal source} {
             via via1 $x [to_global $origin $flip $source_via]
             rect metal2 [expr {$x - 0.145}] [to_global $origin $flip [expr {$source_via + 0.105}]] \
                 [expr {$x + 0.145}] $source_far
-            via via2 $x $source_centre
+            via_column via2 $x $source_centre [dict get $source width]
+
+            # source column on Metal2 over the finger too, so that the
+            # source current leaves the contacts through many via1 cuts
+            set top [expr {[dict get $geo diff_top] - 0.245}]
+            for {set y [expr {$c1 + 0.1}]} {$y <= $top + 1e-6} {set y [expr {$y + 0.42}]} {
+                via via1 $x [to_global $origin $flip $y]
+                set last $y
+            }
+            if {[info exists last]} {
+                rect metal2 [expr {$x - 0.1}] [to_global $origin $flip $source_via] \
+                    [expr {$x + 0.1}] [to_global $origin $flip [expr {$last + 0.15}]]
+                unset last
+            }
             via via1 $x [to_global $origin $flip $gate_via]
             rect metal2 [expr {$x - 0.145}] [to_global $origin $flip [expr {$gate_via - 0.105}]] \
                 [expr {$x + 0.145}] $signal_far
@@ -240,6 +314,15 @@ proc pigtail::route_unit {geo xc origin flip nets signal source} {
             via via2 $x $drain_centre
         }
         incr i
+    }
+}
+
+# Column of via cuts at 0.42 um pitch across a track of width track_w
+proc pigtail::via_column {layer x y track_w} {
+    set count [expr {max(1, int(($track_w - 0.1) / 0.42))}]
+    set span [expr {($count - 1) * 0.42}]
+    for {set i 0} {$i < $count} {incr i} {
+        via $layer $x [expr {$y - $span / 2.0 + $i * 0.42}]
     }
 }
 
@@ -342,11 +425,19 @@ proc pigtail::strap_nets {groups} {
 # device in a row), nets {A {g d s} B {g d s}}; shared source when both s are
 # the same net.
 proc pigtail::cc_pair {params} {
+    if {![dict exists $params units]} {error "pigtail::cc_pair: needs units"}
     set units [dict get $params units]
     set per_row [expr {[dict exists $params per_row] ? [dict get $params per_row] : $units}]
-    if {$units % 2 != 0 || $per_row % 2 != 0 || $units % $per_row != 0} {
-        error "pigtail: cc_pair needs even units ($units) in rows of an even count that divides it ($per_row)"
+    check_count cc_pair units $units
+    check_count cc_pair per_row $per_row
+    if {$units % 2 != 0} {
+        error "pigtail::cc_pair: units must be even for the ABBA order, got $units"
     }
+    if {$per_row % 2 != 0 || $units % $per_row != 0} {
+        error "pigtail::cc_pair: per_row must be even and divide units ($units), got $per_row"
+    }
+    check_array cc_pair $params
+
     set rows {}
     for {set r 0} {$r < $units / $per_row} {incr r} {
         set pattern [expr {$r % 2 == 0 ? "ABBA" : "BAAB"}]
@@ -354,13 +445,25 @@ proc pigtail::cc_pair {params} {
     }
     dict set params rows $rows
     dict set params devices [dict get $params nets]
+
+    # Balance the two drain tracks when each device has its own
+    set drains [list [dict get $params nets A d] [dict get $params nets B d]]
+    if {[lindex $drains 0] ne [lindex $drains 1]} {dict set params balance $drains}
     return [matched_array $params]
 }
 
 # Cross-coupled quad: each device in two halves on the diagonals
-# (A B over B A), with dummies at the row ends.
+# (A B over B A), with dummies at the row ends. params: name type w l nf
+# units (per device, even, 2 by default) nets {A {g d s} B {g d s}}.
 proc pigtail::quad {params} {
-    set halves [expr {[dict exists $params units] ? [dict get $params units] / 2 : 1}]
+    set units [expr {[dict exists $params units] ? [dict get $params units] : 2}]
+    check_count quad units $units
+    if {$units % 2 != 0} {
+        error "pigtail::quad: units must be even, as each device is drawn as two diagonal halves, got $units"
+    }
+    check_array quad $params
+
+    set halves [expr {$units / 2}]
     dict set params rows [list \
         "D[string repeat A $halves][string repeat B $halves]D" \
         "D[string repeat B $halves][string repeat A $halves]D"]
@@ -368,28 +471,44 @@ proc pigtail::quad {params} {
     return [matched_array $params]
 }
 
-# Ratioed mirror: reference R (diode) and output O of ratio times as many
-# units, interleaved about one centroid, dummies at both row ends.
-# params: name type w l nf ratio (1 to 8) ref_units (default 1), nets
-# {ref NET out NET source NET}. When both unit counts are odd no single row
-# is symmetric, so two rows are drawn, the second the reverse of the first.
+# Ratioed mirror: reference R (diode) of ref_units units and output O of
+# out_units units, 1 to 8 times as many, in one symmetric row about the
+# centroid, dummies at both row ends.
+# params: name type w l nf ref_units out_units, nets
+# {ref NET out NET source NET}.
 proc pigtail::mirror {params} {
-    set ratio [dict get $params ratio]
-    if {![string is integer -strict $ratio] || $ratio < 1 || $ratio > 8} {
-        error "pigtail: mirror ratio must be 1 to 8, got $ratio"
+    if {[dict exists $params ratio]} {
+        error "pigtail::mirror: takes ref_units and out_units, not ratio"
     }
-    set ref_units [expr {[dict exists $params ref_units] ? [dict get $params ref_units] : 1}]
-    set out_units [expr {$ratio * $ref_units}]
+    foreach key {ref_units out_units} {
+        if {![dict exists $params $key]} {error "pigtail::mirror: needs $key"}
+        check_count mirror $key [dict get $params $key]
+    }
+    set ref_units [dict get $params ref_units]
+    set out_units [dict get $params out_units]
+    if {$out_units % $ref_units != 0} {
+        error "pigtail::mirror: out_units $out_units is not a whole multiple of ref_units $ref_units"
+    }
+    set ratio [expr {$out_units / $ref_units}]
+    if {$ratio > 8} {
+        error "pigtail::mirror: out_units $out_units is $ratio times ref_units $ref_units, and the ratio must be 1 to 8"
+    }
+
+    # Refuse two odd counts: each would need the one middle unit of a
+    # symmetric row to keep its centroid there
+    if {$ref_units % 2 != 0 && $out_units % 2 != 0} {
+        error "pigtail::mirror: ref_units $ref_units and out_units $out_units are both odd, so no row order shares one centroid"
+    }
+    check_array mirror $params
+
+    # Widen the source track, which carries the whole supply current
+    if {![dict exists $params source_track_w]} {dict set params source_track_w 2.0}
+
     set nets [dict get $params nets]
     dict set params devices [dict create \
         R [list g [dict get $nets ref] d [dict get $nets ref] s [dict get $nets source]] \
         O [list g [dict get $nets ref] d [dict get $nets out] s [dict get $nets source]]]
-    if {$ref_units % 2 == 1 && $out_units % 2 == 1} {
-        set row [interleave $ref_units $out_units]
-        dict set params rows [list "D${row}D" "D[string reverse $row]D"]
-    } else {
-        dict set params rows [list "D[palindrome $ref_units $out_units]D"]
-    }
+    dict set params rows [list "D[palindrome $ref_units $out_units]D"]
     return [matched_array $params]
 }
 

@@ -1,21 +1,22 @@
 # Guard rings
 
 # Closed ptap ring on Metal1 around the box {x1 y1 x2 y2}, width wide,
-# contacted on every side, with its port label on the bottom side
-proc pigtail::draw_substrate_ring {inner width net} {
+# contacted on every side, with its port label on the bottom side unless
+# label is 0
+proc pigtail::draw_substrate_ring {inner width net {label 1}} {
     ring_sides $inner $width ptap ptapc
-    ring_label $inner $width $net
+    if {$label} {ring_label $inner $width $net}
 }
 
 # Closed ntap ring in n-well on Metal1, with the n-well over everything
 # inside it
-proc pigtail::draw_nwell_ring {inner width net} {
+proc pigtail::draw_nwell_ring {inner width net {label 1}} {
     variable nwell_overlap
     lassign $inner x1 y1 x2 y2
     set grow [expr {$width + $nwell_overlap}]
     rect nwell [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
     ring_sides $inner $width ntap ntapc
-    ring_label $inner $width $net
+    if {$label} {ring_label $inner $width $net}
 }
 
 # Four sides of diffusion, contacts and Metal1
@@ -68,17 +69,23 @@ proc pigtail::guard_ring {params} {
     set ring [cellname list property $name pigtail_ring]
     if {$ring eq ""} {error "pigtail: guard_ring: cell $name has no room left for a ring"}
     lassign $ring kind x1 y1 x2 y2 width net
-    if {$kind eq "sub"} {
-        draw_substrate_ring [list $x1 $y1 $x2 $y2] $width $net
-    } else {
-        draw_nwell_ring [list $x1 $y1 $x2 $y2] $width $net
-    }
 
-    # Drop each track of the ring's net to both vertical sides
+    # Find the tracks of the ring's net
     set taps {}
     foreach pair [cellname list property $name] {
         if {[lindex $pair 0] eq "pigtail_ring_taps"} {set taps [lindex $pair 1]}
     }
+
+    # Draw the ring. When a track of its net carries current, that track
+    # holds the port, so that no supply current flows through the ring.
+    set label [expr {[llength $taps] == 0}]
+    if {$kind eq "sub"} {
+        draw_substrate_ring [list $x1 $y1 $x2 $y2] $width $net $label
+    } else {
+        draw_nwell_ring [list $x1 $y1 $x2 $y2] $width $net $label
+    }
+
+    # Tie each track of the ring's net to both vertical sides
     foreach tap $taps {
         lassign $tap centre track_w
         foreach x [list [expr {$x1 - $width / 2.0}] [expr {$x2 + $width / 2.0}]] {

@@ -38,9 +38,7 @@ proc pigtail::rppd_cell {w l} {
 # Bars of a plain string: units in series, each bar turned against the last,
 # so that every tap joins two neighbouring ends
 proc pigtail::string_bars {units prefix} {
-    if {![string is integer -strict $units] || $units < 1} {
-        error "pigtail: rppd_string needs a unit count of 1 or more, got '$units'"
-    }
+    check_count rppd_string units $units
     set bars {}
     for {set i 0} {$i < $units} {incr i} {
         set low $prefix$i
@@ -60,8 +58,8 @@ proc pigtail::string_bars {units prefix} {
 # parallel. Nodes n0 .. n(bits-1) alternate between the top and the bottom
 # ends; the last node is the output.
 proc pigtail::ladder_bars {bits} {
-    if {![string is integer -strict $bits] || $bits < 2} {
-        error "pigtail: rppd_string ladder needs 2 bits or more, got '$bits'"
+    if {![regexp {^[1-9][0-9]*$} $bits] || $bits < 2} {
+        error "pigtail::rppd_string: bits must be a whole number of 2 or more, got '$bits'"
     }
     set last [expr {$bits - 1}]
     for {set k 0} {$k < $bits} {incr k} {
@@ -132,12 +130,20 @@ proc pigtail::rppd_string {params} {
     set l [dict get $params l]
     set vss [dict get $params ring_net]
 
+    # Take wmin and lmin from rppd_defaults in the kit's
+    # libs.tech/magic/ihp-sg13g2-res.tcl
+    set kit [sg13g2::rppd_defaults]
+    check_length rppd_string w $w [dict get $kit wmin] "the kit's minimum for rppd"
+    check_length rppd_string l $l [dict get $kit lmin] "the kit's minimum for rppd"
+
     # Bars and ports of the mode
     switch -- [dict get $params mode] {
         string {
+            if {![dict exists $params units]} {error "pigtail::rppd_string: mode string needs units"}
             lassign [string_bars [dict get $params units] [dict get $params tap_prefix]] bars ports
         }
         ladder {
+            if {![dict exists $params bits]} {error "pigtail::rppd_string: mode ladder needs bits"}
             lassign [ladder_bars [dict get $params bits]] bars ports
         }
         default {error "pigtail: rppd_string mode is string or ladder, got '[dict get $params mode]'"}

@@ -1,5 +1,69 @@
 # Unit transistors and rows
 
+# Size checks
+
+# Refuse a count that is not a whole number of 1 or more
+proc pigtail::check_count {generator key value} {
+    if {![regexp {^[1-9][0-9]*$} $value]} {
+        error "pigtail::$generator: $key must be a whole number of 1 or more, got '$value'"
+    }
+}
+
+# Refuse a length that is not a number, lies below the minimum, or is off
+# the 0.005 um grid
+proc pigtail::check_length {generator key value minimum reason} {
+    if {![string is double -strict $value]} {
+        error "pigtail::$generator: $key must be a length in um, got '$value'"
+    }
+    if {$value < $minimum - 1e-9} {
+        error "pigtail::$generator: $key $value um is below [format %g $minimum] um, $reason"
+    }
+    set steps [expr {$value / 0.005}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "pigtail::$generator: $key $value um is off the 0.005 um grid"
+    }
+}
+
+# Refuse a finger count that is not even
+proc pigtail::check_fingers {generator key value} {
+    if {![regexp {^[1-9][0-9]*$} $value] || $value % 2 != 0} {
+        error "pigtail::$generator: $key must be an even finger count, got '$value'"
+    }
+}
+
+# Refuse a unit device that the kit's generator would not draw as the
+# routing here expects
+proc pigtail::check_unit {generator type w l nf} {
+    if {$type ni {nmos pmos}} {
+        error "pigtail::$generator: type must be nmos or pmos, got '$type'"
+    }
+
+    # Take wmin and lmin from sg13_lv_nmos_defaults and sg13_lv_pmos_defaults
+    # in the kit's libs.tech/magic/ihp-sg13g2-fet.tcl
+    set kit [sg13g2::sg13_lv_${type}_defaults]
+    check_length $generator w $w [dict get $kit wmin] "the kit's minimum for sg13_lv_$type"
+    check_length $generator l $l [dict get $kit lmin] "the kit's minimum for sg13_lv_$type"
+
+    # Refuse a dogboned unit. Below contact_size + 2 diff_surround (ruleset in
+    # ihp-sg13g2.tcl) the kit's mos_device moves the diffusion contacts out,
+    # off the columns that unit_geometry gives the routing.
+    set rules $sg13g2::ruleset
+    set straight [expr {[dict get $rules contact_size] + 2 * [dict get $rules diff_surround]}]
+    check_length $generator w $w $straight "the narrowest diffusion that the kit draws without a dogbone, which the routing here needs"
+    check_fingers $generator nf $nf
+}
+
+# Refuse an array whose units or keys cannot be drawn
+proc pigtail::check_array {generator params} {
+    set params [with_defaults $params]
+    foreach key {name type w l nf nets} {
+        if {![dict exists $params $key]} {error "pigtail::$generator: needs $key"}
+    }
+    check_unit $generator [dict get $params type] [dict get $params w] \
+        [dict get $params l] [dict get $params nf]
+    check_fingers $generator dummy_nf [dict get $params dummy_nf]
+}
+
 # Make (once) a unit device from the kit's generator and return its cell
 # name. Vias to Metal2 go on the odd columns only (the drain side); the even
 # columns are left on Metal1 for the source bar below the unit.
@@ -9,9 +73,7 @@ proc pigtail::unit_cell {type w l nf {dummy 0}} {
     if {[dict exists $unit_cells $key]} {
         return [dict get $unit_cells $key]
     }
-    if {$nf % 2 != 0} {
-        error "pigtail: a unit needs an even finger count, got nf $nf"
-    }
+    check_unit unit_cell $type $w $l $nf
     set drain_vias [expr {$dummy ? 0 : 100}]
     set device [dict get {nmos sg13_lv_nmos pmos sg13_lv_pmos} $type]
     set name [magic::gencell_makecell sg13g2::$device \
@@ -86,6 +148,14 @@ proc pigtail::place_row {params row y0 flip row_index} {
 # Size-table entries of devices drawn from one unit: the first entry, once
 # every listed key agrees
 proc pigtail::common_unit {sizes devices {keys {type w l nf}}} {
+    foreach device $devices {
+        if {![dict exists $sizes $device]} {
+            error "pigtail::common_unit: no size for $device"
+        }
+        if {[dict exists $sizes $device units]} {
+            check_count common_unit "$device units" [dict get $sizes $device units]
+        }
+    }
     set first [dict get $sizes [lindex $devices 0]]
     foreach device [lrange $devices 1 end] {
         foreach key $keys {

@@ -1,0 +1,230 @@
+# Generator refusal cases
+set root [file normalize [file join [file dirname [info script]] .. .. ..]]
+fconfigure stdout -buffering line
+
+# Load the library and the size table
+lappend auto_path [file join $root layout lib]
+package require pigtail
+source [file join $root sizing sizes.tcl]
+set table $sizes
+set cases 0
+
+proc verdict {ok name detail} {
+    global cases
+    incr cases
+    puts "[expr {$ok ? "PASS" : "FAIL"}] $name $detail"
+}
+
+# Name the device letter of the unit at row r, place i, or give ""
+proc unit_letter {r i} {
+    foreach letter {A B R O D} {
+        select clear
+        if {![catch {select cell u${r}_$i$letter} found] && $found ne ""} {
+            return $letter
+        }
+    }
+    return ""
+}
+
+# Count the units of a drawn array by device letter, from the names that
+# place_row gives them, dummies left out
+proc drawn_units {cell} {
+    load $cell
+    set counts [dict create]
+    for {set r 0} {[unit_letter $r 0] ne ""} {incr r} {
+        for {set i 0} {[set letter [unit_letter $r $i]] ne ""} {incr i} {
+            if {$letter ne "D"} {dict incr counts $letter}
+        }
+    }
+    select clear
+    return $counts
+}
+
+# Count the bars of a drawn rppd string, dummies left out
+proc drawn_bars {cell} {
+    load $cell
+    set bars 0
+    for {set i 1} {1} {incr i} {
+        select clear
+        if {[catch {select cell r$i} found] || $found eq ""} break
+        incr bars
+    }
+    select clear
+    return [dict create bar $bars]
+}
+
+# Pass when the script raises an error whose message holds every piece
+proc refused {name pieces script} {
+    set code [catch {uplevel #0 $script} message]
+    if {$code != 1} {
+        verdict 0 $name "was not refused"
+        return
+    }
+    foreach piece $pieces {
+        if {[string first $piece $message] < 0} {
+            verdict 0 $name "message lacks '$piece': $message"
+            return
+        }
+    }
+    verdict 1 $name "refused: $message"
+}
+
+# Pass when the script draws the cell with the unit counts given
+proc drawn {name cell counter expected script} {
+    if {[catch {uplevel #0 $script} message]} {
+        verdict 0 $name "refused: $message"
+        return
+    }
+    set counts [$counter $cell]
+    foreach {letter count} $expected {
+        set got [expr {[dict exists $counts $letter] ? [dict get $counts $letter] : 0}]
+        if {$got != $count} {
+            verdict 0 $name "drew $counts, expected $expected"
+            return
+        }
+    }
+    if {[dict size $counts] != [dict size $expected]} {
+        verdict 0 $name "drew $counts, expected $expected"
+        return
+    }
+    verdict 1 $name "drew $counts"
+}
+
+# Build a generator's parameters from one size-table entry
+proc unit_of {device args} {
+    global table
+    return [dict merge [dict get $table $device] $args]
+}
+
+# Run a cell script against a changed size table
+proc cell_with {cell changes} {
+    global table sizes
+    set sizes $table
+    foreach {device key value} $changes {dict set sizes $device $key $value}
+    set code [catch {uplevel #0 [list source [file join $::root layout cells $cell.tcl]]} message]
+    set sizes $table
+    return -code $code $message
+}
+
+set pair_nets {A {g in d outn s s} B {g vref d outp s s}}
+set mirror_nets {ref ref out out source vss}
+
+# Quad units
+refused quad_units_3 {pigtail::quad units 3} {
+    pigtail::quad [unit_of m4 name quad_3 units 3 nets $pair_nets]
+}
+drawn quad_units_4 quad_4 drawn_units {A 4 B 4} {
+    pigtail::quad [unit_of m4 name quad_4 units 4 nets $pair_nets]
+}
+refused quad_core_m4_m6_3 {pigtail::quad units 3} {
+    cell_with quad_core {m4 units 3 m6 units 3}
+}
+
+# Mirror counts
+refused mirror_6_over_4 {pigtail::mirror out_units 6 ref_units 4} {
+    pigtail::mirror [unit_of m8 name mirror_6_4 ref_units 4 out_units 6 nets $mirror_nets]
+}
+drawn mirror_8_over_4 mirror_8_4 drawn_units {R 4 O 8} {
+    pigtail::mirror [unit_of m8 name mirror_8_4 ref_units 4 out_units 8 nets $mirror_nets]
+}
+refused mirror_3_over_1 {pigtail::mirror ref_units 1 out_units 3 both odd} {
+    pigtail::mirror [unit_of m8 name mirror_3_1 ref_units 1 out_units 3 nets $mirror_nets]
+}
+drawn mirror_8_over_1 mirror_8_1 drawn_units {R 1 O 8} {
+    pigtail::mirror [unit_of m8 name mirror_8_1 ref_units 1 out_units 8 nets $mirror_nets]
+}
+refused mirror_ratio_9 {pigtail::mirror out_units 18 ref_units 2 1 to 8} {
+    pigtail::mirror [unit_of m8 name mirror_18_2 ref_units 2 out_units 18 nets $mirror_nets]
+}
+drawn mirror_ratio_8 mirror_16_2 drawn_units {R 2 O 16} {
+    pigtail::mirror [unit_of m8 name mirror_16_2 ref_units 2 out_units 16 nets $mirror_nets]
+}
+refused mirror_ratio_key {pigtail::mirror ratio} {
+    pigtail::mirror [unit_of m8 name mirror_ratio ratio 8 ref_units 1 nets $mirror_nets]
+}
+refused mirror_tail_m8_3 {pigtail::mirror ref_units 1 out_units 3} {
+    cell_with mirror_tail {m8 units 3}
+}
+refused mirror_tail_m9_4_m8_6 {pigtail::mirror out_units 6 ref_units 4} {
+    cell_with mirror_tail {m9 units 4 m8 units 6}
+}
+
+# Unit width and length
+refused w_below_kit_minimum {pigtail::quad w 0.145 kit's minimum} {
+    pigtail::quad [unit_of m4 name quad_w_0145 w 0.145 nets $pair_nets]
+}
+refused w_below_minimum {pigtail::quad w 0.295 dogbone} {
+    pigtail::quad [unit_of m4 name quad_w_0295 w 0.295 nets $pair_nets]
+}
+drawn w_at_minimum quad_w_030 drawn_units {A 2 B 2} {
+    pigtail::quad [unit_of m4 name quad_w_030 w 0.30 nets $pair_nets]
+}
+refused w_off_grid {pigtail::mirror w 5.002 grid} {
+    pigtail::mirror [unit_of m8 name mirror_w_5002 w 5.002 ref_units 1 out_units 2 nets $mirror_nets]
+}
+refused l_below_minimum {pigtail::cc_pair l 0.125 kit's minimum} {
+    pigtail::cc_pair [unit_of m10 name pair_l_0125 l 0.125 nets $pair_nets]
+}
+drawn l_at_minimum pair_l_013 drawn_units {A 2 B 2} {
+    pigtail::cc_pair [unit_of m10 name pair_l_013 l 0.13 nets $pair_nets]
+}
+refused l_off_grid {pigtail::quad l 0.132 grid} {
+    pigtail::quad [unit_of m4 name quad_l_0132 l 0.132 nets $pair_nets]
+}
+refused nf_odd {pigtail::quad nf 3} {
+    pigtail::quad [unit_of m4 name quad_nf_3 nf 3 nets $pair_nets]
+}
+refused nf_fraction {pigtail::mirror nf 2.5} {
+    pigtail::mirror [unit_of m8 name mirror_nf_25 nf 2.5 ref_units 1 out_units 2 nets $mirror_nets]
+}
+
+# Unit counts
+refused units_0 {pigtail::cc_pair units '0'} {
+    pigtail::cc_pair [unit_of m10 name pair_units_0 units 0 nets $pair_nets]
+}
+refused units_2.5 {pigtail::quad units '2.5'} {
+    pigtail::quad [unit_of m4 name quad_units_25 units 2.5 nets $pair_nets]
+}
+refused ref_units_0 {pigtail::mirror ref_units '0'} {
+    pigtail::mirror [unit_of m8 name mirror_ref_0 ref_units 0 out_units 8 nets $mirror_nets]
+}
+refused table_units_2.5 {pigtail::common_unit m4 units '2.5'} {
+    cell_with quad_core {m4 units 2.5 m6 units 2.5}
+}
+
+# Pair rows
+refused pair_units_3 {pigtail::cc_pair units 3} {
+    pigtail::cc_pair [unit_of m10 name pair_units_3 units 3 nets $pair_nets]
+}
+refused pair_per_row_4_of_6 {pigtail::cc_pair per_row 4} {
+    pigtail::cc_pair [unit_of m10 name pair_6_4 units 6 per_row 4 nets $pair_nets]
+}
+drawn pair_per_row_2_of_6 pair_6_2 drawn_units {A 6 B 6} {
+    pigtail::cc_pair [unit_of m10 name pair_6_2 units 6 per_row 2 nets $pair_nets]
+}
+
+# Rppd bars
+refused rppd_w_below_minimum {pigtail::rppd_string w 0.495 kit's minimum} {
+    pigtail::rppd_string {name rppd_w_0495 w 0.495 l 10.0 mode string units 2}
+}
+drawn rppd_w_at_minimum rppd_w_050 drawn_bars {bar 2} {
+    pigtail::rppd_string {name rppd_w_050 w 0.5 l 10.0 mode string units 2}
+}
+refused rppd_l_below_minimum {pigtail::rppd_string l 0.495 kit's minimum} {
+    pigtail::rppd_string {name rppd_l_0495 w 1.0 l 0.495 mode string units 2}
+}
+refused rppd_l_off_grid {pigtail::rppd_string l 10.003 grid} {
+    pigtail::rppd_string {name rppd_l_10003 w 1.0 l 10.003 mode string units 2}
+}
+refused rppd_units_0 {pigtail::rppd_string units '0'} {
+    pigtail::rppd_string {name rppd_units_0 w 1.0 l 10.0 mode string units 0}
+}
+refused rppd_bits_1 {pigtail::rppd_string bits '1'} {
+    pigtail::rppd_string {name rppd_bits_1 w 1.0 l 10.0 mode ladder bits 1}
+}
+drawn rppd_ladder_5_bits rppd_bits_5 drawn_bars {bar 14} {
+    pigtail::rppd_string {name rppd_bits_5 w 1.0 l 10.0 mode ladder bits 5}
+}
+
+puts "refusals: finished $cases cases"
+quit -noprompt
