@@ -246,9 +246,8 @@ the part's pending row until the part lands with a bench that shows it.
 Review of the library
 ---------------------
 
-The landed library, its benches and its own tests were reviewed in turn.
-Each case below was shown by a run on the extracted test cells at tt unless
-stated. The figures after each fix are from ``signoff run
+The cases below concern the landed library, its benches and its own tests.
+Each was shown by a run on the extracted test cells at tt unless stated. The figures after each fix are from ``signoff run
 signoff/primitives.toml`` on 2026-12-22 unless the row names another run.
 
 .. list-table::
@@ -294,7 +293,7 @@ signoff/primitives.toml`` on 2026-12-22 unless the row names another run.
        track is 2 um wide, and every source column has a via1 cut every
        0.42 um along the finger and a column of via2 cuts across the track.
      - Own row ``mirror_source_drop`` (at most 2 mV), fed by
-       ``check/source_drop.py``, which ``tests/test_source_drop.tcl`` holds
+       ``check/source_drop.tcl``, which ``tests/test_source_drop.tcl`` holds
        against a hand calculation and bad inputs. The fault
        ``ring_port_label`` puts the port back on the ring and must fail that
        row.

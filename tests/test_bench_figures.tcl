@@ -5,22 +5,9 @@ cd $root
 source sizing/ngspice.tcl
 source check/extracted.tcl
 
+source tests/common.tcl
+
 set work build/tests/bench_figures
-set status 0
-set count 0
-
-proc verdict {ok name detail} {
-    global status count
-    incr count
-    puts "[expr {$ok ? "PASS" : "FAIL"}] $name $detail"
-    if {!$ok} {set status 1}
-}
-
-proc finish {} {
-    global status count
-    puts "CASES $count"
-    exit $status
-}
 
 # Run a bench on an extracted cell at tt, with an edit of its text
 proc bench_run {bench cell folder {edits {}}} {

@@ -5,24 +5,11 @@ cd $root
 source sizing/ngspice.tcl
 source sizing/sizes.tcl
 
+source tests/common.tcl
+
 set work build/tests/mirror_figures
-set status 0
-set count 0
 set figures {tail_gain bias_gain tail_error_pct bias_error_pct tail_node_v}
 set cells {mirror_tail mirror_bias_p quad_core}
-
-proc verdict {ok name detail} {
-    global status count
-    incr count
-    puts "[expr {$ok ? "PASS" : "FAIL"}] $name $detail"
-    if {!$ok} {set status 1}
-}
-
-proc finish {} {
-    global status count
-    puts "CASES $count"
-    exit $status
-}
 
 # Run the mirror bench on the extracted cells at tt, with an edit of its text
 proc bench_run {folder {edits {}}} {
@@ -100,7 +87,7 @@ verdict [expr {$error <= 1.0}] tail_ratio_at_tail_node \
 # Source drop from the same run, through the bench's own script
 puts "mirror: source drop of the base run"
 set cellfiles [join [lmap cell $cells {file normalize build/extracted/$cell.spice}] ,]
-if {[catch {exec python3 check/source_drop.py --dir=$work/base --deck=deck.sp --cells=$cellfiles xtail:vss xbias:vdd} output]} {
+if {[catch {exec tclsh check/source_drop.tcl -dir $work/base -deck deck.sp -cells $cellfiles xtail:vss xbias:vdd} output]} {
     verdict 0 source_drop_runs $output
 } else {
     set drops [regexp -all -inline -line {^source_drop_mv = (\S+)$} $output]

@@ -6,8 +6,7 @@ cd "$(dirname "$0")/.."
 python=${PYTHON_EXE:-python3}
 check=check/gds_xor.py
 cases=build/tests/rerun
-failed=0
-count=0
+source tests/common.sh
 
 # Start from a fresh case folder
 rm -rf "$cases"
@@ -36,28 +35,10 @@ expect() {
     "$python" "$check" "$@" > "$log" 2>&1
     local status=$?
     sed 's/^/   /' "$log"
-    if [ "$status" -ne "$want" ]; then
-        echo "   got exit $status"
-        rm -f "$log"
-        return 1
-    fi
-    if ! grep -Eq -- "$pattern" "$log"; then
-        echo "   output lacks /$pattern/"
-        rm -f "$log"
-        return 1
-    fi
+    matches "$log" "$status" "$want" "$pattern"
+    status=$?
     rm -f "$log"
-}
-
-# Report one case
-verdict() {
-    count=$((count + 1))
-    if [ "$2" -eq 0 ]; then
-        echo "PASS $1"
-    else
-        echo "FAIL $1"
-        failed=1
-    fi
+    return $status
 }
 
 # Compare equal drawings
@@ -99,5 +80,4 @@ verdict no_top_cell $?
 expect 2 "$cases/two_top_cells.gds: 2 top cells" "$cases/base.gds" "$cases/two_top_cells.gds"
 verdict two_top_cells $?
 
-echo "CASES $count"
-exit "$failed"
+finish

@@ -4,8 +4,7 @@ set -u
 cd "$(dirname "$0")/.."
 
 work=build/tests/runner
-failed=0
-cases=0
+source tests/common.sh
 
 # Write one made-up test script: its lines, then its exit status
 script() {
@@ -28,24 +27,8 @@ expect() {
     TESTS_DIR=$folder PENDING=$folder/pending tests/run > "$folder.log" 2>&1
     local status=$?
     grep -E '^(failed:|own tests:)' "$folder.log" | sed 's/^/   /'
-    local ok=1
-    if [ "$status" -ne "$want" ]; then
-        echo "   got exit $status"
-        ok=0
-    fi
-    for pattern in "$@"; do
-        if ! grep -Eq -- "$pattern" "$folder.log"; then
-            echo "   output lacks /$pattern/"
-            ok=0
-        fi
-    done
-    cases=$((cases + 1))
-    if [ "$ok" -eq 1 ]; then
-        echo "PASS $case_name"
-    else
-        echo "FAIL $case_name (exit $status)"
-        failed=1
-    fi
+    matches "$folder.log" "$status" "$want" "$@"
+    verdict "$case_name" $?
 }
 
 rm -rf "$work"
@@ -130,5 +113,4 @@ script $work/no_pending demo 0 "PASS one" "CASES 1"
 expect no_pending 1 "no pending list at $work/no_pending/pending" \
     "^own tests: 0 passed, 1 failed, 0 listed misses$"
 
-echo "CASES $cases"
-exit $failed
+finish

@@ -5,36 +5,16 @@ cd $root
 source sizing/ngspice.tcl
 source sizing/sizes.tcl
 source check/extracted.tcl
+source tests/common.tcl
 
 set work build/tests/string_figures
 set cases tests/cases/string
-set status 0
-set count 0
 set figures {inl_lsb inl_signed_max_lsb inl_signed_min_lsb lsb_mv out16_v zero_v}
 set bits 5
 
 # Take the sign-off configuration that lists rppd_string
 set config signoff/primitives.toml
 if {[info exists env(PIGTAIL_STRING_CONFIG)]} {set config $env(PIGTAIL_STRING_CONFIG)}
-
-proc verdict {ok name detail} {
-    global status count
-    incr count
-    puts "[expr {$ok ? "PASS" : "FAIL"}] $name $detail"
-    if {!$ok} {set status 1}
-}
-
-# True when the script raises an error
-proc fails {script} {
-    return [catch {uplevel 1 $script}]
-}
-
-# Close with the count of cases printed
-proc finish {} {
-    global status count
-    puts "CASES $count"
-    exit $status
-}
 
 # Hand calculation
 

@@ -204,7 +204,8 @@ proc pigtail::balanced_ports {params placed_rows groups row_y} {
         return $ports
     }
     set devices [dict get $params devices]
-    set risers [expr {[dict get $params nf] / 2 * 0.2}]
+    variable drain_riser_w
+    set risers [expr {[dict get $params nf] / 2 * $drain_riser_w}]
     set drops [dict create]
     set riser_drop [dict create]
     foreach net [dict get $params balance] {
@@ -227,8 +228,9 @@ proc pigtail::balanced_ports {params placed_rows groups row_y} {
     set reach [tcl::mathfunc::max {*}[lmap unit [lindex $placed_rows 0] {expr {abs([lindex $unit 1])}}]]
     dict for {net positions} $ports {
         set x 0.0
-        while {[mean_track_drop $positions $x] + [dict get $riser_drop $net] < $target - 1e-9 && $x < $reach} {
+        while {[mean_track_drop $positions $x] + [dict get $riser_drop $net] < $target - 1e-9} {
             set x [expr {$x + 0.005}]
+            if {$x > $reach} {error "pigtail: no port position on the track of $net balances the row"}
         }
         dict set ports $net [snap $x]
     }
@@ -258,6 +260,7 @@ proc pigtail::to_global {origin flip y} {
 # signal group. Every vertical spans its whole group, so that all units see
 # the same wire lengths and crossings.
 proc pigtail::route_unit {geo xc origin flip nets signal source} {
+    variable drain_riser_w
     set columns [dict get $geo columns]
     lassign [dict get $geo gate_bar] gb1 gb2
     lassign [dict get $geo source_bar] sb1 sb2
@@ -309,21 +312,26 @@ proc pigtail::route_unit {geo xc origin flip nets signal source} {
             via via2 $x $gate_centre
         } else {
             # odd column: drain up through the gate bar
-            rect metal2 [expr {$x - 0.1}] [to_global $origin $flip [expr {$c1 + 0.04}]] \
-                [expr {$x + 0.1}] $signal_far
+            rect metal2 [expr {$x - $drain_riser_w / 2.0}] [to_global $origin $flip [expr {$c1 + 0.04}]] \
+                [expr {$x + $drain_riser_w / 2.0}] $signal_far
             via via2 $x $drain_centre
         }
         incr i
     }
 }
 
-# Column of via cuts at 0.42 um pitch across a track of width track_w
+# Column of via cuts at 0.42 um pitch across a track of width track_w,
+# centred on y; returns the cut centres
 proc pigtail::via_column {layer x y track_w} {
     set count [expr {max(1, int(($track_w - 0.1) / 0.42))}]
     set span [expr {($count - 1) * 0.42}]
+    set ys {}
     for {set i 0} {$i < $count} {incr i} {
-        via $layer $x [expr {$y - $span / 2.0 + $i * 0.42}]
+        set yc [expr {$y - $span / 2.0 + $i * 0.42}]
+        via $layer $x $yc
+        lappend ys $yc
     }
+    return $ys
 }
 
 # Tie a dummy off: every column and the gate to the ring on its side
@@ -510,6 +518,15 @@ proc pigtail::mirror {params} {
         O [list g [dict get $nets ref] d [dict get $nets out] s [dict get $nets source]]]
     dict set params rows [list "D[palindrome $ref_units $out_units]D"]
     return [matched_array $params]
+}
+
+# Mirror of two size-table devices drawn from one unit, with the unit
+# counts of the reference and the output taken from the table
+proc pigtail::table_mirror {sizes reference output params} {
+    set unit [common_unit $sizes [list $reference $output]]
+    dict set unit ref_units [dict get $sizes $reference units]
+    dict set unit out_units [dict get $sizes $output units]
+    return [mirror [dict merge $unit $params]]
 }
 
 # Spread r units of R evenly among o units of O

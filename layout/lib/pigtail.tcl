@@ -12,6 +12,9 @@ namespace eval pigtail {
     variable diff_offset 0.095
     variable contact_inset 0.07
 
+    # Width of a drain riser on Metal2 (um)
+    variable drain_riser_w 0.2
+
     # N-well beyond the outer edge of an n-well ring (um)
     variable nwell_overlap 0.3
 

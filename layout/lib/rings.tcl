@@ -40,15 +40,10 @@ proc pigtail::ring_sides {inner width diffusion contact} {
 # Metal3 track down to the ring's Metal1 at (x, y): one column of via1 and
 # via2 cuts over the track's width
 proc pigtail::ring_tap {x y track_w} {
-    set count [expr {max(1, int(($track_w - 0.1) / 0.42))}]
-    set span [expr {($count - 1) * 0.42}]
-    set half [expr {max(0.2, $span / 2.0 + 0.15)}]
+    set ys [via_column via1 $x $y $track_w]
+    via_column via2 $x $y $track_w
+    set half [expr {max(0.2, ([lindex $ys end] - [lindex $ys 0]) / 2.0 + 0.15)}]
     rect metal2 [expr {$x - 0.2}] [expr {$y - $half}] [expr {$x + 0.2}] [expr {$y + $half}]
-    for {set i 0} {$i < $count} {incr i} {
-        set yc [expr {$y - $span / 2.0 + $i * 0.42}]
-        via via1 $x $yc
-        via via2 $x $yc
-    }
 }
 
 # Port label on the middle of the bottom side

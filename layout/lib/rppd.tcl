@@ -58,9 +58,8 @@ proc pigtail::string_bars {units prefix} {
 # parallel. Nodes n0 .. n(bits-1) alternate between the top and the bottom
 # ends; the last node is the output.
 proc pigtail::ladder_bars {bits} {
-    if {![regexp {^[1-9][0-9]*$} $bits] || $bits < 2} {
-        error "pigtail::rppd_string: bits must be a whole number of 2 or more, got '$bits'"
-    }
+    check_count rppd_string bits $bits
+    if {$bits < 2} {error "pigtail::rppd_string: bits must be 2 or more, got '$bits'"}
     set last [expr {$bits - 1}]
     for {set k 0} {$k < $bits} {incr k} {
         set node($k) [expr {$k == $last ? "out" : "n$k"}]

@@ -25,7 +25,7 @@ The library lives in `layout/lib/` as the Tcl package `pigtail`, which Magic loa
 |---|---|
 | `pigtail::cc_pair` | devices A and B in ABBA order, one tied-off dummy at each row end, shared or separate sources, inside a substrate ring |
 | `pigtail::quad` | two devices, each split into halves on the diagonals (A B over B A), with dummies and a substrate ring |
-| `pigtail::mirror` | a reference of `ref_units` units and an output of `out_units`, 1 to 8 times as many, interleaved in one symmetric row about one centroid, dummies at both row ends; NMOS in a substrate ring, PMOS in an n-well ring |
+| `pigtail::mirror` | a reference of `ref_units` units and an output of `out_units`, 1 to 8 times as many, interleaved in one symmetric row about one centroid, dummies at both row ends; NMOS in a substrate ring, PMOS in an n-well ring. `pigtail::table_mirror` takes both devices and their unit counts from the size table |
 | `pigtail::rppd_string` | unit rppd bars in a row with a dummy bar at each end, as a plain string with taps or as the legs of an R-2R ladder, inside a substrate ring |
 | `pigtail::ring` | a closed ptap ring (substrate) or ntap ring in n-well on Metal1 around a given box, contacted on every side, labelled `vss` or `vdd` |
 | `pigtail::guard_ring` | the ring of a cell drawn by the generators above, where the generator left room for it, tied to the cell's tracks of the same net |
@@ -54,7 +54,7 @@ A cell is built by a script in `layout/cells/` that reads its sizes from `sizing
 
 The figures are the worst of tt, ss and ff from `signoff run signoff/primitives.toml` on 2026-12-22, on netlists extracted with R and C. The pair's offset of 3 uV is what is left after its drain ports were balanced; with both ports on the centre line it was 70 uV, from the A units' longer path along their output track.
 
-The mirror bench measures each mirror where the tile uses it. The bias mirror feeds M9's diode, and the tail mirror's output is the tail node of `quad_core`, whose gates sit at the input common mode and drains at the output common mode, with a stand-in for the auxiliary pair taking its share of the current. The tail node then sits at 0.216 to 0.243 V, and the tail mirror delivers 8.2 % (ff) to 15.6 % (ss) less than its drawn ratio. The row `mirror_ratio_error` stays in `signoff/pending` with these figures until the sizing study resizes M8, M9 and the bias mirror. The same bench prints the source-terminal drop through `check/source_drop.py`, and the fault `ring_port_label` in `signoff/primitives.toml` moves the supply port back onto the ring, which the drop row must catch. The cap_cmim array and its ratio figure are not built yet.
+The mirror bench measures each mirror where the tile uses it. The bias mirror feeds M9's diode, and the tail mirror's output is the tail node of `quad_core`, whose gates sit at the input common mode and drains at the output common mode, with a stand-in for the auxiliary pair taking its share of the current. The tail node then sits at 0.216 to 0.243 V, and the tail mirror delivers 8.2 % (ff) to 15.6 % (ss) less than its drawn ratio. The row `mirror_ratio_error` stays in `signoff/pending` with these figures until the sizing study resizes M8, M9 and the bias mirror. The same bench prints the source-terminal drop through `check/source_drop.tcl`, and the fault `ring_port_label` in `signoff/primitives.toml` moves the supply port back onto the ring, which the drop row must catch. The cap_cmim array and its ratio figure are not built yet.
 
 ## Folders
 
