@@ -8,7 +8,7 @@ KIT_MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(KIT_MAGICRC)
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-PRIMITIVE_CELLS := quad_core pair_load mirror_tail mirror_bias_p rppd_string
+PRIMITIVE_CELLS := quad_core pair_load mirror_tail mirror_bias_p rppd_string cmim_array
 CELLS := $(PRIMITIVE_CELLS)
 LIBRARY := $(wildcard layout/lib/*.tcl) sizing/sizes.tcl layout/build.tcl layout/post_gds.py
 

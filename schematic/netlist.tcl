@@ -35,3 +35,18 @@ proc rppd {name plus minus bulk device} {
     return [format "X%s %s %s %s rppd w=%ge-6 l=%ge-6 m=1 b=0" \
         $name $plus $minus $bulk [dict get $size w] [dict get $size l]]
 }
+
+# Units of a cap_cmim of the size table, one instance each, top plate first
+proc cmim {name top bottom device units} {
+    global sizes
+    if {![regexp {^[1-9][0-9]*$} $units]} {
+        error "schematic: $name units must be a whole number of 1 or more, got '$units'"
+    }
+    set size [dict get $sizes $device]
+    set lines {}
+    for {set i 1} {$i <= $units} {incr i} {
+        lappend lines [format "X%s%d %s %s cap_cmim w=%ge-6 l=%ge-6" \
+            $name $i $top $bottom [dict get $size w] [dict get $size l]]
+    }
+    return $lines
+}

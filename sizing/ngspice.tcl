@@ -89,3 +89,18 @@ proc spice::wrap_bench {bench header} {
     set lines [split [read_file $bench] \n]
     return [join [concat [list "* [file tail $bench], standalone"] [split $header \n] [lrange $lines 1 end]] \n]
 }
+
+# A .param of one section of a kit model file
+proc spice::kit_param {text section name} {
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp -nocase "^\\.lib\\s+$section\$" $line]} {set inside 1; continue}
+        if {[regexp -nocase "^\\.endl" $line]} {set inside 0; continue}
+        if {$inside && [regexp "^\\.param\\s+$name\\s*=\\s*(\\S+)\$" $line -> value]} {
+            if {![string is double -strict $value]} {error "kit value of $name is not a number: $value"}
+            return $value
+        }
+    }
+    error "no $name in section $section"
+}

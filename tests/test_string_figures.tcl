@@ -18,21 +18,6 @@ if {[info exists env(PIGTAIL_STRING_CONFIG)]} {set config $env(PIGTAIL_STRING_CO
 
 # Hand calculation
 
-# A .param of one section of a kit model file
-proc kit_param {text section name} {
-    set inside 0
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[regexp -nocase "^\\.lib\\s+$section\$" $line]} {set inside 1; continue}
-        if {[regexp -nocase "^\\.endl" $line]} {set inside 0; continue}
-        if {$inside && [regexp "^\\.param\\s+$name\\s*=\\s*(\\S+)\$" $line -> value]} {
-            if {![string is double -strict $value]} {error "kit value of $name is not a number: $value"}
-            return $value
-        }
-    }
-    error "no $name in section $section"
-}
-
 # A parameter of the rppd subcircuit, such as rzspec=35e-6
 proc rppd_param {text pattern} {
     if {![regexp {\.subckt rppd .*?\.ends rppd} $text body]} {error "no rppd subcircuit"}
@@ -126,13 +111,13 @@ verdict [at_most 0.00999 0.01] at_most_inside ""
 verdict [expr {![at_most 0.01001 0.01]}] at_most_past ""
 verdict [fails {at_most nan(0x1) 0.01}] at_most_garbled ""
 set sample ".LIB res_typ\n  .param rsh_rppd  = 260.0\n.ENDL res_typ\n.LIB res_bcs\n  .param rsh_rppd  = 234.0\n.ENDL res_bcs\n"
-verdict [expr {[kit_param $sample res_typ rsh_rppd] == 260.0}] kit_param_section ""
-verdict [fails {kit_param $sample res_wcs rsh_rppd}] kit_param_missing ""
-verdict [fails {kit_param ".LIB res_typ\n.param rsh_rppd = abc\n.ENDL" res_typ rsh_rppd}] kit_param_garbled ""
+verdict [expr {[spice::kit_param $sample res_typ rsh_rppd] == 260.0}] kit_param_section ""
+verdict [fails {spice::kit_param $sample res_wcs rsh_rppd}] kit_param_missing ""
+verdict [fails {spice::kit_param ".LIB res_typ\n.param rsh_rppd = abc\n.ENDL" res_typ rsh_rppd}] kit_param_garbled ""
 
 # Calculate the unit resistance from the kit's sheet resistance and the size table
 set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-set rsh [kit_param [spice::read_file $kit/cornerRES.lib] res_typ rsh_rppd]
+set rsh [spice::kit_param [spice::read_file $kit/cornerRES.lib] res_typ rsh_rppd]
 set models [spice::read_file $kit/resistors_mod.lib]
 set rzspec [rppd_param $models {rzspec=(\S+)}]
 set width_growth [rppd_param $models {weff=w\+(\S+)}]

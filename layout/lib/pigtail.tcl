@@ -12,6 +12,11 @@ namespace eval pigtail {
     variable diff_offset 0.095
     variable contact_inset 0.07
 
+    # Least unit width whose drain pads meet the Metal1 area rule; a quad,
+    # a pair and both mirrors were clean in DRC at 0.435 um and a quad was
+    # not at 0.43 um
+    variable drain_pad_w_min 0.435
+
     # Width of a drain riser on Metal2 (um)
     variable drain_riser_w 0.2
 

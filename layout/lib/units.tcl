@@ -50,6 +50,10 @@ proc pigtail::check_unit {generator type w l nf} {
     set rules $sg13g2::ruleset
     set straight [expr {[dict get $rules contact_size] + 2 * [dict get $rules diff_surround]}]
     check_length $generator w $w $straight "the narrowest diffusion that the kit draws without a dogbone, which the routing here needs"
+
+    # Refuse a unit whose drain pads break the Metal1 area rule (M1.d)
+    variable drain_pad_w_min
+    check_length $generator w $w $drain_pad_w_min "below which the drain pads under the via1 cuts break the Metal1 area rule"
     check_fingers $generator nf $nf
 }
 

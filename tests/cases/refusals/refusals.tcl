@@ -53,6 +53,39 @@ proc drawn_bars {cell} {
     return [dict create bar $bars]
 }
 
+# Count the units of a drawn cap_cmim array by group letter, from the names
+# that cmim_array gives them (c<row>_<column><letter>), the dummy ring left out
+proc drawn_caps {cell} {
+    load $cell
+    set letters [split ABCDEFGHIJKLMNOPQRSTUVWXYZabcdefghijklmnopqrstuvwxyz ""]
+    set rows {}
+    for {set j 0} {1} {incr j} {
+        set row {}
+        for {set i 0} {1} {incr i} {
+            set found ""
+            foreach letter $letters {
+                select clear
+                if {![catch {select cell c${j}_$i$letter} hit] && $hit ne ""} {
+                    set found $letter
+                    break
+                }
+            }
+            if {$found eq ""} break
+            lappend row $found
+        }
+        if {[llength $row] == 0} break
+        lappend rows $row
+    }
+    select clear
+
+    # drop the outer rows and columns, where the dummy ring is
+    set counts [dict create]
+    foreach row [lrange $rows 1 end-1] {
+        foreach letter [lrange $row 1 end-1] {dict incr counts $letter}
+    }
+    return $counts
+}
+
 # Pass when the script raises an error whose message holds every piece
 proc refused {name pieces script} {
     set code [catch {uplevel #0 $script} message]
@@ -153,11 +186,14 @@ refused mirror_tail_m9_4_m8_6 {pigtail::mirror out_units 6 ref_units 4} {
 refused w_below_kit_minimum {pigtail::quad w 0.145 kit's minimum} {
     pigtail::quad [unit_of m4 name quad_w_0145 w 0.145 nets $pair_nets]
 }
-refused w_below_minimum {pigtail::quad w 0.295 dogbone} {
+refused w_dogbone {pigtail::quad w 0.295 dogbone} {
     pigtail::quad [unit_of m4 name quad_w_0295 w 0.295 nets $pair_nets]
 }
-drawn w_at_minimum quad_w_030 drawn_units {A 2 B 2} {
-    pigtail::quad [unit_of m4 name quad_w_030 w 0.30 nets $pair_nets]
+refused w_below_minimum {pigtail::quad w 0.43 Metal1 area} {
+    pigtail::quad [unit_of m4 name quad_w_043 w 0.43 nets $pair_nets]
+}
+drawn w_at_minimum quad_w_0435 drawn_units {A 2 B 2} {
+    pigtail::quad [unit_of m4 name quad_w_0435 w 0.435 nets $pair_nets]
 }
 refused w_off_grid {pigtail::mirror w 5.002 grid} {
     pigtail::mirror [unit_of m8 name mirror_w_5002 w 5.002 ref_units 1 out_units 2 nets $mirror_nets]
@@ -224,6 +260,45 @@ refused rppd_bits_1 {pigtail::rppd_string bits '1'} {
 }
 drawn rppd_ladder_5_bits rppd_bits_5 drawn_bars {bar 14} {
     pigtail::rppd_string {name rppd_bits_5 w 1.0 l 10.0 mode ladder bits 5}
+}
+
+# Cap_cmim arrays
+set cunit [dict get $table cunit]
+refused cmim_w_below_minimum {pigtail::cmim_array w 3.915 below 3.92 um TopMetal1 space} {
+    pigtail::cmim_array [dict merge $cunit {name cmim_w_3915 w 3.915 map {ab}}]
+}
+drawn cmim_w_at_minimum cmim_w_392 drawn_caps {a 1 b 1} {
+    pigtail::cmim_array [dict merge $cunit {name cmim_w_392 w 3.92 map {ab}}]
+}
+refused cmim_l_below_minimum {pigtail::cmim_array l 2.035 below 2.04 um TopMetal1 width} {
+    pigtail::cmim_array [dict merge $cunit {name cmim_l_2035 l 2.035 map {ab}}]
+}
+drawn cmim_l_at_minimum cmim_l_204 drawn_caps {a 1 b 1} {
+    pigtail::cmim_array [dict merge $cunit {name cmim_l_204 l 2.04 map {ab}}]
+}
+refused cmim_l_above_maximum {pigtail::cmim_array l 30.005 kit's maximum} {
+    pigtail::cmim_array [dict merge $cunit {name cmim_l_30005 l 30.005 map {ab}}]
+}
+refused cmim_w_off_grid {pigtail::cmim_array w 5.002 grid} {
+    pigtail::cmim_array [dict merge $cunit {name cmim_w_5002 w 5.002 map {ab}}]
+}
+refused cmim_rows_differ {pigtail::cmim_array rows differ} {
+    pigtail::cmim_array [dict merge $cunit {name cmim_rows map {ab a}}]
+}
+refused cmim_map_digit {pigtail::cmim_array '1'} {
+    pigtail::cmim_array [dict merge $cunit {name cmim_digit map {a1}}]
+}
+refused cmim_map_dummies_only {pigtail::cmim_array no active unit} {
+    pigtail::cmim_array [dict merge $cunit {name cmim_dummies map {DD}}]
+}
+refused cmim_nets_absent_group {pigtail::cmim_array group c} {
+    pigtail::cmim_array [dict merge $cunit {name cmim_absent map {ab} nets {c {top x bot y}}}]
+}
+refused cmim_net_twice {pigtail::cmim_array net x used twice} {
+    pigtail::cmim_array [dict merge $cunit {name cmim_twice map {ab} nets {a {top x bot y} b {top x bot z}}}]
+}
+drawn cmim_ratio_map cmim_ratio drawn_caps {a 2 b 6 D 1} {
+    pigtail::cmim_array [dict merge $cunit {name cmim_ratio map {bab bDb bab}}]
 }
 
 puts "refusals: finished $cases cases"

@@ -1,6 +1,6 @@
 # Pigtail RF primitives
 
-Pigtail is a Tcl library of Magic layout generators for the IHP SG13G2 process. It draws the matched structures that receiver tiles keep needing: common-centroid pairs, cross-coupled quads, ratioed mirrors, rppd strings, and substrate and n-well guard rings. A cap_cmim array generator is planned and not built yet. Every generator takes a parameter dictionary and draws exactly one cell, and drawing it again gives the same cell.
+Pigtail is a Tcl library of Magic layout generators for the IHP SG13G2 process. It draws the matched structures that receiver tiles keep needing: common-centroid pairs, cross-coupled quads, ratioed mirrors, rppd strings, cap_cmim arrays, and substrate and n-well guard rings. Every generator takes a parameter dictionary and draws exactly one cell, and drawing it again gives the same cell.
 
 The library is proved on a phase-cancellation attenuator tile built from the low-voltage devices at 1.2 V: two matched active baluns, a 5-bit rppd trim DAC, a residual detector with a track-and-hold, and a sign-sign calibration search. The tile follows the attenuator of "A 0.4–3.3 GHz low-noise variable gain amplifier with 35 dB tuning range, 4.9 dB NF, and 40 dBm IIP2" (Sections 2.1 and 2.3).
 
@@ -27,14 +27,17 @@ The library lives in `layout/lib/` as the Tcl package `pigtail`, which Magic loa
 | `pigtail::quad` | two devices, each split into halves on the diagonals (A B over B A), with dummies and a substrate ring |
 | `pigtail::mirror` | a reference of `ref_units` units and an output of `out_units`, 1 to 8 times as many, interleaved in one symmetric row about one centroid, dummies at both row ends; NMOS in a substrate ring, PMOS in an n-well ring. `pigtail::table_mirror` takes both devices and their unit counts from the size table |
 | `pigtail::rppd_string` | unit rppd bars in a row with a dummy bar at each end, as a plain string with taps or as the legs of an R-2R ladder, inside a substrate ring |
+| `pigtail::cmim_array` | unit cap_cmim in a grid with a ring of dummy units, the active units split into groups by a map of letters (D an extra dummy), top and bottom plates of each group routed to its ports, inside a substrate ring |
 | `pigtail::ring` | a closed ptap ring (substrate) or ntap ring in n-well on Metal1 around a given box, contacted on every side, labelled `vss` or `vdd` |
 | `pigtail::guard_ring` | the ring of a cell drawn by the generators above, where the generator left room for it, tied to the cell's tracks of the same net |
 
-A generator refuses, with an error that names it, the parameter and the value, any size that it cannot draw exactly: a unit count that is not a whole number of 1 or more, an odd count in a quad or a pair, a pair row count that is odd or does not divide the pair's units, a mirror output that is not 1 to 8 whole times its reference or two odd counts, an odd finger count, and a transistor or rppd w or l below the kit's minimum or off the 0.005 um grid. Transistor units also need w of 0.3 um or more, since below it the kit's device generator dogbones the diffusion and moves the contacts off the columns that the routing uses. `tests/test_refusals.sh` tries each limit with its drawable neighbour.
+A generator refuses, with an error that names it, the parameter and the value, any size that it cannot draw exactly: a unit count that is not a whole number of 1 or more, an odd count in a quad or a pair, a pair row count that is odd or does not divide the pair's units, a mirror output that is not 1 to 8 whole times its reference or two odd counts, an odd finger count, a transistor, rppd or cap_cmim w or l below the kit's minimum or off the 0.005 um grid, and a cap_cmim map that is not a rectangle of letters or a net used twice. Transistor units also need w of 0.435 um or more. Below 0.3 um the kit's device generator dogbones the diffusion and moves the contacts off the columns that the routing uses, and below 0.435 um the drain pads under the via1 cuts break the Metal1 area rule (a quad at 0.43 um failed DRC; a quad, a pair and both mirror kinds at 0.435 um passed, on 2026-12-22 outside CI). A cap_cmim unit also needs w of 3.92 um or more and l of 2.04 um or more. Below 2.04 um the kit's top plate is narrower than the TopMetal1 minimum, and below 3.92 um a unit's top-plate tab comes closer than the TopMetal1 space to its left neighbour. `tests/test_refusals.sh` tries each limit with its drawable neighbour. Arrays of units at the corners of that range (3.92 x 2.04, 3.92 x 30, 30 x 2.04 and 30 x 30 um, map `bab bDb bab`) were drawn once on 2026-12-22 and passed the DRC and LVS checks of `signoff run` in a scratch configuration; CI does not repeat this.
 
 Each row of units has its own source track group below it and its own gate and drain group above it, on Metal3. Gate and drain tracks are ordered as gate A, drain A, drain B, gate B, so each drain sees its own gate on one side and the other drain on the other. Every vertical wire spans its whole group, so all units of a device see the same wire lengths and crossings. Tracks of one net in different groups are joined by Metal4 straps at both ends. Each source column rises to its track through a via1 cut every 0.42 um along the finger and a column of via2 cuts across the track, and a mirror's source track is 2 um wide, since it carries the cell's whole supply current.
 
 Ports are labelled on their track at the cell's centre line, with two exceptions. A supply net that has a source track is labelled on that track, not on the guard ring, so that no supply current flows through the ring and the ring's few cuts. In a pair whose devices have their own drains, each drain port is moved along its track until the A and B units see the same mean resistance to it, counting both the track and the risers (the outer A units are farther along the track, the B drain track is one pitch higher).
+
+In a cap_cmim array every unit, dummies included, is wired the same way. A TopMetal1 tab and a TopVia1 take the top plate down to a Metal5 vertical on the unit's left, and a Metal5 vertical leaves the bottom plate on its right. Both cross the channel below the row, which holds one Metal4 track for every net: top plates first, then the dummy net, then bottom plates, so that a group's top and bottom tracks never run side by side. Tracks of one net in several channels are joined by a Metal5 strap, top plates on the left and bottom plates on the right. The dummy tracks reach the guard ring on both sides, and the `vss` port sits on the middle row's dummy track.
 
 A cell is built by a script in `layout/cells/` that reads its sizes from `sizing/sizes.tcl`. Schematics in `schematic/` are written apart from the layout and read the same size table.
 
@@ -51,10 +54,16 @@ A cell is built by a script in `layout/cells/` that reads its sizes from `sizing
 | `mirror_bias_p` | PMOS mirror of a bias cell, 1:2, in an n-well ring | ratio error, output into M9's diode | 1.09 % (ss), not met | 1 % |
 | both mirrors | | largest source-terminal drop from the supply pin | 1.09 mV | 2 mV (own row) |
 | `rppd_string` | the five R-2R legs of the trim DAC, one bar a 2R leg | INL against the line through codes 0 and 31 | 0.0006 LSB | 0.25 LSB |
+| `cmim_array` | the input coupling capacitor (127 units of 5 x 5 um, 5.0 pF at tt) around a 4:1 ratioed section, in a ring of 50 dummy units | ratio error of the 4-unit section against the 1-unit section | 0.12 % (ff) | 1 % |
+| `cmim_array` | | the same on 40 mismatch samples at tt | 0.75 % | 1 % (own row) |
 
 The figures are the worst of tt, ss and ff from `signoff run signoff/primitives.toml` on 2026-12-22, on netlists extracted with R and C. The pair's offset of 3 uV is what is left after its drain ports were balanced; with both ports on the centre line it was 70 uV, from the A units' longer path along their output track.
 
-The mirror bench measures each mirror where the tile uses it. The bias mirror feeds M9's diode, and the tail mirror's output is the tail node of `quad_core`, whose gates sit at the input common mode and drains at the output common mode, with a stand-in for the auxiliary pair taking its share of the current. The tail node then sits at 0.216 to 0.243 V, and the tail mirror delivers 8.2 % (ff) to 15.6 % (ss) less than its drawn ratio. The row `mirror_ratio_error` stays in `signoff/pending` with these figures until the sizing study resizes M8, M9 and the bias mirror. The same bench prints the source-terminal drop through `check/source_drop.tcl`, and the fault `ring_port_label` in `signoff/primitives.toml` moves the supply port back onto the ring, which the drop row must catch. The cap_cmim array and its ratio figure are not built yet.
+The mirror bench measures each mirror where the tile uses it. The bias mirror feeds M9's diode, and the tail mirror's output is the tail node of `quad_core`, whose gates sit at the input common mode and drains at the output common mode, with a stand-in for the auxiliary pair taking its share of the current. The tail node then sits at 0.216 to 0.243 V, and the tail mirror delivers 8.2 % (ff) to 15.6 % (ss) less than its drawn ratio. The row `mirror_ratio_error` stays in `signoff/pending` with these figures until the sizing study resizes M8, M9 and the bias mirror. The same bench prints the source-terminal drop through `check/source_drop.tcl`, and the fault `ring_port_label` in `signoff/primitives.toml` moves the supply port back onto the ring, which the drop row must catch.
+
+The cap_cmim bench drives one section's top plate at a time at 10 MHz and reads the current into its own bottom plate, with every other net held at 0 V, so that only plate-to-plate capacitance counts. The array is extracted with capacitance only (`parasitics = "c"` for that cell), because Magic's resistance extraction can fail on a cell with no MOS. `tests/test_cmim_figures.tcl` holds the unit (38.95 fF extracted at tt) against the kit's area and edge capacitance (38.30 fF), and the ratio against known capacitors added across either section.
+
+The array spends much of its area on the dummy ring and the channels: 17,640 um2 for 7.0 pF of drawn MIM, dummies included, of which 5.0 pF is the coupling capacitor. The unit size and the coupling capacitor's value are for the sizing study to set, against the tile's area row.
 
 ## Folders
 
