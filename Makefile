@@ -47,6 +47,7 @@ signoff: layouts schematics
 test:
 	@tests/step "layouts and netlists" $(MAKE) --no-print-directory layouts schematics
 	@tests/step "generator rerun" $(MAKE) --no-print-directory rerun
+	@tests/step "rings and dummies" $(MAKE) --no-print-directory check-rings
 	@tests/step "own tests" tests/run
 	@tests/step "signoff primitives" signoff run signoff/primitives.toml
 
@@ -68,11 +69,14 @@ rerun:
 	done
 	@echo "rerun: every primitive cell drew the same twice"
 
-# Check rings and dummies of every cell against its rule file
+# Check rings and dummies of every cell against its rule file, all cells
+# before failing
 check-rings: layouts
-	@for cell in $(CELLS); do \
-		$(PYTHON) check/rings.py build/gds/$$cell.gds check/rules/$$cell.toml || exit 1; \
-	done
+	@failed=""; \
+	for cell in $(CELLS); do \
+		$(PYTHON) check/rings.py build/gds/$$cell.gds check/rules/$$cell.toml || failed="$$failed $$cell"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "check-rings: failed:$$failed"; exit 1; fi
 	@echo "check-rings: every cell has its rings and dummies"
 
 clean:

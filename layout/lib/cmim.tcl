@@ -17,8 +17,6 @@ namespace eval pigtail {
     # Routing defaults of an array (um)
     variable cmim_defaults {
         column_gap 0.6
-        track_w 0.3
-        track_space 0.3
         vertical_w 0.62
         vertical_offset 1.5
         landing_gap 0.4
@@ -150,7 +148,7 @@ proc pigtail::cmim_array {params} {
     variable topvia_m5
     variable topvia_tm1
     variable tm1_min
-    set params [dict merge $cmim_defaults [with_defaults $params]]
+    set params [dict merge [with_defaults $cmim_defaults] $params]
     foreach key {name w l map} {
         if {![dict exists $params $key]} {error "pigtail::cmim_array: needs $key"}
     }

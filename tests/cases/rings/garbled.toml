@@ -1,0 +1,5 @@
+# Garbled rule file for the rings check tests
+
+cell = "pair_load
+[[group]
+device = nmos

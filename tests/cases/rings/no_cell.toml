@@ -1,0 +1,6 @@
+# Rule file with groups and no cell
+
+[[group]]
+device = "nmos"
+ring = "sub"
+dummies = 1

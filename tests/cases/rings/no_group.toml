@@ -1,0 +1,3 @@
+# Rule file that names a cell and no group
+
+cell = "pair_load"

@@ -15,7 +15,7 @@ You need Magic, netgen, KLayout (with its Python module in `$PYTHON_EXE`), ngspi
 
 A design counts as signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the one list of what is still unmet. CI prints it on every run.
 
-Other targets are `make rerun` (draws every primitive test cell twice and compares the GDS files with an XOR), `make signoff` and `make clean`.
+Other targets are `make rerun` (draws every primitive test cell twice and compares the GDS files with an XOR), `make check-rings` (the ring and dummy check on every cell), `make signoff` and `make clean`. `make test` runs the rerun and the ring check too.
 
 ## Generators
 
@@ -65,6 +65,19 @@ The cap_cmim bench drives one section's top plate at a time at 10 MHz and reads 
 
 The array spends much of its area on the dummy ring and the channels: 17,640 um2 for 7.0 pF of drawn MIM, dummies included, of which 5.0 pF is the coupling capacitor. The unit size and the coupling capacitor's value are for the sizing study to set, against the tile's area row.
 
+## Ring and dummy check
+
+`check/rings.py` reads a cell's GDS with KLayout and the cell's rule file in `check/rules/`, which names each device group (nmos, pmos, rppd or cmim), the ring it needs (`sub` for a ptap ring, `nwell` for an ntap ring in n-well) and how many dummies deep each row end or grid edge must be. Run it as `$PYTHON_EXE check/rings.py build/gds/CELL.gds check/rules/CELL.toml`. A cell that holds a device kind that no group names fails.
+
+| Item | Counts only when |
+|---|---|
+| ring | one closed tap polygon whose hole holds every device of the group, with a contact to Metal1 on each of its four sides |
+| MOS dummy | the unit at the row end has its gate on the ring's net, and the same W, L, finger direction and gate-contact side as the first device in from that end |
+| rppd dummy | the bar at the row end has both heads on the ring's net, and the same W and L as its neighbour |
+| cmim dummy | every unit on the grid's edge has both plates on the ring's net, and the same W and L as its neighbours |
+
+It exits 0 when every group passes, 1 with one line per problem naming the cell, the group and the ring side or the dummy, and 2 on an input it cannot use (a missing, empty or garbled GDS or rule file, or a rule file that names a cell the GDS does not hold). `tests/test_rings.sh` runs it on every test cell and on broken copies made by the patches in `tests/cases/rings/`, and the fault `ring_removed` drops the ring call from `pair_load`, which `make check-rings` must catch.
+
 ## Folders
 
 | Folder | Contents |
@@ -74,7 +87,7 @@ The array spends much of its area on the dummy ring and the channels: 17,640 um2
 | `schematic/` | schematic scripts, one subcircuit each |
 | `sizing/` | the size table, the first gm/ID sweep, the ngspice helpers and the crossing probe of a V-to-I device |
 | `bench/` | ngspice decks that signoff runs |
-| `check/` | own checks: GDS XOR, extracted-netlist reading, and the source-terminal drop of a bench run |
+| `check/` | own checks: the ring and dummy check with its rule files, GDS XOR, extracted-netlist reading, and the source-terminal drop of a bench run |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review table |
 | `tests/` | own tests, each ending with a `CASES` line that `tests/run` checks; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
