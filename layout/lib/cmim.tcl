@@ -30,15 +30,7 @@ namespace eval pigtail {
 # Make (once) a unit cap_cmim from the kit's generator and return its cell.
 # One device, no ports, no guard ring (guard 1 would make a cap_rfcmim).
 proc pigtail::cmim_cell {w l} {
-    variable unit_cells
-    set key [list cmim $w $l]
-    if {[dict exists $unit_cells $key]} {
-        return [dict get $unit_cells $key]
-    }
-    set name [magic::gencell_makecell sg13g2::cap_cmim \
-        w $w l $l nx 1 ny 1 doports 0]
-    dict set unit_cells $key $name
-    return $name
+    return [kit_cell [list cmim $w $l] cap_cmim w $w l $l nx 1 ny 1 doports 0]
 }
 
 # Refuse a unit the kit would not draw, or one on which the drawn TopMetal1

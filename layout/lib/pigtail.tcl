@@ -74,6 +74,15 @@ proc pigtail::with_defaults {params} {
     return [dict merge $defaults $params]
 }
 
+# Make (once) a cell of the kit's device generator and return its name
+proc pigtail::kit_cell {key device args} {
+    variable unit_cells
+    if {![dict exists $unit_cells $key]} {
+        dict set unit_cells $key [magic::gencell_makecell sg13g2::$device {*}$args]
+    }
+    return [dict get $unit_cells $key]
+}
+
 # Start a fresh top cell of the given name
 proc pigtail::new_cell {name} {
     if {[lsearch -exact [cellname list allcells] $name] >= 0} {

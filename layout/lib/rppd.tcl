@@ -24,15 +24,8 @@ namespace eval pigtail {
 # Metal1 around them that the deck wants (CntB.h1). vias 0 leaves the Metal1
 # above the contacts to the string.
 proc pigtail::rppd_cell {w l} {
-    variable unit_cells
-    set key [list rppd $w $l]
-    if {[dict exists $unit_cells $key]} {
-        return [dict get $unit_cells $key]
-    }
-    set name [magic::gencell_makecell sg13g2::rppd \
+    return [kit_cell [list rppd $w $l] rppd \
         w $w l $l m 1 nx 1 guard 0 bar 0 vias 0 doports 0]
-    dict set unit_cells $key $name
-    return $name
 }
 
 # Bars of a plain string: units in series, each bar turned against the last,

@@ -72,19 +72,12 @@ proc pigtail::check_array {generator params} {
 # name. Vias to Metal2 go on the odd columns only (the drain side); the even
 # columns are left on Metal1 for the source bar below the unit.
 proc pigtail::unit_cell {type w l nf {dummy 0}} {
-    variable unit_cells
-    set key [list $type $w $l $nf $dummy]
-    if {[dict exists $unit_cells $key]} {
-        return [dict get $unit_cells $key]
-    }
     check_unit unit_cell $type $w $l $nf
     set drain_vias [expr {$dummy ? 0 : 100}]
     set device [dict get {nmos sg13_lv_nmos pmos sg13_lv_pmos} $type]
-    set name [magic::gencell_makecell sg13g2::$device \
+    return [kit_cell [list $type $w $l $nf $dummy] $device \
         w $w l $l nf $nf topc 1 botc 0 conn_gates 1 \
         viagate 0 viadrn 0 viasrc $drain_vias doports 0 guard 0]
-    dict set unit_cells $key $name
-    return $name
 }
 
 # Local geometry of a unit (y up, gate contacts on top)
