@@ -1,4 +1,4 @@
-* cmim: ratio of the cap_cmim array's 4:1 section, and its coupling capacitor
+* cmim: ratio of the cap_cmim array's ratioed section, and its coupling capacitor
 * One top plate is driven at a time, and the capacitance is read as the
 * current into its own bottom plate, held at 0 V with every other net, so
 * that only plate-to-plate capacitance counts. The coupling capacitor is
@@ -15,6 +15,9 @@ Vb_bot b_bot 0 0
 Vgate gate 0 0
 
 .control
+* drawn ratio of section b to section a
+set section_ratio = 4
+
 * drive each section alone at 10 MHz, far below every pole
 alter @va_top[acmag] = 1
 ac lin 1 10meg 10meg
@@ -30,11 +33,11 @@ alter @vin[acmag] = 1
 ac lin 1 10meg 10meg
 let cc = mag(i(vgate)) / (2 * pi * mag(frequency))
 
-* section b against four units of section a; values carried from the
-* earlier plots as variables
+* section b against its drawn ratio times section a; values carried from
+* the earlier plots as variables
 let ca = $ca
 let cb = $cb
-let ratio_signed_pct = (cb / ca / 4 - 1) * 100
+let ratio_signed_pct = (cb / ca / $section_ratio - 1) * 100
 let ratio_error_pct = abs(ratio_signed_pct)
 let unit_ff = ca * 1e15
 let section_ff = cb * 1e15

@@ -31,3 +31,10 @@ dict set sizes rladder {w 1.0 l 10.0}
 
 # Unit cap_cmim of the coupling capacitor and ratioed sections (w, l in um)
 dict set sizes cunit {w 5.0 l 5.0}
+
+# Input coupling capacitor, in units of cunit
+dict set sizes ccouple {units 127}
+
+# Ratioed section of the cap_cmim test cell: group b against group a, in
+# units of cunit
+dict set sizes cratio {a 1 b 4}

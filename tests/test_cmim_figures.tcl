@@ -10,10 +10,10 @@ source tests/common.tcl
 set work build/tests/cmim_figures
 set figures {ratio_error_pct ratio_signed_pct unit_ff section_ff coupling_pf}
 
-# Group sizes of the test cell: coupling, ratioed section, unit section
-set coupling_units 127
-set section_units 4
-set grid_units [expr {13 * 14}]
+# Group sizes of the test cell from the size table
+set coupling_units [dict get $sizes ccouple units]
+set unit_units [dict get $sizes cratio a]
+set section_units [dict get $sizes cratio b]
 
 # Hand calculation
 
@@ -65,19 +65,34 @@ if {[catch {exec signoff extract signoff/primitives.toml cmim_array 2>@1} messag
     finish
 }
 
-# Drawn units in the extracted netlist: every group and every dummy
-set units 0
+# Drawn units in the extracted netlist by plate nets, each of the size
+# table's w and l; a unit with both plates on vss is a dummy
+set units [dict create]
 set sized 0
+set total 0
 foreach line [split [spice::read_file build/extracted/cmim_array.spice] \n] {
-    if {![regexp {^X\S+\s+\S+\s+\S+\s+cap_cmim\s+(.*)$} $line -> params]} continue
-    incr units
+    if {![regexp {^X\S+\s+(\S+)\s+(\S+)\s+cap_cmim\s+(.*)$} $line -> top bottom params]} continue
+    incr total
+    dict incr units "$top $bottom"
     if {[regexp {\ml=(\S+)} $params -> el] && [regexp {\mw=(\S+)} $params -> wi]
             && abs([extracted::number $el] - $l * 1e-6) < 1e-9 && abs([extracted::number $wi] - $w * 1e-6) < 1e-9} {
         incr sized
     }
 }
-verdict [expr {$units == $grid_units && $sized == $grid_units}] extracted_units \
-    "($units cap_cmim, $sized of the size table's w and l, drawn $grid_units)"
+set counted {}
+foreach plates {{gate in} {a_top a_bot} {b_top b_bot} {vss vss}} {
+    lappend counted [expr {[dict exists $units $plates] ? [dict get $units $plates] : 0}]
+}
+lassign $counted coupling_drawn unit_drawn section_drawn dummies_drawn
+verdict [expr {$coupling_drawn == $coupling_units && $unit_drawn == $unit_units
+        && $section_drawn == $section_units && $dummies_drawn > 0
+        && $coupling_drawn + $unit_drawn + $section_drawn + $dummies_drawn == $total && $sized == $total}] extracted_units \
+    "($total cap_cmim: $coupling_drawn, $unit_drawn and $section_drawn on the groups' plates, $dummies_drawn dummies, $sized of the size table's w and l; size table $coupling_units, $unit_units and $section_units)"
+
+# Drawn ratio in the bench and in the size table
+set found [regexp {set section_ratio = (\d+)} [spice::read_file bench/cmim.sp] -> written]
+set ratio [expr {double($section_units) / $unit_units}]
+verdict [expr {$found && $written == $ratio}] ratio_in_bench "(bench [expr {$found ? $written : "none"}], size table $ratio)"
 
 # Run a deck on the extracted cell at tt, with an edit of its text
 proc deck_run {folder {edits {}}} {
@@ -91,13 +106,13 @@ puts "cmim: bench on the drawn array"
 set base [deck_run $work/base]
 set unit [dict get $base unit_ff]
 set section [dict get $base section_ff]
-verdict [extracted::agrees $unit $unit_hand 0.05] unit_hand \
-    "(bench [format %.3f $unit] fF, hand [format %.3f $unit_hand] fF)"
+verdict [extracted::agrees $unit [expr {$unit_units * $unit_hand}] 0.05] unit_hand \
+    "(bench [format %.3f $unit] fF, hand [format %.3f [expr {$unit_units * $unit_hand}]] fF)"
 verdict [extracted::agrees $section [expr {$section_units * $unit_hand}] 0.05] section_hand \
     "(bench [format %.3f $section] fF, hand [format %.3f [expr {$section_units * $unit_hand}]] fF)"
 verdict [extracted::agrees [dict get $base coupling_pf] [expr {$coupling_units * $unit_hand / 1000}] 0.05] coupling_hand \
     "(bench [format %.4f [dict get $base coupling_pf]] pF, hand [format %.4f [expr {$coupling_units * $unit_hand / 1000}]] pF)"
-set ratio_hand [expr {($section / ($section_units * $unit) - 1) * 100}]
+set ratio_hand [expr {($section / ($ratio * $unit) - 1) * 100}]
 verdict [expr {abs([dict get $base ratio_signed_pct] - $ratio_hand) < 1e-3
         && abs([dict get $base ratio_error_pct] - abs($ratio_hand)) < 1e-3}] ratio_from_sections \
     "(bench [format %.4f [dict get $base ratio_signed_pct]] %, from its own sections [format %.4f $ratio_hand] %)"
@@ -109,9 +124,9 @@ foreach {group plates} {b {b_top b_bot} a {a_top a_bot}} {
     set edit [list "Vb_bot b_bot 0 0" "Vb_bot b_bot 0 0\nCknown [join $plates { }] [format %.6g [expr {$added * 1e-15}]]"]
     set run [deck_run $work/known_$group $edit]
     if {$group eq "b"} {
-        set expected [expr {(($section + $added) / ($section_units * $unit) - 1) * 100}]
+        set expected [expr {(($section + $added) / ($ratio * $unit) - 1) * 100}]
     } else {
-        set expected [expr {($section / ($section_units * ($unit + $added)) - 1) * 100}]
+        set expected [expr {($section / ($ratio * ($unit + $added)) - 1) * 100}]
     }
     verdict [expr {abs([dict get $run ratio_signed_pct] - $expected) < 0.01}] known_$group \
         "(bench [format %.4f [dict get $run ratio_signed_pct]] %, hand [format %.4f $expected] %)"

@@ -1,8 +1,9 @@
 # Cell cmim_array: input coupling capacitor and a ratioed section
 set unit [dict get $sizes cunit]
+dict set unit units [dict merge [dict get $sizes cratio] [list c [dict get $sizes ccouple units]]]
 
-# Coupling capacitor c (127 units) around a ratio of 4: group b (4 units)
-# around group a (1 unit), sharing one centroid
+# Coupling capacitor c around the ratioed section: group b around group a,
+# sharing one centroid
 pigtail::cmim_array [dict merge $unit {
     name cmim_array
     map {

@@ -87,6 +87,22 @@ proc pigtail::cmim_groups {map} {
     return $letters
 }
 
+# Refuse a map whose groups do not hold the unit counts given
+# ({LETTER COUNT ...}, such as the size table's)
+proc pigtail::cmim_check_counts {map units} {
+    set drawn [dict create]
+    foreach letter [split [join $map ""] ""] {
+        if {$letter ne "D"} {dict incr drawn $letter}
+    }
+    foreach letter [lsort -unique [concat [dict keys $drawn] [dict keys $units]]] {
+        set want [expr {[dict exists $units $letter] ? [dict get $units $letter] : 0}]
+        set got [expr {[dict exists $drawn $letter] ? [dict get $drawn $letter] : 0}]
+        if {$want != $got} {
+            error "pigtail::cmim_array: map holds $got units of group $letter, units asks for $want"
+        }
+    }
+}
+
 # Top and bottom net of each group: from the nets dict where given,
 # LETTER_top and LETTER_bot otherwise
 proc pigtail::cmim_nets {letters nets dummy_net} {
@@ -123,7 +139,8 @@ proc pigtail::cmim_nets {letters nets dummy_net} {
 #
 # params: name, w, l (unit size, um), map (list of strings, bottom row
 # first, one letter per unit naming its group, D an extra dummy), optional
-# nets {LETTER {top NET bot NET}} and routing keys. Every unit, dummies
+# nets {LETTER {top NET bot NET}}, units {LETTER COUNT} that the map must
+# hold, and routing keys. Every unit, dummies
 # included, has the same wiring: a TopMetal1 tab and TopVia1 down to a
 # Metal5 vertical on its left, a Metal5 vertical from its bottom plate on
 # its right, both across the whole channel below its row. The channel
@@ -140,10 +157,7 @@ proc pigtail::cmim_array {params} {
     variable topvia_m5
     variable topvia_tm1
     variable tm1_min
-    set params [dict merge [with_defaults $cmim_defaults] $params]
-    foreach key {name w l map} {
-        if {![dict exists $params $key]} {error "pigtail::cmim_array: needs $key"}
-    }
+    set params [take_params cmim_array $cmim_defaults $params {name w l map}]
     set name [dict get $params name]
     set w [dict get $params w]
     set l [dict get $params l]
@@ -152,6 +166,7 @@ proc pigtail::cmim_array {params} {
     set dummy_net [dict get $params dummy_net]
     set nets_given [expr {[dict exists $params nets] ? [dict get $params nets] : {}}]
     set letters [cmim_groups $map]
+    if {[dict exists $params units]} {cmim_check_counts $map [dict get $params units]}
     set nets [cmim_nets $letters $nets_given $dummy_net]
 
     # Grid with the dummy ring around the map

@@ -74,6 +74,16 @@ proc pigtail::with_defaults {params} {
     return [dict merge $defaults $params]
 }
 
+# Parameters of a generator: its own defaults over the library's, the
+# caller's over both, and every required key present
+proc pigtail::take_params {generator own params required} {
+    set params [dict merge [with_defaults $own] $params]
+    foreach key $required {
+        if {![dict exists $params $key]} {error "pigtail::$generator: needs $key"}
+    }
+    return $params
+}
+
 # Make (once) a cell of the kit's device generator and return its name
 proc pigtail::kit_cell {key device args} {
     variable unit_cells

@@ -113,10 +113,7 @@ proc pigtail::rppd_string {params} {
     variable rppd_end
     variable rppd_contact
     variable rppd_contact_inset
-    set params [dict merge $rppd_defaults [with_defaults $params]]
-    foreach key {name w l mode} {
-        if {![dict exists $params $key]} {error "pigtail: rppd_string needs $key"}
-    }
+    set params [take_params rppd_string $rppd_defaults $params {name w l mode}]
     set name [dict get $params name]
     set w [dict get $params w]
     set l [dict get $params l]

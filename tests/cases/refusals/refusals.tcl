@@ -297,6 +297,15 @@ refused cmim_nets_absent_group {pigtail::cmim_array group c} {
 refused cmim_net_twice {pigtail::cmim_array net x used twice} {
     pigtail::cmim_array [dict merge $cunit {name cmim_twice map {ab} nets {a {top x bot y} b {top x bot z}}}]
 }
+refused cmim_map_counts {pigtail::cmim_array 6 units of group b asks for 5} {
+    pigtail::cmim_array [dict merge $cunit {name cmim_counts map {bab bDb bab} units {a 2 b 5}}]
+}
+refused cmim_map_group_absent {pigtail::cmim_array 0 units of group c asks for 1} {
+    pigtail::cmim_array [dict merge $cunit {name cmim_counts_c map {bab bDb bab} units {a 2 b 6 c 1}}]
+}
+refused cmim_test_cell_coupling {pigtail::cmim_array group c units asks for 126} {
+    cell_with cmim_array {ccouple units 126}
+}
 drawn cmim_ratio_map cmim_ratio drawn_caps {a 2 b 6 D 1} {
     pigtail::cmim_array [dict merge $cunit {name cmim_ratio map {bab bDb bab}}]
 }

@@ -3,8 +3,9 @@ import sys
 
 import klayout.db as db
 
-# Layers (layer, datatype) of IHP SG13G2
-ACTIV, CONT, METAL1, PSD = (1, 0), (6, 0), (8, 0), (14, 0)
+from sketch import ACTIV, CONT, METAL1, PSD, ptap_sides, write_variants
+
+# Layers (layer, datatype) of IHP SG13G2 besides the ring's
 VIA1, METAL2, VIA2, METAL3, VIA3, METAL4 = (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
 VIA4, METAL5, MIM = (66, 0), (67, 0), (36, 0)
 TOPVIA1, TOPMETAL1, VMIM = (125, 0), (126, 0), (129, 0)
@@ -120,34 +121,9 @@ def draw(variant):
         (-RING_X - RING_W, -RING_Y, -RING_X, RING_Y),
         (RING_X, -RING_Y, RING_X + RING_W, RING_Y),
     ]
-    for x1, y1, x2, y2 in sides:
-        rect(ACTIV, x1, y1, x2, y2)
-        rect(PSD, x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
-        rect(METAL1, x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
-        along = x2 - x1 > y2 - y1
-        length = (x2 - x1) if along else (y2 - y1)
-        for step in range(1, int(length / 0.5)):
-            if along:
-                cx, cy = x1 + step * 0.5, (y1 + y2) / 2
-            else:
-                cx, cy = (x1 + x2) / 2, y1 + step * 0.5
-            rect(CONT, cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+    ptap_sides(rect, sides)
     return layout
 
 
-def main(arguments):
-    # Check the arguments
-    if len(arguments) != 1:
-        print("usage: cmim_grid.py FOLDER", file=sys.stderr)
-        return 2
-
-    # Write one GDS for each variant
-    for variant in VARIANTS:
-        path = f"{arguments[0]}/cmim_grid_{variant}.gds"
-        draw(variant).write(path)
-        print(f"cmim_grid: wrote {path}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(write_variants("cmim_grid", VARIANTS, draw, sys.argv[1:]))

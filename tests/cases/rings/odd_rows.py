@@ -3,8 +3,10 @@ import sys
 
 import klayout.db as db
 
-# Layers (layer, datatype) of IHP SG13G2
-ACTIV, GATPOLY, CONT, METAL1, PSD, POLYRES = (1, 0), (5, 0), (6, 0), (8, 0), (14, 0), (128, 0)
+from sketch import ACTIV, CONT, METAL1, PSD, ptap_sides, write_variants
+
+# Layers (layer, datatype) of IHP SG13G2 besides the ring's
+GATPOLY, POLYRES = (5, 0), (128, 0)
 
 # Unit pitch, ring room and ring width (um)
 PITCH = 2.0
@@ -98,18 +100,7 @@ def draw(variant):
         (outer.left, inner.bottom, inner.left, outer.top + rise),
         (inner.right, inner.bottom, outer.right, outer.top + rise),
     ]
-    for x1, y1, x2, y2 in sides:
-        rect(ACTIV, x1, y1, x2, y2)
-        rect(PSD, x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
-        rect(METAL1, x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
-        along = x2 - x1 > y2 - y1
-        length = (x2 - x1) if along else (y2 - y1)
-        for step in range(1, int(length / 0.5)):
-            if along:
-                cx, cy = x1 + step * 0.5, (y1 + y2) / 2
-            else:
-                cx, cy = (x1 + x2) / 2, y1 + step * 0.5
-            rect(CONT, cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+    ptap_sides(rect, sides)
 
     # Tie the dummies' pads out to the ring's middle on their side
     for (x1, x2, y1, y2), left in ties:
@@ -121,19 +112,5 @@ def draw(variant):
     return layout
 
 
-def main(arguments):
-    # Check the arguments
-    if len(arguments) != 1:
-        print("usage: odd_rows.py FOLDER", file=sys.stderr)
-        return 2
-
-    # Write one GDS for each variant
-    for variant in VARIANTS:
-        path = f"{arguments[0]}/odd_row_{variant}.gds"
-        draw(variant).write(path)
-        print(f"odd_rows: wrote {path}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(write_variants("odd_row", VARIANTS, draw, sys.argv[1:]))

@@ -27,7 +27,7 @@ The library lives in `layout/lib/` as the Tcl package `pigtail`, which Magic loa
 | `pigtail::quad` | two devices, each split into halves on the diagonals (A B over B A), with dummies and a substrate ring |
 | `pigtail::mirror` | a reference of `ref_units` units and an output of `out_units`, 1 to 8 times as many, interleaved in one symmetric row about one centroid, dummies at both row ends; NMOS in a substrate ring, PMOS in an n-well ring. `pigtail::table_mirror` takes both devices and their unit counts from the size table |
 | `pigtail::rppd_string` | unit rppd bars in a row with a dummy bar at each end, as a plain string with taps or as the legs of an R-2R ladder, inside a substrate ring |
-| `pigtail::cmim_array` | unit cap_cmim in a grid with a ring of dummy units, the active units split into groups by a map of letters (D an extra dummy), top and bottom plates of each group routed to its ports, inside a substrate ring |
+| `pigtail::cmim_array` | unit cap_cmim in a grid with a ring of dummy units, the active units split into groups by a map of letters (D an extra dummy), top and bottom plates of each group routed to its ports, inside a substrate ring. Given the unit count of each group (the test cell takes them from the size table), it refuses a map that holds other counts |
 | `pigtail::ring` | a closed ptap ring (substrate) or ntap ring in n-well on Metal1 around a given box, contacted on every side, labelled `vss` or `vdd` |
 | `pigtail::guard_ring` | the ring of a cell drawn by the generators above, where the generator left room for it, tied to the cell's tracks of the same net |
 
