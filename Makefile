@@ -10,12 +10,15 @@ PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 PRIMITIVE_CELLS := quad_core pair_load mirror_tail mirror_bias_p rppd_string cmim_array
 CELLS := $(PRIMITIVE_CELLS)
+
+# Tile cells that have a schematic and no layout yet
+SCHEMATIC_CELLS := input_bias balun bias vva_tile
 LIBRARY := $(wildcard layout/lib/*.tcl) sizing/sizes.tcl layout/build.tcl layout/post_gds.py
 
 GDS := $(CELLS:%=build/gds/%.gds)
-SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
+SCHEMATICS := $(CELLS:%=build/schematic/%.spice) $(SCHEMATIC_CELLS:%=build/schematic/%.spice)
 
-.PHONY: all layouts schematics signoff test own-tests rerun check-rings clean
+.PHONY: all layouts schematics signoff test own-tests rerun check-rings sizing clean
 
 all: layouts schematics signoff
 
@@ -38,6 +41,10 @@ build/schematic/%.spice: schematic/%.tcl schematic/netlist.tcl sizing/sizes.tcl
 	@mkdir -p $(@D)
 	@tclsh $< > $@.tmp && mv $@.tmp $@
 	@echo "schematic: $@"
+
+# Rerun the sizing study: sweeps, picks, the size table and its report
+sizing:
+	tclsh sizing/study.tcl
 
 # Sign off what was built
 signoff: layouts schematics

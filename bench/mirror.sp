@@ -1,19 +1,21 @@
 * Mirror ratio of the tail and bias mirrors at the tile's operating point
-* The bias mirror feeds the tail mirror's diode, as in the bias cell. The
+* The bias mirror feeds the tail mirror's diode-connected reference; the
+* bias cell's replica device above M9 is not in the test cell yet. The
 * tail mirror's output is the tail node of quad_core, whose gates sit at the
 * input common mode and drains at the output common mode. Baux stands in for
 * the auxiliary pair M5 and M7, which shares the tail node and the gate
-* voltages and takes aux_share of the tail current (0.8 of 2 mA in
-* sizing/sizes.tcl), so that M4 and M6 carry their own 0.6 mA each.
+* voltages and takes aux_share of the tail current. The figures are the
+* sizing study's balun at tt: 142 uA into the bias mirror, M5 and M7
+* 0.375 mA of 2.311 mA, M4 and M6 0.968 mA each.
 * tests/test_mirror_figures.tcl fails when the drawn ratios differ from
 * the size table.
 
 .param tail_ratio = 8
 .param bias_ratio = 2
-.param bias_ref = 125u
-.param vcm_in = {0.625 * vdd}
-.param vcm_out = {0.54 * vdd}
-.param aux_share = 0.4
+.param bias_ref = 142u
+.param vcm_in = {0.667 * vdd}
+.param vcm_out = {0.547 * vdd}
+.param aux_share = 0.162
 
 Xbias bias_ref bias_out vdd mirror_bias_p
 Vbias_meter bias_out tail_ref 0

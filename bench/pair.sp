@@ -2,7 +2,8 @@
 * The two loads share vdd; their gates sit at vdd as they do through RD4,
 * and both outputs are held at the output common mode.
 
-.param vcm_out = {0.54 * vdd}
+* Output common mode of the sizing study's balun at tt
+.param vcm_out = {0.547 * vdd}
 
 Xdut outp outn gp gn vdd vss pair_load
 

@@ -2,9 +2,11 @@
 * M4 and M6 share the tail node s; both drains are held at the output
 * common mode, and the gates at the input common mode.
 
-.param vcm_in = {0.625 * vdd}
-.param vcm_out = {0.54 * vdd}
-.param itail = 1.2m
+* Operating point of the sizing study's balun at tt: the tail carries
+* twice M4's 968 uA
+.param vcm_in = {0.667 * vdd}
+.param vcm_out = {0.547 * vdd}
+.param itail = 1.936m
 
 Xdut outn outp in vref s vss quad_core
 

@@ -41,9 +41,13 @@ change goes through the same review before you build on it.
        longer claims that the auxiliary pair helps.
      - The sizing study's imbalance and range at tt, ss and ff, and the rows
        ``tuning_range`` and ``tuning_range_mc``.
-     - Not built yet. The sizing study is open as ``plan:sizing:op_sweeps``,
-       the bias cell as ``plan:cell:bias``, and the rows as
-       ``vva:spec:tuning_range`` and ``vva:spec:tuning_range_mc``.
+     - Replaced in part by T1. The sizing study (``make sizing``,
+       2026-12-22) gives M8 a gds/ID of 0.42 to 0.45 per volt at the tail
+       node, and M7 balances it, so the balun's amplitude imbalance is 0.07
+       to 0.19 dB and the calibrated range on the tile schematic is 30.0,
+       27.1 and 35.1 dB at tt, ss and ff. The bias cell is open as
+       ``plan:cell:bias`` and the rows as ``vva:spec:tuning_range`` and
+       ``vva:spec:tuning_range_mc``.
    * - R2
      - The input device's Cgd adds a phase error 2 w Cgd/gm4 of about
        3.4 degrees at 1 GHz and gm/ID 14, whatever the width. At ``vctrl`` =
@@ -60,11 +64,14 @@ change goes through the same review before you build on it.
      - The equation check against .ac, and the rows ``phase_error``,
        ``phase_error_mc`` and ``balun_phase_error`` run on the schematic of
        the whole tile from the first balun onward.
-     - Not built yet. The equation check is open as
-       ``plan:sizing:balance_equations``, the balun as ``plan:cell:balun``,
-       and the rows as ``vva:spec:phase_error``, ``vva:spec:phase_error_mc``
-       and ``vva:spec:balun_phase_error`` together with their ``/schematic``
-       rows.
+     - Budgeted, not closed at 2.5 deg (P1). The equations with the Cgd
+       term are coded in ``sizing/balance.tcl`` and held against .ac by
+       ``tests/test_balance.tcl``. The sizing study puts Cs at 5 units, which
+       gives the balun alone -2.22, -3.60 and -1.32 deg and the tile at
+       maximum gain +2.94, +2.23 and +3.15 deg at tt, ss and ff. The balun is
+       open as ``plan:cell:balun`` and the rows as ``vva:spec:phase_error``,
+       ``vva:spec:phase_error_mc`` and ``vva:spec:balun_phase_error`` with
+       their ``/schematic`` rows.
    * - R3
      - At a 100 mV tone one LSB moves the differential residual by about
        0.45 mV. After a preamplifier gain near 9 the rectifier is square-law,
@@ -118,8 +125,11 @@ change goes through the same review before you build on it.
      - The sizing study's gain prediction compared with .ac of the balun as a
        second simulation, and the rows ``max_gain``, ``bandwidth`` and
        ``supply_current``.
-     - Not built yet. The sizing study is open as ``plan:sizing:op_sweeps``,
-       the balun as ``plan:cell:balun``, and the rows as
+     - Budgeted, the gain not closed at -4 dB (P2). The study's gain model
+       predicts -4.39 dB at tt and the tile schematic gives -4.59, -4.85 and
+       -3.80 dB at tt, ss and ff, with 2.99, 2.60 and 3.35 GHz. The balun
+       draws 2.78 mA at tt and the two baluns with their bias 6.50 mA at ff.
+       The balun is open as ``plan:cell:balun`` and the rows as
        ``vva:spec:max_gain``, ``vva:spec:bandwidth`` and
        ``vva:spec:supply_current``.
    * - R6
@@ -136,9 +146,14 @@ change goes through the same review before you build on it.
        that six sigma stays inside codes 2 to 29.
      - The rows ``trim_headroom`` and ``trim_headroom_mc``, and the crossing
        run at 1.14 V with a short Monte Carlo.
-     - Not built yet. The rows are open as ``vva:spec:trim_headroom`` and
-       ``vva:spec:trim_headroom_mc``, the trim DAC as ``plan:cell:trim_dac``,
-       and the crossing run as ``plan:run:crossings``.
+     - Span chosen. The sizing study finds the null of 40 mismatch samples
+       at tt with a sigma of 5.18 mV of VB5 and picks taps at 0.650 and
+       0.750 V (3.125 mV LSB), so six sigma is 9.9 codes. With ``vctrl``
+       ratiometric the null stays at code 16.00 at 1.14 V, at ss and -40 C
+       and at ff and 85 C. The rows are open as ``vva:spec:trim_headroom``
+       and ``vva:spec:trim_headroom_mc``, the trim DAC as
+       ``plan:cell:trim_dac``, and the crossing run as
+       ``plan:run:crossings``.
    * - R7
      - With ``fell`` stuck low the search goes 16, 17, 16, 17, steps back and
        stops at 16 without raising ``fail``. The nominal best code is 15 or
@@ -167,15 +182,15 @@ change goes through the same review before you build on it.
        it as a miss with the analysis.
      - The sizing study's run of the halved pair, and the fault entry
        ``crossed_pair_half``.
-     - Not built yet. The fault is open as ``plan:fault:crossed_pair_half``,
-       the balun schematic and the balance it needs as ``plan:cell:balun`` and
-       ``plan:sizing:balance_equations``, and the tile's faults check as
-       ``vva:faults:*``.
+     - The case holds. With M5 and M7 at half finger width the tile
+       schematic keeps 26.1, 23.7 and 26.5 dB at tt, ss and ff (30.1, 27.1
+       and 35.1 dB at full width), so the fault cannot fail
+       ``spec:tuning_range``. ``plan:fault:crossed_pair_half`` stays open with
+       this result until the tile lands, where the entry is listed as a miss.
 
-So far the generator library has its common-centroid pair, cross-coupled quad,
-ratioed mirror, rppd string and both guard rings, with their layout benches.
-The cap_cmim array is not built yet.
-None of the tile's blocks is drawn yet. When the test or run of a finding
+So far the generator library has all its generators and the ring and dummy
+check, with their layout benches, and the sizing study has chosen every size
+of the balun and its bias cell. None of the tile's blocks is drawn yet. When the test or run of a finding
 lands, you update that finding's row in this table to say so. Its pending row
 leaves ``signoff/pending`` only then.
 
@@ -243,6 +258,101 @@ the part's pending row until the part lands with a bench that shows it.
      - None, the FSM is not written.
      - Not built yet, ``plan:rtl:sign_sign_fsm`` and ``plan:test:fsm_icarus``.
 
+Third review
+------------
+
+A review of the landed primitives against the plan, with operating-point
+sweeps of sg13_lv_nmos at 2 mA, changed two parts of the plan. No limit moved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T1
+     - With the tail node at 0.22 to 0.25 V, M8's gds/ID is 0.40 to 0.57 per
+       volt at L 1 to 4 um, and reaches 0.2 per volt only at 0.4 V and
+       L 4 um, so R1's budget cannot be met. R1's claim that the auxiliary
+       pair cannot help was wrong: with gm4 = gm6 the sides balance when
+       gm7 = gm5 + gs.
+     - High
+     - M7 is drawn larger than M5 by the tail's conductance at tt. The spread
+       of gs over the corners and its capacitive part are held by the 0.3 dB
+       amplitude budget and the phase budget.
+     - The sizing study's balance at tt, ss and ff, the rows
+       ``balun_phase_error`` and ``tuning_range``, and the fault
+       ``crossed_pair_half``.
+     - Sized. M7 has 5 units against M5's 2, chosen by .ac; the imbalance is
+       0.19, 0.15 and 0.07 dB at tt, ss and ff. The fault does not fail its
+       row (R8).
+   * - T2
+     - The extracted ``mirror_tail`` with a diode-connected M9 near 0.45 V
+       and M8 on the tail node is -10.4 % (tt), -15.6 % (ss) and -8.2 % (ff)
+       from its ratio.
+     - High
+     - M9 sits under a replica of the main device at M4's current density,
+       with its gate at the input common mode, and M9's gate is taken from the
+       replica's drain.
+     - The mirror bench with the replica in the reference path, and the row
+       ``mirror_ratio_error``.
+     - In the schematic. The bias cell's schematic carries the replica (72 um
+       at 286 uA); its tail is 0.86 % over its ratio at tt on the balun
+       schematic. The test cell ``mirror_tail`` still has a diode-connected
+       M9, so ``primitives:spec:mirror_ratio_error`` stays open until the
+       bias cell is drawn.
+
+Sizing study
+------------
+
+The sizing study (``make sizing``, 2026-12-22) found three budgets of the plan
+that the sized design does not close. None is a specification row, and each is
+printed in ``doc/sizing.md`` with its margin to the row it protects.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - P1
+     - M5 and M7 share M4's VGS but see 0.91 V of VDS, and at L 0.13 um that
+       lowers their gm/ID by about 2.6. Holding them above 14 puts M4 at
+       gm/ID 16.9, where the off balun's Cgd term is 5.2 deg at tt, not the
+       3.4 deg of R2. No Cs puts both the balun alone and the tile at maximum
+       gain within 2.5 deg.
+     - Medium
+     - None in the sizing. Cs is chosen for the least worst of both over the
+       corners, 3.60 deg, under the specification's 5 deg.
+     - The rows ``phase_error``, ``phase_error_mc`` and
+       ``balun_phase_error``.
+     - Open with the balun.
+   * - P2
+     - With the loads above gm/ID 14 at M4's current, the tile schematic's
+       maximum gain is -4.59 dB at tt, short of the -4 dB budget.
+     - Low
+     - None. RD4 past 8 um adds under 0.15 dB and costs ss bandwidth. The
+       specification's -6 dB leaves 1.15 dB at ss.
+     - The rows ``max_gain`` and ``bandwidth``.
+     - Open with the balun.
+   * - P3
+     - The tail node is 0.052 V above M8's saturation voltage at ss, short of
+       0.1 V. Raising the common mode or widening M8 gains margin but takes
+       the replica out of saturation at ff and 85 C, which raises the
+       mirror's error there.
+     - Low
+     - None; M7 balances the tail's conductance (T1).
+     - The rows ``tuning_range`` and ``tuning_range_mc`` over the corners.
+     - Open with the balun.
+
 Review of the library
 ---------------------
 
@@ -274,11 +384,12 @@ signoff/primitives.toml`` on 2026-12-22 unless the row names another run.
        study holds its R1 budget at this tail node, not at the diode voltage.
      - Row ``mirror_ratio_error``, and the own tests
        ``tail_ratio_at_tail_node`` and ``tail_node_range``.
-     - Not met, listed. The tail node sits at 0.230, 0.216 and 0.243 V at
-       tt, ss and ff, where the tail mirror is off by -10.4, -15.6 and
-       -8.2 %. The bias mirror is off by -0.50, -1.09 and +0.09 %. The row
-       ``primitives:spec:mirror_ratio_error`` stays open until the sizing
-       study (``plan:sizing:op_sweeps``) resizes M8, M9 and the bias mirror.
+     - Not met, listed. At the sizing study's operating point the tail node
+       sits at 0.295, 0.279 and 0.307 V at tt, ss and ff, where the tail
+       mirror is off by -6.34, -7.73 and -5.39 %. The bias mirror is off by
+       +1.00, +0.50 and +1.72 %. The row
+       ``primitives:spec:mirror_ratio_error`` stays open until the bias cell
+       puts M9 under the replica (T2).
    * - L2
      - In ``mirror_tail`` the whole 2.25 mA left through the source track and
        reached the ``vss`` port on the guard ring through one via1 and one

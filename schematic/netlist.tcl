@@ -3,7 +3,13 @@
 # one SPICE subcircuit on stdout.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root sizing sizes.tcl]
+
+# Read the size table, or a candidate table that the sizing study names
+if {[info exists env(PIGTAIL_SIZES)]} {
+    source $env(PIGTAIL_SIZES)
+} else {
+    source [file join $root sizing sizes.tcl]
+}
 
 # One transistor of the size table, all units merged into one device
 proc mos {name drain gate source bulk device} {
@@ -47,6 +53,24 @@ proc cmim {name top bottom device units} {
     for {set i 1} {$i <= $units} {incr i} {
         lappend lines [format "X%s%d %s %s cap_cmim w=%ge-6 l=%ge-6" \
             $name $i $top $bottom [dict get $size w] [dict get $size l]]
+    }
+    return $lines
+}
+
+# Bars of a size table resistor in series from plus to minus, one instance
+# each; the size table gives the bar and the count
+proc rppd_series {name plus minus bulk device} {
+    global sizes
+    set bars [dict get $sizes $device bars]
+    if {![regexp {^[1-9][0-9]*$} $bars]} {
+        error "schematic: $device bars must be a whole number of 1 or more, got '$bars'"
+    }
+    set lines {}
+    set from $plus
+    for {set i 1} {$i <= $bars} {incr i} {
+        set to [expr {$i == $bars ? $minus : "${name}_$i"}]
+        lappend lines [rppd $name$i $from $to $bulk $device]
+        set from $to
     }
     return $lines
 }

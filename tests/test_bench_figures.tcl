@@ -51,7 +51,13 @@ foreach {bench cell pins} {quad quad_core {outn outp in vref} pair pair_load {ou
 # Drain capacitance of the quad against the drawn areas and perimeters
 puts "quad: drain capacitance from the extracted areas, perimeters and wiring"
 set netlist [extracted::read build/extracted/quad_core.spice quad_core]
-set vr [expr {0.54 * 1.2}]
+
+# Take the drains' reverse bias from the bench's output common mode
+if {![regexp -line {^\.param vcm_out = \{(\S+) \* vdd\}$} [spice::read_file bench/quad.sp] -> fraction]} {
+    verdict 0 quad_vcm_out_in_bench "(no .param vcm_out as a fraction of vdd in bench/quad.sp)"
+    finish
+}
+set vr [expr {$fraction * 1.2}]
 set hand_a [dict get [extracted::drain_cap $netlist outn $vr] total_ff]
 set hand_b [dict get [extracted::drain_cap $netlist outp $vr] total_ff]
 puts "hand: outn [format %.1f $hand_a] fF, outp [format %.1f $hand_b] fF"

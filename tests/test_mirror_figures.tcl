@@ -4,6 +4,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source sizing/ngspice.tcl
 source sizing/sizes.tcl
+source check/extracted.tcl
 
 source tests/common.tcl
 
@@ -35,6 +36,13 @@ foreach {name output reference} {tail m8 m9 bias m13 m12} {
     set ratio($name) $drawn
 }
 
+# Current into the bias mirror, as the bench sets it
+if {![regexp -line {^\.param bias_ref = (\S+)$} $bench_text -> written]} {
+    verdict 0 bias_ref_in_bench "(no .param bias_ref in bench/mirror.sp)"
+    finish
+}
+set bias_ref [extracted::number $written]
+
 # Extract the cells as signoff does
 puts "extracting $cells"
 if {[catch {exec signoff extract signoff/primitives.toml {*}$cells 2>@1} message]} {
@@ -58,9 +66,11 @@ foreach name {tail bias} {
 # Judged figure and error with 1 % of the output current sunk beside each
 # output; the tail meter then carries more, the bias meter less. The same
 # current is fed into the tail node, so that the quad's share stays put.
+# Each mirror's input is its measured current in the base run.
 puts "mirror: known 1 % currents beside each output"
 set base [bench_run $work/base]
-foreach name {tail bias} index {0 1} output {tail_out bias_out} reference {250e-6 125e-6} sign {1 -1} {
+set tail_input [expr {[dict get $base bias_gain] * $bias_ref}]
+foreach name {tail bias} index {0 1} output {tail_out bias_out} reference [list $tail_input $bias_ref] sign {1 -1} {
     set extra [expr {0.01 * $ratio($name) * $reference}]
     set known "Iknown $output 0 $extra"
     if {$name eq "tail"} {append known "\nIfeed vdd tail_node $extra"}

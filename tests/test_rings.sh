@@ -157,8 +157,17 @@ drawn() {
 # Ask clean cells for what they do not have
 drawn two_dummies "$good_gds" "$inputs/two_dummies.toml" 1 \
     ": nmos row 1: only 1 of 2 dummies at the right end"
+# Count pair_load's gates from the size table; its two dummies hold two
+# fingers each
+pair_gates=$(tclsh <<'EOF_GATES'
+source sizing/sizes.tcl
+set count 4
+foreach device {m10 m11} {incr count [expr {[dict get $sizes $device nf] * [dict get $sizes $device units]}]}
+puts $count
+EOF_GATES
+)
 drawn wrong_device "$good_gds" "$inputs/wrong_device.toml" 1 \
-    ": holds 20 gates that no group names"
+    ": holds $pair_gates gates that no group names"
 drawn too_few_units "$work/good/out/quad_core.gds" "$inputs/too_few_units.toml" 1 \
     ": nmos row 2: 4 unit(s), too few for 2 dummies at each end and a device between"
 

@@ -3,22 +3,24 @@ set unit [dict get $sizes cunit]
 dict set unit units [dict merge [dict get $sizes cratio] [list c [dict get $sizes ccouple units]]]
 
 # Coupling capacitor c around the ratioed section: group b around group a,
-# sharing one centroid
+# sharing one centroid. The 271 active units make no rectangle, so two
+# extra dummies close the middle row, one at each end.
 pigtail::cmim_array [dict merge $unit {
     name cmim_array
     map {
-        ccccccccccc
-        ccccccccccc
-        ccccccccccc
-        ccccccccccc
-        cccccbccccc
-        ccccbabcccc
-        cccccbccccc
-        ccccccccccc
-        ccccccccccc
-        ccccccccccc
-        ccccccccccc
-        ccccccccccc
+        ccccccccccccccccccccc
+        ccccccccccccccccccccc
+        ccccccccccccccccccccc
+        ccccccccccccccccccccc
+        ccccccccccccccccccccc
+        ccccccccccbcccccccccc
+        DccccccccbabccccccccD
+        ccccccccccbcccccccccc
+        ccccccccccccccccccccc
+        ccccccccccccccccccccc
+        ccccccccccccccccccccc
+        ccccccccccccccccccccc
+        ccccccccccccccccccccc
     }
     nets {c {top gate bot in}}
 }]

@@ -1,0 +1,21 @@
+# Schematic of balun
+source [file join [file dirname [info script]] netlist.tcl]
+
+# Main pair and auxiliary pair on the tail node s
+set body [list \
+    [mos M4 outn in s vss m4] \
+    [mos M6 outp vref s vss m6] \
+    [mos M5 vdd vref s vss m5] \
+    [mos M7 vdd in s vss m7] \
+    [mos M8 s nb vss vss m8]]
+
+# Active-inductor loads with their gate resistors
+lappend body [mos M10 vdd gp outp vss m10] [mos M11 vdd gn outn vss m11]
+set body [concat $body [rppd_series RDP gp vdd vss rd4] [rppd_series RDN gn vdd vss rd4]]
+
+# Tail node capacitance, where the study asks for one
+if {[dict get $sizes cs units] > 0} {
+    set body [concat $body [cmim CS s vss cunit [dict get $sizes cs units]]]
+}
+
+subckt balun "in vref outp outn nb vdd vss" $body

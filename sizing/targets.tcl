@@ -1,0 +1,102 @@
+# Sizing targets of the balun and its bias cell
+# sizing/study.tcl reads these and writes sizing/sizes.tcl.
+
+set targets [dict create]
+
+# Supply and signal
+dict set targets vdd 1.2
+dict set targets frequency 1e9
+dict set targets control 0.7
+
+# Specification rows that the study holds its budgets against
+dict set targets spec {
+    gmid_min 14
+    max_gain_db -6
+    bandwidth_ghz 2
+    phase_error_deg 5
+    supply_current_ma 10
+    tuning_range_db 20
+    code_low 2
+    code_high 29
+}
+
+# Architecture budgets
+dict set targets budget {
+    max_gain_db -4
+    coupling_loss_db 0.5
+    bandwidth_ss_ghz 2.5
+    phase_error_deg 2.5
+    imbalance_db 0.3
+    supply_current_ff_ma 7
+    balun_current_ma 2.8
+    tail_margin_v 0.1
+    output_margin_v 0.15
+    gds_id_tail 0.2
+}
+
+# Tail current and mirror ratios; the balun draws I8 (1 + 1/8 + 1/16)
+dict set targets tail_current 2.3e-3
+dict set targets tail_ratio 8
+dict set targets bias_ratio 2
+
+# Common mode from equal rppd bars, vdd * bottom / (top + bottom)
+dict set targets cm_bars {top 1 bottom 2}
+
+# Margin held above the gm/ID row when picking current densities
+dict set targets gmid_margin 0.3
+
+# Operating points assumed before the first simulation (V)
+dict set targets guess {vs 0.29 vout 0.66 vsrc 0.24}
+
+# Units: finger width (um), length (um), fingers of a unit, units
+dict set targets units {
+    main {w 4.0 l 0.13 units 2}
+    aux  {w 4.0 l 0.13 nf 2 units 2}
+    load {w 5.0 l 0.13 units 2}
+    tail {w 5.0 l 1.0 units 8 gmid 8.5}
+    replica {w 4.0 l 0.13 units 1}
+    vtoi {w 5.0 l 0.5 units 1 gmid 11}
+    pmirror {w 4.0 l 1.0 units 1 gmid 8}
+}
+
+# rppd bars (um) and cap_cmim unit (um)
+dict set targets bars {
+    rd4 {w 0.5}
+    rvi {w 1.0}
+    cm {w 0.5 l 20.0}
+    rbias {w 0.5 l 20.0}
+    rladder {w 1.0 l 10.0}
+}
+dict set targets cunit {w 5.0 l 5.0}
+
+# Active-inductor zero of the load, as a fraction of the signal frequency,
+# for the first pick of RD4
+dict set targets load_zero 0.2
+
+# Reference ripple: gate capacitance on vref over the decoupling
+dict set targets vref_ripple 0.1
+
+# Ratioed section of the cap_cmim test cell, in units
+dict set targets cratio {a 1 b 4}
+
+# Candidates tried by simulation
+dict set targets aux_ratio_units {3 4 5 6}
+dict set targets cs_units {0 1 2 3 4 5 6 7 8 9 10}
+dict set targets rd4_lengths {4 6 8 12 16}
+
+# Bandwidth held above the ss budget when RD4 is chosen, because Cs and
+# M7 are chosen again after it
+dict set targets rd4_bandwidth_margin 1.05
+
+# Coupling loss aimed at when the coupling capacitor is resized from the
+# simulated input capacitance
+dict set targets coupling_aim_db 0.45
+
+# Trim DAC: the R-2R ladder runs between two taps of a divider of at most
+# this many equal rppd bars, with code 16 at the control voltage; the LSB
+# is held this far above six sigma of the null over the codes' room
+dict set targets dac_max_bars 48
+dict set targets dac_lsb_margin 1.2
+
+# Mismatch samples and seeds of the study
+dict set targets samples 40

@@ -12,6 +12,7 @@ You need Magic, netgen, KLayout (with its Python module in `$PYTHON_EXE`), ngspi
 |---|---|
 | `make` | builds every layout, netlist and view from source into `build/`, then runs `signoff` on what it built |
 | `make test` | runs the whole test suite: the own tests in `tests/`, then `signoff run` on every configuration |
+| `make sizing` | reruns the sizing study, which writes `sizing/sizes.tcl` and `build/sizing/report.md` (about two minutes, not part of CI) |
 
 A design counts as signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the one list of what is still unmet. CI prints it on every run.
 
@@ -41,29 +42,33 @@ In a cap_cmim array every unit, dummies included, is wired the same way. A TopMe
 
 A cell is built by a script in `layout/cells/` that reads its sizes from `sizing/sizes.tcl`. Schematics in `schematic/` are written apart from the layout and read the same size table.
 
+## Sizing
+
+The sizing study in `sizing/` sizes the balun and its bias cell from operating-point tables of sg13_lv_nmos and sg13_lv_pmos, settles M7, RD4, Cs and the coupling capacitor by simulating the schematics, and writes the size table. `doc/sizing.md` gives the chosen sizes, each budget against its row at tt, ss and ff, and the budgets that do not close. The schematics of the tile's cells (`input_bias`, `balun`, `bias` and `vva_tile`) are built by `make schematics`, but none of them is laid out yet.
+
 ## Test cells and their figures
 
 | Cell | Contents | Offset (limit 200 uV) | Drain capacitance mismatch (limit 2 %) |
 |---|---|---|---|
-| `quad_core` | M4 and M6 of one balun, 96 um each, shared source `s` | 2.6 uV | 0.47 % |
-| `pair_load` | the two active-inductor loads, 40 um each, sources at the outputs | 3.0 uV | 0.22 % |
+| `quad_core` | M4 and M6 of one balun, 256 um each, shared source `s` | 3.1 uV | 0.16 % |
+| `pair_load` | the two active-inductor loads, 160 um each, sources at the outputs | 42 uV | 0.93 % |
 
 | Cell | Contents | Figure | Worst | Limit |
 |---|---|---|---|---|
-| `mirror_tail` | tail mirror of a bias cell, M9 to M8 at 1:8, L 1 um | ratio error, output on the quad's tail node | 15.6 % (ss), not met | 1 % |
-| `mirror_bias_p` | PMOS mirror of a bias cell, 1:2, in an n-well ring | ratio error, output into M9's diode | 1.09 % (ss), not met | 1 % |
-| both mirrors | | largest source-terminal drop from the supply pin | 1.09 mV | 2 mV (own row) |
+| `mirror_tail` | tail mirror of a bias cell, M9 to M8 at 1:8, L 1 um | ratio error, output on the quad's tail node | 7.7 % (ss), not met | 1 % |
+| `mirror_bias_p` | PMOS mirror of a bias cell, 1:2, in an n-well ring | ratio error, output into M9's diode | 1.72 % (ff), not met | 1 % |
+| both mirrors | | largest source-terminal drop from the supply pin | 1.68 mV | 2 mV (own row) |
 | `rppd_string` | the five R-2R legs of the trim DAC, one bar a 2R leg | INL against the line through codes 0 and 31 | 0.0006 LSB | 0.25 LSB |
-| `cmim_array` | the input coupling capacitor (127 units of 5 x 5 um, 5.0 pF at tt) around a 4:1 ratioed section, in a ring of 50 dummy units | ratio error of the 4-unit section against the 1-unit section | 0.12 % (ff) | 1 % |
-| `cmim_array` | | the same on 40 mismatch samples at tt | 0.75 % | 1 % (own row) |
+| `cmim_array` | the input coupling capacitor (266 units of 5 x 5 um, 10.5 pF extracted at tt) around a 4:1 ratioed section, in a ring of 74 dummy units | ratio error of the 4-unit section against the 1-unit section | 0.12 % (ff) | 1 % |
+| `cmim_array` | | the same on 40 mismatch samples at tt | 0.48 % | 1 % (own row) |
 
-The figures are the worst of tt, ss and ff from `signoff run signoff/primitives.toml` on 2026-12-22, on netlists extracted with R and C. The pair's offset of 3 uV is what is left after its drain ports were balanced; with both ports on the centre line it was 70 uV, from the A units' longer path along their output track.
+The figures are the worst of tt, ss and ff from `signoff run signoff/primitives.toml` on 2026-12-22, on netlists extracted with R and C. The pair's offset of 42 uV is what is left after its drain ports were balanced, with each load now carrying 0.94 mA. For the 40 um loads of the earlier size table the balance took it from 70 uV (both ports on the centre line) to 3 uV; it was not measured on the centre line at the present sizes.
 
-The mirror bench measures each mirror where the tile uses it. The bias mirror feeds M9's diode, and the tail mirror's output is the tail node of `quad_core`, whose gates sit at the input common mode and drains at the output common mode, with a stand-in for the auxiliary pair taking its share of the current. The tail node then sits at 0.216 to 0.243 V, and the tail mirror delivers 8.2 % (ff) to 15.6 % (ss) less than its drawn ratio. The row `mirror_ratio_error` stays in `signoff/pending` with these figures until the sizing study resizes M8, M9 and the bias mirror. The same bench prints the source-terminal drop through `check/source_drop.tcl`, and the fault `ring_port_label` in `signoff/primitives.toml` moves the supply port back onto the ring, which the drop row must catch.
+The mirror bench measures each mirror where the tile uses it. The bias mirror feeds M9's diode, and the tail mirror's output is the tail node of `quad_core`, whose gates sit at the input common mode and drains at the output common mode, with a stand-in for the auxiliary pair taking its share of the current. The bench runs at the sizing study's operating point (input common mode 0.667 of `vdd`, output 0.547, 142 uA into the bias mirror, the auxiliary pair taking 0.162 of the tail). The tail node then sits at 0.279 to 0.307 V, and the tail mirror delivers 5.4 % (ff) to 7.7 % (ss) less than its drawn ratio, because its reference M9 is diode-connected at 0.41 to 0.48 V. The bias mirror runs 0.5 to 1.7 % high, since M13's drain sits at M9's gate and M12's at its own diode. In the tile's bias cell M9 sits under a replica of the main device instead (design review T2), which brings the tail within 0.86 % at tt on the schematic. The row `mirror_ratio_error` stays in `signoff/pending` until the bias cell is drawn with the replica. The same bench prints the source-terminal drop through `check/source_drop.tcl`, and the fault `ring_port_label` in `signoff/primitives.toml` moves the supply port back onto the ring, which the drop row must catch.
 
 The cap_cmim bench drives one section's top plate at a time at 10 MHz and reads the current into its own bottom plate, with every other net held at 0 V, so that only plate-to-plate capacitance counts. The array is extracted with capacitance only (`parasitics = "c"` for that cell), because Magic's resistance extraction can fail on a cell with no MOS. `tests/test_cmim_figures.tcl` holds the unit (38.95 fF extracted at tt) against the kit's area and edge capacitance (38.30 fF), and the ratio against known capacitors added across either section.
 
-The array spends much of its area on the dummy ring and the channels: 17,640 um2 for 7.0 pF of drawn MIM, dummies included, of which 5.0 pF is the coupling capacitor. The unit size and the coupling capacitor's value are for the sizing study to set, against the tile's area row.
+The array spends much of its area on the dummy ring and the channels: 31,799 um2 for 13.2 pF of drawn MIM, dummies included, of which 10.2 pF is the coupling capacitor that the sizing study chose. Its 271 active units are a prime count, so two extra dummy units close the middle row. This one array is already larger than the tile's area row (20,000 um2, a stretch row).
 
 ## Ring and dummy check
 
@@ -85,9 +90,9 @@ It exits 0 when every group passes, 1 with one line per problem naming the cell,
 | `layout/lib/` | the generator library |
 | `layout/cells/` | one build script for each cell |
 | `schematic/` | schematic scripts, one subcircuit each |
-| `sizing/` | the size table, the first gm/ID sweep, the ngspice helpers and the crossing probe of a V-to-I device |
+| `sizing/` | the sizing study, its targets and the size table it writes, the operating-point sweeps, the gm/ID check, the balance equations, the ngspice helpers and the crossing probe of a V-to-I device |
 | `bench/` | ngspice decks that signoff runs |
 | `check/` | own checks: the ring and dummy check with its rule files, GDS XOR, extracted-netlist reading, and the source-terminal drop of a bench run |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table |
+| `doc/` | the design review table and the sizing study's guide |
 | `tests/` | own tests, each ending with a `CASES` line that `tests/run` checks; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
