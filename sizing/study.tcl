@@ -9,7 +9,17 @@ source sizing/decks.tcl
 source sizing/measure.tcl
 source sizing/pick.tcl
 source sizing/predict.tcl
+source sizing/gmid_check.tcl
+source sizing/limits.tcl
 source sizing/targets.tcl
+
+# Read the rows that the study prints and sizes against
+set limits_file [dict get $targets limits_file]
+dict set targets spec [dict create \
+    gmid_min $gmid::limit \
+    tuning_range_db [limits::bound $limits_file tuning_range min] \
+    code_low [limits::bound $limits_file trim_headroom min] \
+    code_high [limits::bound $limits_file trim_headroom max]]
 
 set work build/sizing/study
 set tables_out build/sizing/tables

@@ -8,17 +8,9 @@ dict set targets vdd 1.2
 dict set targets frequency 1e9
 dict set targets control 0.7
 
-# Specification rows that the study holds its budgets against
-dict set targets spec {
-    gmid_min 14
-    max_gain_db -6
-    bandwidth_ghz 2
-    phase_error_deg 5
-    supply_current_ma 10
-    tuning_range_db 20
-    code_low 2
-    code_high 29
-}
+# Specification rows that the study reads from the locked limits file;
+# the gm/ID limit is the one in sizing/gmid_check.tcl
+dict set targets limits_file signoff/vva.limits.toml
 
 # Architecture budgets
 dict set targets budget {

@@ -7,6 +7,7 @@ source sizing/decks.tcl
 source sizing/measure.tcl
 source sizing/pick.tcl
 source sizing/predict.tcl
+source sizing/limits.tcl
 source tests/common.tcl
 
 proc near {a b {tolerance 1e-9}} {
@@ -92,5 +93,16 @@ set passives {rppd {0.5 {per_um 520.0 head 70.0}}}
 verdict [near [pick::bar_length $passives 0.5 4230] 8.0] bar_length_hand
 verdict [near [pick::bar_ohms $passives 0.5 8.0] 4230.0] bar_ohms_hand
 verdict [fails {pick::bar_length $passives 0.5 100}] bar_too_short
+
+# Limits rows: the locked file, both bounds of one row, and bad inputs
+set rows tests/cases/limits/rows.toml
+verdict [near [limits::bound signoff/vva.limits.toml tuning_range min] 20] limits_locked_range
+verdict [expr {[near [limits::bound $rows headroom min] 2] && [near [limits::bound $rows headroom max] 29]}] limits_both_bounds
+verdict [near [limits::bound $rows gain min] -6] limits_negative
+verdict [fails {limits::bound $rows gain max}] limits_missing_bound
+verdict [fails {limits::bound $rows nosuchrow min}] limits_missing_row
+verdict [fails {limits::bound $rows garbled max}] limits_garbled
+verdict [fails {limits::bound $rows twice max}] limits_row_twice
+verdict [fails {limits::bound tests/cases/limits/absent.toml gain min}] limits_missing_file
 
 finish

@@ -16,7 +16,7 @@ You run it with `make sizing`. It takes about a minute and a half on one core an
 
 Every ngspice run uses one thread and its own folder under `build/sizing/`, with the kit's `.spiceinit`. A run that fails, prints an error, or lacks a figure stops the study with the folder's name.
 
-The study's inputs are in `sizing/targets.tcl`: the tail current, mirror ratios, the gm/ID margin, the unit sizes of each device, and the candidates that the simulations try. The budgets there are the architecture's, and the specification's rows are repeated only to be printed beside them.
+The study's inputs are in `sizing/targets.tcl`: the tail current, mirror ratios, the gm/ID margin, the unit sizes of each device, and the candidates that the simulations try. The budgets there are the architecture's. The specification's tuning range and trim headroom are read from the locked `signoff/vva.limits.toml`, and the gm/ID limit from `sizing/gmid_check.tcl`.
 
 ## How the sizes are picked
 
