@@ -8,11 +8,12 @@ KIT_MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(KIT_MAGICRC)
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-PRIMITIVE_CELLS := quad_core pair_load mirror_tail mirror_bias_p rppd_string cmim_array
-CELLS := $(PRIMITIVE_CELLS)
+PRIMITIVE_CELLS := quad_core pair_load mirror_tail mirror_bias_p rppd_string cmim_array tail_device
+TILE_CELLS := bias balun
+CELLS := $(PRIMITIVE_CELLS) $(TILE_CELLS)
 
 # Tile cells that have a schematic and no layout yet
-SCHEMATIC_CELLS := input_bias balun bias vva_tile
+SCHEMATIC_CELLS := input_bias vva_tile
 LIBRARY := $(wildcard layout/lib/*.tcl) sizing/sizes.tcl layout/build.tcl layout/post_gds.py
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -49,6 +50,7 @@ sizing:
 # Sign off what was built
 signoff: layouts schematics
 	signoff run signoff/primitives.toml
+	signoff run signoff/vva.toml
 
 # Own tests, then sign-off
 test:
@@ -57,14 +59,15 @@ test:
 	@tests/step "rings and dummies" $(MAKE) --no-print-directory check-rings
 	@tests/step "own tests" tests/run
 	@tests/step "signoff primitives" signoff run signoff/primitives.toml
+	@tests/step "signoff tile" signoff run signoff/vva.toml
 
 own-tests: layouts schematics
 	tests/run
 
-# Draw every primitive test cell twice and compare the two GDS files
+# Draw every cell twice and compare the two GDS files
 rerun:
 	@rm -rf build/rerun
-	@for cell in $(PRIMITIVE_CELLS); do \
+	@for cell in $(CELLS); do \
 		for copy in first second; do \
 			mkdir -p build/rerun/$$copy; \
 			PIGTAIL_CELL=$$cell PIGTAIL_OUT=build/rerun/$$copy $(MAGIC) layout/build.tcl \
@@ -74,14 +77,19 @@ rerun:
 		done; \
 		$(PYTHON) check/gds_xor.py build/rerun/first/$$cell.gds build/rerun/second/$$cell.gds || exit 1; \
 	done
-	@echo "rerun: every primitive cell drew the same twice"
+	@echo "rerun: every cell drew the same twice"
 
-# Check rings and dummies of every cell against its rule file, all cells
-# before failing
+# Check rings and dummies of every cell against its rule files, all cells
+# before failing. A cell built of parts has one rule file for each part
+# (CELL_PART.toml), since each part has its own ring.
 check-rings: layouts
 	@failed=""; \
 	for cell in $(CELLS); do \
-		$(PYTHON) check/rings.py build/gds/$$cell.gds check/rules/$$cell.toml || failed="$$failed $$cell"; \
+		rules=$$(ls check/rules/$$cell.toml check/rules/$${cell}_*.toml 2>/dev/null); \
+		if [ -z "$$rules" ]; then echo "check-rings: $$cell has no rule file"; failed="$$failed $$cell"; fi; \
+		for rule in $$rules; do \
+			$(PYTHON) check/rings.py build/gds/$$cell.gds $$rule || failed="$$failed $$cell"; \
+		done; \
 	done; \
 	if [ -n "$$failed" ]; then echo "check-rings: failed:$$failed"; exit 1; fi
 	@echo "check-rings: every cell has its rings and dummies"

@@ -6,7 +6,7 @@
 * the auxiliary pair M5 and M7, which shares the tail node and the gate
 * voltages and takes aux_share of the tail current. The figures are the
 * sizing study's balun at tt: 142 uA into the bias mirror, M5 and M7
-* 0.375 mA of 2.311 mA, M4 and M6 0.968 mA each.
+* 0.314 mA of 2.309 mA, M4 and M6 0.998 mA each.
 * tests/test_mirror_figures.tcl fails when the drawn ratios differ from
 * the size table.
 
@@ -14,8 +14,8 @@
 .param bias_ratio = 2
 .param bias_ref = 142u
 .param vcm_in = {0.667 * vdd}
-.param vcm_out = {0.547 * vdd}
-.param aux_share = 0.162
+.param vcm_out = {0.545 * vdd}
+.param aux_share = 0.136
 
 Xbias bias_ref bias_out vdd mirror_bias_p
 Vbias_meter bias_out tail_ref 0

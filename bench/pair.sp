@@ -3,7 +3,7 @@
 * and both outputs are held at the output common mode.
 
 * Output common mode of the sizing study's balun at tt
-.param vcm_out = {0.547 * vdd}
+.param vcm_out = {0.545 * vdd}
 
 Xdut outp outn gp gn vdd vss pair_load
 

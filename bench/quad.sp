@@ -3,10 +3,10 @@
 * common mode, and the gates at the input common mode.
 
 * Operating point of the sizing study's balun at tt: the tail carries
-* twice M4's 968 uA
+* twice M4's 998 uA
 .param vcm_in = {0.667 * vdd}
-.param vcm_out = {0.547 * vdd}
-.param itail = 1.936m
+.param vcm_out = {0.545 * vdd}
+.param itail = 1.995m
 
 Xdut outn outp in vref s vss quad_core
 

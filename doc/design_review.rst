@@ -42,10 +42,10 @@ change goes through the same review before you build on it.
      - The sizing study's imbalance and range at tt, ss and ff, and the rows
        ``tuning_range`` and ``tuning_range_mc``.
      - Replaced in part by T1. The sizing study (``make sizing``,
-       2026-12-22) gives M8 a gds/ID of 0.42 to 0.45 per volt at the tail
-       node, and M7 balances it, so the balun's amplitude imbalance is 0.07
-       to 0.19 dB and the calibrated range on the tile schematic is 30.0,
-       27.1 and 35.1 dB at tt, ss and ff. The bias cell is open as
+       2026-12-22) gives M8 a gds/ID of 0.42 to 0.46 per volt at the tail
+       node, and M7 balances it, so the balun's amplitude imbalance is 0.03
+       to 0.07 dB and the calibrated range on the tile schematic is 31.7,
+       27.7 and 35.5 dB at tt, ss and ff. The bias cell is open as
        ``plan:cell:bias`` and the rows as ``vva:spec:tuning_range`` and
        ``vva:spec:tuning_range_mc``.
    * - R2
@@ -67,8 +67,8 @@ change goes through the same review before you build on it.
      - Budgeted, not closed at 2.5 deg (P1). The equations with the Cgd
        term are coded in ``sizing/balance.tcl`` and held against .ac by
        ``tests/test_balance.tcl``. The sizing study puts Cs at 5 units, which
-       gives the balun alone -2.22, -3.60 and -1.32 deg and the tile at
-       maximum gain +2.94, +2.23 and +3.15 deg at tt, ss and ff. The balun is
+       gives the balun alone -2.21, -3.58 and -1.32 deg and the tile at
+       maximum gain +2.89, +2.17 and +3.11 deg at tt, ss and ff. The balun is
        open as ``plan:cell:balun`` and the rows as ``vva:spec:phase_error``,
        ``vva:spec:phase_error_mc`` and ``vva:spec:balun_phase_error`` with
        their ``/schematic`` rows.
@@ -126,9 +126,9 @@ change goes through the same review before you build on it.
        second simulation, and the rows ``max_gain``, ``bandwidth`` and
        ``supply_current``.
      - Budgeted, the gain not closed at -4 dB (P2). The study's gain model
-       predicts -4.39 dB at tt and the tile schematic gives -4.59, -4.85 and
-       -3.80 dB at tt, ss and ff, with 2.99, 2.60 and 3.35 GHz. The balun
-       draws 2.78 mA at tt and the two baluns with their bias 6.50 mA at ff.
+       predicts -4.45 dB at tt and the tile schematic gives -4.47, -4.76 and
+       -3.75 dB at tt, ss and ff, with 3.04, 2.64 and 3.39 GHz. The balun
+       draws 2.78 mA at tt and the two baluns with their bias 6.49 mA at ff.
        The balun is open as ``plan:cell:balun`` and the rows as
        ``vva:spec:max_gain``, ``vva:spec:bandwidth`` and
        ``vva:spec:supply_current``.
@@ -147,8 +147,8 @@ change goes through the same review before you build on it.
      - The rows ``trim_headroom`` and ``trim_headroom_mc``, and the crossing
        run at 1.14 V with a short Monte Carlo.
      - Span chosen. The sizing study finds the null of 40 mismatch samples
-       at tt with a sigma of 5.18 mV of VB5 and picks taps at 0.650 and
-       0.750 V (3.125 mV LSB), so six sigma is 9.9 codes. With ``vctrl``
+       at tt with a sigma of 4.98 mV of VB5 and picks taps at 0.650 and
+       0.750 V (3.125 mV LSB), so six sigma is 9.6 codes. With ``vctrl``
        ratiometric the null stays at code 16.00 at 1.14 V, at ss and -40 C
        and at ff and 85 C. The rows are open as ``vva:spec:trim_headroom``
        and ``vva:spec:trim_headroom_mc``, the trim DAC as
@@ -183,8 +183,8 @@ change goes through the same review before you build on it.
      - The sizing study's run of the halved pair, and the fault entry
        ``crossed_pair_half``.
      - The case holds. With M5 and M7 at half finger width the tile
-       schematic keeps 26.1, 23.7 and 26.5 dB at tt, ss and ff (30.1, 27.1
-       and 35.1 dB at full width), so the fault cannot fail
+       schematic keeps 25.2, 22.9 and 25.8 dB at tt, ss and ff (31.7, 27.7
+       and 35.5 dB at full width), so the fault cannot fail
        ``spec:tuning_range``. ``plan:fault:crossed_pair_half`` stays open with
        this result until the tile lands, where the entry is listed as a miss.
 
@@ -287,8 +287,8 @@ sweeps of sg13_lv_nmos at 2 mA, changed two parts of the plan. No limit moved.
      - The sizing study's balance at tt, ss and ff, the rows
        ``balun_phase_error`` and ``tuning_range``, and the fault
        ``crossed_pair_half``.
-     - Sized. M7 has 5 units against M5's 2, chosen by .ac; the imbalance is
-       0.19, 0.15 and 0.07 dB at tt, ss and ff. The fault does not fail its
+     - Sized. M7 has 10 units against M5's 4, chosen by .ac; the imbalance is
+       0.03, -0.03 and -0.07 dB at tt, ss and ff. The fault does not fail its
        row (R8).
    * - T2
      - The extracted ``mirror_tail`` with a diode-connected M9 near 0.45 V
@@ -301,7 +301,7 @@ sweeps of sg13_lv_nmos at 2 mA, changed two parts of the plan. No limit moved.
      - The mirror bench with the replica in the reference path, and the row
        ``mirror_ratio_error``.
      - In the schematic. The bias cell's schematic carries the replica (72 um
-       at 286 uA); its tail is 0.86 % over its ratio at tt on the balun
+       at 286 uA); its tail is 0.79 % over its ratio at tt on the balun
        schematic. The test cell ``mirror_tail`` still has a diode-connected
        M9, so ``primitives:spec:mirror_ratio_error`` stays open until the
        bias cell is drawn.
@@ -326,25 +326,25 @@ printed in ``doc/sizing.md`` with its margin to the row it protects.
    * - P1
      - M5 and M7 share M4's VGS but see 0.91 V of VDS, and at L 0.13 um that
        lowers their gm/ID by about 2.6. Holding them above 14 puts M4 at
-       gm/ID 16.9, where the off balun's Cgd term is 5.2 deg at tt, not the
+       gm/ID 16.9, where the off balun's Cgd term is 5.1 deg at tt, not the
        3.4 deg of R2. No Cs puts both the balun alone and the tile at maximum
        gain within 2.5 deg.
      - Medium
      - None in the sizing. Cs is chosen for the least worst of both over the
-       corners, 3.60 deg, under the specification's 5 deg.
+       corners, 3.58 deg, under the specification's 5 deg.
      - The rows ``phase_error``, ``phase_error_mc`` and
        ``balun_phase_error``.
      - Open with the balun.
    * - P2
      - With the loads above gm/ID 14 at M4's current, the tile schematic's
-       maximum gain is -4.59 dB at tt, short of the -4 dB budget.
+       maximum gain is -4.47 dB at tt, short of the -4 dB budget.
      - Low
      - None. RD4 past 8 um adds under 0.15 dB and costs ss bandwidth. The
-       specification's -6 dB leaves 1.15 dB at ss.
+       specification's -6 dB leaves 1.24 dB at ss.
      - The rows ``max_gain`` and ``bandwidth``.
      - Open with the balun.
    * - P3
-     - The tail node is 0.052 V above M8's saturation voltage at ss, short of
+     - The tail node is 0.050 V above M8's saturation voltage at ss, short of
        0.1 V. Raising the common mode or widening M8 gains margin but takes
        the replica out of saturation at ff and 85 C, which raises the
        mirror's error there.

@@ -10,8 +10,8 @@
 set sizes [dict create]
 dict set sizes m4 {type nmos w 4.0 l 0.13 nf 32 units 2}
 dict set sizes m6 {type nmos w 4.0 l 0.13 nf 32 units 2}
-dict set sizes m5 {type nmos w 4.0 l 0.13 nf 2 units 2}
-dict set sizes m7 {type nmos w 4.0 l 0.13 nf 2 units 5}
+dict set sizes m5 {type nmos w 2.0 l 0.13 nf 2 units 4}
+dict set sizes m7 {type nmos w 2.0 l 0.13 nf 2 units 10}
 dict set sizes m10 {type nmos w 5.0 l 0.13 nf 16 units 2}
 dict set sizes m11 {type nmos w 5.0 l 0.13 nf 16 units 2}
 dict set sizes rd4 {w 0.5 l 8 bars 1}
@@ -27,7 +27,7 @@ dict set sizes rcm_bottom {w 0.5 l 20.0 bars 2}
 dict set sizes rbias {w 0.5 l 20.0 bars 1}
 dict set sizes rladder {w 1.0 l 10.0}
 dict set sizes cunit {w 5.0 l 5.0}
-dict set sizes ccouple {units 266}
+dict set sizes ccouple {units 268}
 dict set sizes cdec {units 163}
 dict set sizes cs {units 5}
 dict set sizes cratio {a 1 b 4}

@@ -40,10 +40,12 @@ dict set targets gmid_margin 0.3
 # Operating points assumed before the first simulation (V)
 dict set targets guess {vs 0.29 vout 0.66 vsrc 0.24}
 
-# Units: finger width (um), length (um), fingers of a unit, units
+# Units: finger width (um), length (um), fingers of a unit, units. The
+# auxiliary unit is narrow so that M5 and M7 both come in even counts,
+# since their quad draws each device as two diagonal halves.
 dict set targets units {
     main {w 4.0 l 0.13 units 2}
-    aux  {w 4.0 l 0.13 nf 2 units 2}
+    aux  {w 2.0 l 0.13 nf 2 units 4}
     load {w 5.0 l 0.13 units 2}
     tail {w 5.0 l 1.0 units 8 gmid 8.5}
     replica {w 4.0 l 0.13 units 1}
@@ -72,7 +74,7 @@ dict set targets vref_ripple 0.1
 dict set targets cratio {a 1 b 4}
 
 # Candidates tried by simulation
-dict set targets aux_ratio_units {3 4 5 6}
+dict set targets aux_ratio_units {6 8 10 12}
 dict set targets cs_units {0 1 2 3 4 5 6 7 8 9 10}
 dict set targets rd4_lengths {4 6 8 12 16}
 

@@ -94,8 +94,20 @@ for cell in $good_cells; do
         verdict "good_$cell" 1
         continue
     fi
-    expect 0 "$work/good/out/$cell.gds" "check/rules/$cell.toml" "^rings: $cell ok: "
-    verdict "good_$cell" $?
+
+    # A cell built of parts has one rule file for each part
+    rules=$(ls check/rules/$cell.toml check/rules/${cell}_*.toml 2>/dev/null)
+    if [ -z "$rules" ]; then
+        echo "   no rule file for $cell"
+        verdict "good_$cell" 1
+        continue
+    fi
+    result=0
+    for rule in $rules; do
+        part=$(sed -n 's/^cell = "\(.*\)"$/\1/p' "$rule")
+        expect 0 "$work/good/out/$cell.gds" "$rule" "^rings: $part ok: " || result=1
+    done
+    verdict "good_$cell" $result
 done
 good_gds=$work/good/out/pair_load.gds
 

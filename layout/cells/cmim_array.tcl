@@ -3,8 +3,7 @@ set unit [dict get $sizes cunit]
 dict set unit units [dict merge [dict get $sizes cratio] [list c [dict get $sizes ccouple units]]]
 
 # Coupling capacitor c around the ratioed section: group b around group a,
-# sharing one centroid. The 271 active units make no rectangle, so two
-# extra dummies close the middle row, one at each end.
+# sharing one centroid, 273 active units in 13 rows of 21
 pigtail::cmim_array [dict merge $unit {
     name cmim_array
     map {
@@ -14,7 +13,7 @@ pigtail::cmim_array [dict merge $unit {
         ccccccccccccccccccccc
         ccccccccccccccccccccc
         ccccccccccbcccccccccc
-        DccccccccbabccccccccD
+        cccccccccbabccccccccc
         ccccccccccbcccccccccc
         ccccccccccccccccccccc
         ccccccccccccccccccccc

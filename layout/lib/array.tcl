@@ -115,14 +115,17 @@ proc pigtail::matched_array {params} {
     # Place ports on the centre line, or where balanced nets see equal tracks
     set port_x [balanced_ports $params $placed_rows $groups $row_y]
 
-    # Draw tracks, with a label on each net's first track
+    # Draw tracks, with a label on each net's first track; note every
+    # track as a pin for the cell that places this one
     set labelled {}
+    set pins {}
     foreach group $groups {
         foreach net [dict get $group nets] centre [dict get $group centres] {
             set half [expr {[dict get $group width] / 2.0}]
             set y1 [expr {$centre - $half}]
             set y2 [expr {$centre + $half}]
             rect metal3 $track_left $y1 $track_right $y2
+            lappend pins [list $net metal3 h [snap $track_left] [snap $y1] [snap $track_right] [snap $y2]]
             if {[dict exists $strap_x $net]} {
                 foreach xs [dict get $strap_x $net] {
                     via via3 $xs $centre
@@ -187,6 +190,8 @@ proc pigtail::matched_array {params} {
         }
     }
     property pigtail_ring_taps $taps
+    property pigtail_pins $pins
+    property pigtail_span [list [snap $xmin] [snap $xmax]]
 
     select clear
     return $name
@@ -462,21 +467,62 @@ proc pigtail::cc_pair {params} {
 
 # Cross-coupled quad: each device in two halves on the diagonals
 # (A B over B A), with dummies at the row ends. params: name type w l nf
-# units (per device, even, 2 by default) nets {A {g d s} B {g d s}}.
+# units (per device, even, 2 by default) or units_a and units_b where the
+# two devices differ, nets {A {g d s} B {g d s}}.
 proc pigtail::quad {params} {
     set units [expr {[dict exists $params units] ? [dict get $params units] : 2}]
-    check_count quad units $units
-    if {$units % 2 != 0} {
-        error "pigtail::quad: units must be even, as each device is drawn as two diagonal halves, got $units"
+    set counts {}
+    foreach key {units_a units_b} {
+        set count [expr {[dict exists $params $key] ? [dict get $params $key] : $units}]
+        check_count quad $key $count
+        if {$count % 2 != 0} {
+            error "pigtail::quad: $key must be even, as each device is drawn as two diagonal halves, got $count"
+        }
+        lappend counts [expr {$count / 2}]
     }
     check_array quad $params
 
-    set halves [expr {$units / 2}]
+    lassign $counts half_a half_b
     dict set params rows [list \
-        "D[string repeat A $halves][string repeat B $halves]D" \
-        "D[string repeat B $halves][string repeat A $halves]D"]
+        "D[string repeat A $half_a][string repeat B $half_b]D" \
+        "D[string repeat B $half_b][string repeat A $half_a]D"]
     dict set params devices [dict get $params nets]
     return [matched_array $params]
+}
+
+# Quad of two size-table devices drawn from one unit, with the unit count
+# of each taken from the table
+proc pigtail::table_quad {sizes device_a device_b params} {
+    set unit [common_unit $sizes [list $device_a $device_b]]
+    dict unset unit units
+    dict set unit units_a [dict get $sizes $device_a units]
+    dict set unit units_b [dict get $sizes $device_b units]
+    return [quad [dict merge $unit $params]]
+}
+
+# One device as rows of units, a dummy at each row end. params: name type
+# w l nf units per_row (units in a row, dividing units) nets {g d s}.
+proc pigtail::device_rows {params} {
+    if {![dict exists $params units]} {error "pigtail::device_rows: needs units"}
+    set units [dict get $params units]
+    check_count device_rows units $units
+    set per_row [expr {[dict exists $params per_row] ? [dict get $params per_row] : $units}]
+    check_count device_rows per_row $per_row
+    if {$units % $per_row != 0} {
+        error "pigtail::device_rows: per_row must divide units ($units), got $per_row"
+    }
+    check_array device_rows $params
+
+    set rows [lrepeat [expr {$units / $per_row}] "D[string repeat A $per_row]D"]
+    dict set params rows $rows
+    dict set params devices [list A [dict get $params nets]]
+    return [matched_array $params]
+}
+
+# Rows of one size-table device
+proc pigtail::table_device {sizes device params} {
+    set unit [common_unit $sizes [list $device]]
+    return [device_rows [dict merge $unit $params]]
 }
 
 # Ratioed mirror: reference R (diode) of ref_units units and output O of

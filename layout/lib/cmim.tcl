@@ -119,7 +119,12 @@ proc pigtail::cmim_nets {letters nets dummy_net} {
             set top [dict get $given top]
             set bot [dict get $given bot]
         }
+        if {$top eq $dummy_net && $bot eq $dummy_net} {
+            error "pigtail::cmim_array: group $letter has both plates on the dummy net $dummy_net"
+        }
         foreach net [list $top $bot] {
+            # a plate on the dummy net joins the dummy tracks and the ring
+            if {$net eq $dummy_net} continue
             if {[lsearch -exact $seen $net] >= 0} {
                 error "pigtail::cmim_array: net $net is used twice"
             }
@@ -181,6 +186,7 @@ proc pigtail::cmim_array {params} {
     foreach letter $letters {lappend slots [dict get $nets $letter top]}
     lappend slots $dummy_net
     foreach letter $letters {lappend slots [dict get $nets $letter bot]}
+    set slots [lsort -unique -command [list pigtail::first_in $slots] $slots]
     set track_w [dict get $params track_w]
     set track_pitch [expr {$track_w + [dict get $params track_space]}]
     set track_clear [dict get $params track_clear]
@@ -310,9 +316,11 @@ proc pigtail::cmim_array {params} {
     }
     set middle [expr {($ny - 1) / 2.0}]
 
-    # Draw the tracks
+    # Draw the tracks; each port track is a pin for the cell that places
+    # this one
     set half_t [expr {$track_w / 2.0}]
     set taps {}
+    set pins {}
     dict for {key x_list} $spans {
         lassign $key net j
         set yc [expr {[lindex $ys $j] - $half_y + [lindex $slot_y [lsearch -exact $slots $net]]}]
@@ -336,7 +344,7 @@ proc pigtail::cmim_array {params} {
         }
         set own [lsort -real [dict get $channels $net]]
         set port_row [lindex [lsort -command [list pigtail::nearer $middle] $own] 0]
-        set is_top [expr {[lsearch -exact $slots $net] < [llength $letters]}]
+        set is_top [expr {$net in [lmap letter $letters {dict get $nets $letter top}]}]
         set xs_strap [dict get $strap_x $net]
         if {$is_top} {
             set x1 [expr {$j == $port_row ? $port_left : $xs_strap - $strap_w / 2.0}]
@@ -348,6 +356,8 @@ proc pigtail::cmim_array {params} {
         rect metal4 $x1 [expr {$yc - $half_t}] $x2 [expr {$yc + $half_t}]
         if {[llength $own] > 1} {via via4 $xs_strap $yc}
         if {$j == $port_row} {
+            lappend pins [list $net metal4 [expr {$is_top ? "w" : "e"}] [snap $x1] \
+                [snap [expr {$yc - $half_t}]] [snap $x2] [snap [expr {$yc + $half_t}]]]
             set xl [expr {$is_top ? $port_left + 0.2 : $port_right - 0.2}]
             port_label $net metal4 [expr {$xl - 0.1}] [expr {$yc - $half_t}] [expr {$xl + 0.1}] [expr {$yc + $half_t}]
         }
@@ -370,9 +380,15 @@ proc pigtail::cmim_array {params} {
     # tracks it takes
     property pigtail_ring [list sub $inner_left $inner_bottom $inner_right $inner_top $ring_w $dummy_net]
     property pigtail_ring_taps $taps
+    property pigtail_pins $pins
 
     select clear
     return $name
+}
+
+# Sort order of two names by their first place in a list
+proc pigtail::first_in {list a b} {
+    return [expr {[lsearch -exact $list $a] - [lsearch -exact $list $b]}]
 }
 
 # Sort order by distance from a middle row, lower row first on a tie

@@ -193,6 +193,7 @@ proc pigtail::rppd_string {params} {
 
     # Draw the buses; each port leaves from its bus middle on Metal2
     set stub_half [expr {[dict get $params stub_w] / 2.0}]
+    set pins {}
     foreach groups [list $top_groups $bottom_groups] sign {1 -1} {
         foreach group $groups {
             lassign $group net first last
@@ -203,6 +204,9 @@ proc pigtail::rppd_string {params} {
             set xm [expr {([lindex $unit_xs $first] + [lindex $unit_xs $last]) / 2.0}]
             rect metal2 [expr {$xm - $stub_half}] [expr {$sign * $bus_via}] \
                 [expr {$xm + $stub_half}] [expr {$sign * $reach}]
+            lappend pins [list $net metal2 [expr {$sign > 0 ? "n" : "s"}] \
+                [snap [expr {$xm - $stub_half}]] [snap [expr {min($sign * $bus_via, $sign * $reach)}]] \
+                [snap [expr {$xm + $stub_half}]] [snap [expr {max($sign * $bus_via, $sign * $reach)}]]]
             set y_label [expr {$sign * ($reach - 0.2)}]
             port_label $net metal2 [expr {$xm - 0.1}] [expr {$y_label - 0.1}] \
                 [expr {$xm + 0.1}] [expr {$y_label + 0.1}]
@@ -220,6 +224,7 @@ proc pigtail::rppd_string {params} {
 
     # Leave the ring to guard_ring: record where it goes
     property pigtail_ring [list sub $inner_left $inner_bottom $inner_right $inner_top $ring_w $vss]
+    property pigtail_pins $pins
 
     select clear
     return $name

@@ -153,6 +153,31 @@ refused quad_core_m4_m6_3 {pigtail::quad units 3} {
     cell_with quad_core {m4 units 3 m6 units 3}
 }
 
+# Quad of two unit counts, as M5 and M7 of the balun
+refused quad_units_b_5 {pigtail::quad units_b must be even 5} {
+    pigtail::quad [unit_of m5 name quad_b_5 units_a 4 units_b 5 nets $pair_nets]
+}
+drawn quad_units_4_10 quad_4_10 drawn_units {A 4 B 10} {
+    pigtail::quad [unit_of m5 name quad_4_10 units_a 4 units_b 10 nets $pair_nets]
+}
+drawn quad_units_10_4 quad_10_4 drawn_units {A 10 B 4} {
+    pigtail::quad [unit_of m5 name quad_10_4 units_a 10 units_b 4 nets $pair_nets]
+}
+refused balun_m7_11 {pigtail::quad units_b must be even 11} {
+    cell_with balun {m7 units 11}
+}
+
+# Rows of one device
+refused device_rows_per_row_3 {pigtail::device_rows per_row must divide units (8) 3} {
+    pigtail::device_rows [unit_of m8 name rows_8_3 per_row 3 nets {g nb d s s vss}]
+}
+drawn device_rows_8_4 rows_8_4 drawn_units {A 8} {
+    pigtail::device_rows [unit_of m8 name rows_8_4 per_row 4 nets {g nb d s s vss}]
+}
+refused device_rows_units_0 {pigtail::device_rows units must be a whole number} {
+    pigtail::device_rows [unit_of m8 name rows_0 units 0 nets {g nb d s s vss}]
+}
+
 # Mirror counts
 refused mirror_6_over_4 {pigtail::mirror out_units 6 ref_units 4} {
     pigtail::mirror [unit_of m8 name mirror_6_4 ref_units 4 out_units 6 nets $mirror_nets]
@@ -305,6 +330,12 @@ refused cmim_map_group_absent {pigtail::cmim_array 0 units of group c asks for 1
 }
 refused cmim_test_cell_coupling {pigtail::cmim_array group c units asks for 126} {
     cell_with cmim_array {ccouple units 126}
+}
+refused cmim_both_plates_dummy {pigtail::cmim_array group c both plates on the dummy net vss} {
+    pigtail::cmim_array [dict merge $cunit {name cmim_both_vss map {cc} nets {c {top vss bot vss}}}]
+}
+drawn cmim_plate_on_dummy_net cmim_plate_vss drawn_caps {c 2} {
+    pigtail::cmim_array [dict merge $cunit {name cmim_plate_vss map {cc} nets {c {top s bot vss}}}]
 }
 drawn cmim_ratio_map cmim_ratio drawn_caps {a 2 b 6 D 1} {
     pigtail::cmim_array [dict merge $cunit {name cmim_ratio map {bab bDb bab}}]

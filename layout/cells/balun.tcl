@@ -1,0 +1,130 @@
+# Cell balun: one active balun of the tile
+set route {}
+
+# Draw the parts
+set tail [dict merge [dict get $sizes m8] {per_row 4 source_track_w 2.0 track_w 1.2}]
+pigtail::device_rows [dict merge $tail {name balun_tail nets {g nb d s s vss}}]
+pigtail::guard_ring {name balun_tail}
+
+pigtail::table_quad $sizes m5 m7 {
+    name balun_aux
+    track_w 0.8
+    source_track_w 2.0
+    nets {
+        A {g vref d vdd s s}
+        B {g in   d vdd s s}
+    }
+}
+pigtail::guard_ring {name balun_aux}
+
+pigtail::table_quad $sizes m4 m6 {
+    name balun_main
+    track_w 0.8
+    source_track_w 2.0
+    nets {
+        A {g in   d outn s s}
+        B {g vref d outp s s}
+    }
+}
+pigtail::guard_ring {name balun_main}
+
+# The load's source is the output, so it takes the inner (drain-side) columns
+set load [pigtail::common_unit $sizes {m10 m11} {type w l nf units}]
+pigtail::cc_pair [dict merge $load {
+    name balun_load
+    track_w 0.8
+    nets {
+        A {g gp d outp s vdd}
+        B {g gn d outn s vdd}
+    }
+}]
+pigtail::guard_ring {name balun_load}
+
+# RD4 of each load, gn end on the left and gp end on the right, vdd between
+set bars [dict get $sizes rd4 bars]
+pigtail::rppd_string [dict merge [dict get $sizes rd4] [list name balun_rd4 mode string units [expr {2 * $bars}]]]
+pigtail::guard_ring {name balun_rd4}
+
+set parts {}
+set cs_units [dict get $sizes cs units]
+if {$cs_units > 0} {
+    pigtail::cmim_array [dict merge [dict get $sizes cunit] [list \
+        name balun_cs map [list [string repeat c $cs_units]] \
+        nets {c {top s bot vss}} units [list c $cs_units]]]
+    pigtail::guard_ring {name balun_cs}
+    lappend parts {balun_cs cs}
+}
+lappend parts {balun_tail tail} {balun_aux aux} {balun_main main} {balun_load load} {balun_rd4 rd4}
+
+# Stack the parts and tie their substrate rings together
+pigtail::new_cell balun
+set placed [pigtail::stack_parts balun $parts $route]
+foreach part $placed {set part_of([dict get $part instance]) $part}
+foreach lower [lrange $placed 0 end-1] upper [lrange $placed 1 end] {
+    pigtail::bridge_rings $lower $upper {-6.0 6.0} $route
+}
+set tail $part_of(tail)
+set aux $part_of(aux)
+set main $part_of(main)
+set load $part_of(load)
+set rd4 $part_of(rd4)
+
+# Tail node: a Metal5 plate from M8 to the main pair's lower source
+# track, risen at many points, because a few ohms between the pairs'
+# sources upsets their balance at 1 GHz
+set main_s [lindex [lsort -real -index 4 [pigtail::part_pins $main s]] 0]
+set aux_half [expr {min(-[lindex [dict get $aux span] 0], [lindex [dict get $aux span] 1]) - 1.2}]
+set plate {}
+for {set x [expr {-$aux_half}]} {$x <= $aux_half + 1e-6} {set x [expr {$x + 3.0}]} {
+    lappend plate [pigtail::snap $x]
+}
+pigtail::spine $plate [concat [pigtail::part_pins $tail s] [pigtail::part_pins $aux s] [list $main_s]] $route
+
+# Outputs: one spine on each side of the axis, drawn alike
+set spread 2.4
+set ys {}
+foreach net {outn outp} {
+    foreach part [list $main $load] {
+        foreach pin [pigtail::part_pins $part $net] {
+            lappend ys [expr {([lindex $pin 4] + [lindex $pin 6]) / 2.0}]
+        }
+    }
+}
+set half [expr {[dict get [pigtail::compose_params $route] pad_w] / 2.0}]
+set low [expr {[tcl::mathfunc::min {*}$ys] - $half}]
+set high [expr {[tcl::mathfunc::max {*}$ys] + $half}]
+foreach net {outn outp} x [list -$spread $spread] {
+    pigtail::spine $x [concat [pigtail::part_pins $main $net] [pigtail::part_pins $load $net]] $route $low $high
+    pigtail::label_box $net metal5 [list [expr {$x - $half}] [expr {$high - 0.6}] [expr {$x + $half}] $high]
+}
+
+# Load gates to their RD4 ends, one on each side
+set top_tap t[expr {2 * $bars}]
+set middle_tap t$bars
+set gn_bus [pigtail::bus $placed left 0 [concat [pigtail::part_pins $load gn] [pigtail::part_pins $rd4 t0]] $route]
+set gp_bus [pigtail::bus $placed right 0 [concat [pigtail::part_pins $load gp] [pigtail::part_pins $rd4 $top_tap]] $route]
+
+# Gate buses and the supply
+set in_bus [pigtail::bus $placed left 1 [concat [pigtail::part_pins $main in] [pigtail::part_pins $aux in]] $route]
+set vref_bus [pigtail::bus $placed right 1 [concat [pigtail::part_pins $main vref] [pigtail::part_pins $aux vref]] $route]
+set vdd_bus [pigtail::bus $placed right 2 [concat [pigtail::part_pins $aux vdd] \
+    [pigtail::part_pins $load vdd] [pigtail::part_pins $rd4 $middle_tap]] $route]
+
+# Tail gate and ground, from M8's tracks
+set nb_bus [pigtail::bus $placed left 2 [pigtail::part_pins $tail nb] $route]
+set vss_bus [pigtail::bus $placed left 3 [pigtail::part_pins $tail vss] $route]
+pigtail::bus $placed right 3 [pigtail::part_pins $tail vss] $route
+
+# Tail capacitor to the tail node
+if {$cs_units > 0} {
+    pigtail::bus $placed left 4 [concat [pigtail::part_pins $part_of(cs) s] \
+        [lrange [lsort -real -index 4 [pigtail::part_pins $tail s]] 0 0]] $route
+}
+
+# Label the ports on their buses
+set half [expr {[dict get [pigtail::compose_params $route] bus_w] / 2.0}]
+foreach {net bus} [list in $in_bus vref $vref_bus vdd $vdd_bus nb $nb_bus vss $vss_bus] {
+    lassign $bus x low high
+    pigtail::label_box $net metal4 [list [expr {$x - $half}] $low [expr {$x + $half}] [expr {$low + 0.6}]]
+}
+select clear

@@ -1,0 +1,162 @@
+#!/usr/bin/env tclsh
+# Tile bench logic against a known stand-in
+# bench/tile.sp picks the best code, the worse output and the least range
+# over the best code and its neighbours inside ngspice. Here it runs on a
+# stand-in tile whose gains are set by formula, and every figure is held
+# against the same formula worked out below.
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests common.tcl]
+set work [file join $root build tests tile_bench]
+file delete -force $work
+file mkdir $work
+set frequency 1e9
+set cload 270e-15
+
+# Stand-in tile: each output is the input times a gain set by vctrl and
+# the code on vb5, behind a resistor into the bench's load
+proc stand_in {p n} {
+    set lines [list ".subckt vva_tile in outp outn vctrl vb5 vdd vss" \
+        ".param vfull = {0.7 * vdd / 1.2}" \
+        ".param tap_low = {13 / 24 * vdd}" \
+        ".param tap_step = {2 / 24 * vdd / 32}"]
+    foreach side {p n} sign {"" -} values [list $p $n] {
+        dict with values {
+            lappend lines "B$side x$side 0 V = ${sign}v(in) * ((1 - v(vctrl) / vfull) * $gmax\
+                + v(vctrl) / vfull * ($floor + $slope * abs((v(vb5) - tap_low) / tap_step - $null)))"
+            lappend lines "R$side x$side out$side $r"
+        }
+    }
+    lappend lines "Rdd vdd vss 240" ".ends vva_tile"
+    return [join $lines \n]
+}
+
+# Run the bench on a stand-in; returns its printed figures
+proc run_bench {name subckt} {
+    global root work
+    set folder [file join $work $name]
+    file mkdir $folder
+    set bench [split [string trimright [read [set f [open [file join $root bench tile.sp]]]][close $f]] \n]
+    set deck [join [concat [list "* tile bench on a stand-in" ".param vdd=1.2" $subckt] [lrange $bench 1 end]] \n]
+    set out [open [file join $folder run.sp] w]
+    puts $out $deck
+    close $out
+    catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"}
+    set figures [dict create]
+    set log [read [set f [open [file join $folder run.log]]]][close $f]
+
+    # An ngspice error voids a run, as signoff treats it
+    if {[regexp -line {^Error} $log]} {dict set figures error 1}
+    foreach line [split $log \n] {
+        if {[regexp {^(\w+)\s*=\s*(\S+)\s*$} $line -> key value] && [string is double -strict $value]} {
+            dict set figures $key $value
+        }
+    }
+    return $figures
+}
+
+# Figures of the same stand-in by formula
+proc expected {p n} {
+    global frequency cload
+    set pi [expr {acos(-1)}]
+    foreach side {p n} values [list $p $n] {
+        set r [dict get $values r]
+        set h($side) [expr {1 / hypot(1, 2 * $pi * $frequency * $r * $cload)}]
+        set angle($side) [expr {atan(2 * $pi * $frequency * $r * $cload) * 180 / $pi}]
+        set bw($side) [expr {1 / (2 * $pi * $r * $cload) / 1e9}]
+    }
+    set best -1
+    for {set code 0} {$code <= 31} {incr code} {
+        foreach side {p n} values [list $p $n] {
+            dict with values {
+                set minimum [expr {$floor + $slope * abs($code - $null)}]
+                set low($side) [expr {20 * log10($minimum * $h($side))}]
+                set span($side) [expr {20 * log10($gmax / $minimum)}]
+            }
+        }
+        set worse($code) [expr {max($low(p), $low(n))}]
+        set range($code) [expr {min($span(p), $span(n))}]
+        if {$best < 0 || $worse($code) < $worse($best)} {set best $code}
+    }
+    set least $range($best)
+    foreach code [list [expr {$best - 1}] [expr {$best + 1}]] {
+        if {$code >= 0 && $code <= 31} {set least [expr {min($least, $range($code))}]}
+    }
+    set gain [expr {min(20 * log10([dict get $p gmax] * $h(p)), 20 * log10([dict get $n gmax] * $h(n)))}]
+    return [dict create trim_code $best range_db $least range_uncal_db $range(16) \
+        gain_max_db $gain bw_ghz [expr {min($bw(p), $bw(n))}] \
+        phase_error_deg [expr {abs($angle(n) - $angle(p))}] idd_min_gain_ma 5.0]
+}
+
+# Hold one case's figures against the formula
+proc check {name p n} {
+    set got [run_bench $name [stand_in $p $n]]
+    set want [expected $p $n]
+    set tolerance {trim_code 0 range_db 0.01 range_uncal_db 0.01 gain_max_db 0.01 bw_ghz 0.02 phase_error_deg 0.02 idd_min_gain_ma 0.001}
+    dict for {key value} $want {
+        if {![dict exists $got $key]} {
+            verdict 0 $name "printed no $key"
+            return
+        }
+        set allowed [expr {[dict get $tolerance $key] * max(1, abs($value))}]
+        if {abs([dict get $got $key] - $value) > $allowed + 1e-9} {
+            verdict 0 $name "$key [dict get $got $key], expected [format %.4f $value]"
+            return
+        }
+    }
+    verdict 1 $name [join [lmap key {trim_code range_db gain_max_db bw_ghz phase_error_deg} {format "%s %.4g" $key [dict get $got $key]}]]
+}
+
+# Divider fractions typed in the benches against the size table
+source [file join $root sizing sizes.tcl]
+proc bench_text {name} {
+    global root
+    set f [open [file join $root bench $name]]
+    set text [read $f]
+    close $f
+    return $text
+}
+proc fractions_in {text pattern} {
+    return [lsort -unique [regexp -all -inline -- $pattern $text]]
+}
+set taps [dict get $sizes dac_taps]
+set total [expr {[dict get $taps top] + [dict get $taps middle] + [dict get $taps bottom]}]
+set tile_text [bench_text tile.sp]
+set low "[dict get $taps bottom] / $total"
+set step "[dict get $taps middle] / $total"
+set found [fractions_in $tile_text {\m\d+ / \d+\M}]
+verdict [expr {$found eq [lsort -unique [list $low $step]]}] \
+    tile_bench_taps "bench fractions {$found}, size table $low and $step of vdd"
+set common [dict get $sizes rcm_bottom bars]
+set common_total [expr {$common + [dict get $sizes rcm_top bars]}]
+set found [fractions_in [bench_text balun.sp] {\m\d+ / \d+\M}]
+verdict [expr {$found eq [list "$common / $common_total"]}] balun_bench_common_mode \
+    "bench fractions {$found}, size table $common / $common_total of vdd"
+
+# Outputs that differ, in both orders
+set one {gmax 0.60 floor 0.002 slope 0.012 null 10.3 r 200}
+set two {gmax 0.58 floor 0.001 slope 0.010 null 10.8 r 230}
+check outputs_p_n $one $two
+check outputs_n_p $two $one
+
+# Best code at each end, where one neighbour is missing
+check null_at_0 [dict merge $one {null 0.2}] [dict merge $two {null 0.4}]
+check null_at_31 [dict merge $one {null 30.9}] [dict merge $two {null 31.6}]
+
+# Range set by a neighbour, not by the best code
+check neighbour_sets_range [dict merge $one {null 20.5 slope 0.001}] [dict merge $two {null 20.5 slope 0.03}]
+
+# A missing tile and an undriven output must void the run: an ngspice
+# error, or a figure left out
+proc voided {figures} {
+    if {[dict exists $figures error]} {return 1}
+    foreach key {trim_code range_db range_uncal_db gain_max_db bw_ghz phase_error_deg idd_min_gain_ma} {
+        if {![dict exists $figures $key]} {return 1}
+    }
+    return 0
+}
+set figures [run_bench missing_tile ""]
+verdict [voided $figures] missing_tile "printed [dict keys $figures]"
+set broken [string map {"Rp xp outp 200" "Rp xp nowhere 200"} [stand_in $one $two]]
+set figures [run_bench undriven_output $broken]
+verdict [voided $figures] undriven_output "printed [dict keys $figures]"
+finish

@@ -16,7 +16,7 @@ You need Magic, netgen, KLayout (with its Python module in `$PYTHON_EXE`), ngspi
 
 A design counts as signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the one list of what is still unmet. CI prints it on every run.
 
-Other targets are `make rerun` (draws every primitive test cell twice and compares the GDS files with an XOR), `make check-rings` (the ring and dummy check on every cell), `make signoff` and `make clean`. `make test` runs the rerun and the ring check too.
+Other targets are `make rerun` (draws every cell twice and compares the GDS files with an XOR), `make check-rings` (the ring and dummy check on every cell), `make signoff` and `make clean`. `make test` runs the rerun and the ring check too.
 
 ## Generators
 
@@ -25,12 +25,14 @@ The library lives in `layout/lib/` as the Tcl package `pigtail`, which Magic loa
 | Procedure | Draws |
 |---|---|
 | `pigtail::cc_pair` | devices A and B in ABBA order, one tied-off dummy at each row end, shared or separate sources, inside a substrate ring |
-| `pigtail::quad` | two devices, each split into halves on the diagonals (A B over B A), with dummies and a substrate ring |
+| `pigtail::quad` | two devices, each split into halves on the diagonals (A B over B A), with dummies and a substrate ring. `units` gives both devices' counts, or `units_a` and `units_b` give them apart (M5 and M7 of the balun are 4 and 10). `pigtail::table_quad` takes both devices and their counts from the size table |
+| `pigtail::device_rows` | one device as rows of `per_row` units, a dummy at each row end, inside a substrate or n-well ring. `pigtail::table_device` takes the device from the size table |
 | `pigtail::mirror` | a reference of `ref_units` units and an output of `out_units`, 1 to 8 times as many, interleaved in one symmetric row about one centroid, dummies at both row ends; NMOS in a substrate ring, PMOS in an n-well ring. `pigtail::table_mirror` takes both devices and their unit counts from the size table |
 | `pigtail::rppd_string` | unit rppd bars in a row with a dummy bar at each end, as a plain string with taps or as the legs of an R-2R ladder, inside a substrate ring |
 | `pigtail::cmim_array` | unit cap_cmim in a grid with a ring of dummy units, the active units split into groups by a map of letters (D an extra dummy), top and bottom plates of each group routed to its ports, inside a substrate ring. Given the unit count of each group (the test cell takes them from the size table), it refuses a map that holds other counts |
 | `pigtail::ring` | a closed ptap ring (substrate) or ntap ring in n-well on Metal1 around a given box, contacted on every side, labelled `vss` or `vdd` |
 | `pigtail::guard_ring` | the ring of a cell drawn by the generators above, where the generator left room for it, tied to the cell's tracks of the same net |
+| `pigtail::stack_parts`, `bus`, `spine`, `bridge_rings` | a cell built of drawn parts: the parts stacked on one axis, each in its own ring, nets joined by Metal4 buses beside the parts or Metal5 spines over them, substrate rings joined on Metal1 |
 
 A generator refuses, with an error that names it, the parameter and the value, any size that it cannot draw exactly: a unit count that is not a whole number of 1 or more, an odd count in a quad or a pair, a pair row count that is odd or does not divide the pair's units, a mirror output that is not 1 to 8 whole times its reference or two odd counts, an odd finger count, a transistor, rppd or cap_cmim w or l below the kit's minimum or off the 0.005 um grid, and a cap_cmim map that is not a rectangle of letters or a net used twice. Transistor units also need w of 0.435 um or more. Below 0.3 um the kit's device generator dogbones the diffusion and moves the contacts off the columns that the routing uses, and below 0.435 um the drain pads under the via1 cuts break the Metal1 area rule (a quad at 0.43 um failed DRC; a quad, a pair and both mirror kinds at 0.435 um passed, on 2026-12-22 outside CI). A cap_cmim unit also needs w of 3.92 um or more and l of 2.04 um or more. Below 2.04 um the kit's top plate is narrower than the TopMetal1 minimum, and below 3.92 um a unit's top-plate tab comes closer than the TopMetal1 space to its left neighbour. `tests/test_refusals.sh` tries each limit with its drawable neighbour. Arrays of units at the corners of that range (3.92 x 2.04, 3.92 x 30, 30 x 2.04 and 30 x 30 um, map `bab bDb bab`) were drawn once on 2026-12-22 and passed the DRC and LVS checks of `signoff run` in a scratch configuration; CI does not repeat this.
 
@@ -44,31 +46,64 @@ A cell is built by a script in `layout/cells/` that reads its sizes from `sizing
 
 ## Sizing
 
-The sizing study in `sizing/` sizes the balun and its bias cell from operating-point tables of sg13_lv_nmos and sg13_lv_pmos, settles M7, RD4, Cs and the coupling capacitor by simulating the schematics, and writes the size table. `doc/sizing.md` gives the chosen sizes, each budget against its row at tt, ss and ff, and the budgets that do not close. The schematics of the tile's cells (`input_bias`, `balun`, `bias` and `vva_tile`) are built by `make schematics`, but none of them is laid out yet.
+The sizing study in `sizing/` sizes the balun and its bias cell from operating-point tables of sg13_lv_nmos and sg13_lv_pmos, settles M7, RD4, Cs and the coupling capacitor by simulating the schematics, and writes the size table. `doc/sizing.md` gives the chosen sizes, each budget against its row at tt, ss and ff, and the budgets that do not close. The schematics of the tile's cells (`input_bias`, `balun`, `bias` and `vva_tile`) are built by `make schematics`. `balun` and `bias` are laid out; `input_bias` and `vva_tile` are not yet.
+
+## Balun and bias cells
+
+`layout/cells/balun.tcl` and `layout/cells/bias.tcl` build the tile's first two cells from parts that the generators draw, each part in its own ring. The parts are stacked on the cell's vertical axis and joined by the composition procedures.
+
+| Cell | Parts, bottom to top | Ports |
+|---|---|---|
+| `balun` | Cs (cap_cmim array, 5 units, tail node to `vss`), M8 (`device_rows`, 2 rows of 4 units), M5 and M7 (`quad`, 4 and 10 units), M4 and M6 (`quad`), the loads M10 and M11 (`cc_pair`), the two RD4 bars (`rppd_string`, `vdd` between them) | `in`, `vref`, `outp`, `outn`, `nb`, `vdd`, `vss` |
+| `bias` | M9 (`device_rows`), the replica MR, RVI (`rppd_string`), the V-to-I device MVI, the PMOS mirror M12 and M13 (`mirror`, in an n-well ring) | `ctrl`, `vcm`, `nb`, `vdd`, `vss` |
+
+The two outputs of the balun run on Metal5 spines at 2.4 um on either side of the axis, from the main pair's drain tracks to the loads' source tracks, so that both have the same length, the same crossings and each other as their neighbour. The tail node is a Metal5 plate over M8 and the auxiliary pair, risen to the main pair's lower source track. Every junction of the composed wiring is an array of via cuts, because each cut is 9 to 20 ohm in the kit's extraction and each output node is only about 100 ohm at 1 GHz. `doc/sizing.md` holds the extracted balun against the sizing study.
+
+`signoff/vva.toml` signs off both cells in DRC, LVS and extraction, and holds the tile's rows. `vva_tile` and `input_bias` have no layout yet (`layout = ""`), so the rows that run on the tile are held to its schematic.
+
+| Bench | Runs on | Prints |
+|---|---|---|
+| `bench/balun.sp` | one extracted balun fed by one extracted bias cell, control at 0.7 V, 270 fF on each output, gates driven from 50 ohm at the common mode | `phase_error_deg` (row balun_phase_error), gains, imbalance, supply and tail currents |
+| `bench/tile.sp` | the tile schematic with VB5 from an ideal source on the trim DAC's 32 codes | `range_db`, `range_uncal_db`, `gain_max_db`, `bw_ghz`, `phase_error_deg`, `idd_min_gain_ma` and the best code (`trim_code`) |
+
+`tests/test_tile_bench.tcl` runs `bench/tile.sp` on a stand-in tile whose gains follow a formula and holds every printed figure against the same formula, with the outputs in both orders, the best code at either end, a range set by a neighbour, and a missing or undriven tile. It also holds the divider fractions typed in both benches (the trim taps and the common mode) against the size table. The ring check reads one rule file for each part (`check/rules/CELL_PART.toml`), since each part has its own ring. It does not check that the composed cell holds no device outside its parts.
 
 ## Test cells and their figures
 
+You check the test cells with `signoff run signoff/primitives.toml`. It runs DRC, LVS and extraction on each cell, then runs the benches in `bench/` on the extracted netlists at tt, ss and ff. Unless a sentence names another source, the figures in this section come from that run on 2026-12-22, on layouts built from the size table of that day's sizing study.
+
 | Cell | Contents | Offset (limit 200 uV) | Drain capacitance mismatch (limit 2 %) |
 |---|---|---|---|
-| `quad_core` | M4 and M6 of one balun, 256 um each, shared source `s` | 3.1 uV | 0.16 % |
-| `pair_load` | the two active-inductor loads, 160 um each, sources at the outputs | 42 uV | 0.93 % |
+| `quad_core` | M4 and M6 of one balun, 256 um each, shared source `s` | 3.2 uV | 0.17 % |
+| `pair_load` | the two active-inductor loads, 160 um each, sources at the outputs | 44 uV | 0.97 % |
 
 | Cell | Contents | Figure | Worst | Limit |
 |---|---|---|---|---|
-| `mirror_tail` | tail mirror of a bias cell, M9 to M8 at 1:8, L 1 um | ratio error, output on the quad's tail node | 7.7 % (ss), not met | 1 % |
+| `mirror_tail` | tail mirror of a bias cell, M9 to M8 at 1:8, L 1 um | ratio error, output on the quad's tail node | 7.8 % (ss), not met | 1 % |
 | `mirror_bias_p` | PMOS mirror of a bias cell, 1:2, in an n-well ring | ratio error, output into M9's diode | 1.72 % (ff), not met | 1 % |
-| both mirrors | | largest source-terminal drop from the supply pin | 1.68 mV | 2 mV (own row) |
+| both mirrors | | largest source-terminal drop from the supply pin | 1.675 mV | 2 mV (own row) |
 | `rppd_string` | the five R-2R legs of the trim DAC, one bar a 2R leg | INL against the line through codes 0 and 31 | 0.0006 LSB | 0.25 LSB |
-| `cmim_array` | the input coupling capacitor (266 units of 5 x 5 um, 10.5 pF extracted at tt) around a 4:1 ratioed section, in a ring of 74 dummy units | ratio error of the 4-unit section against the 1-unit section | 0.12 % (ff) | 1 % |
+| `cmim_array` | the input coupling capacitor (268 units of 5 x 5 um, 10.6 pF extracted at tt) around a 1:4 ratioed section, in a ring of 72 dummy units | ratio error of the 4-unit section against the 1-unit section | 0.12 % (ff) | 1 % |
 | `cmim_array` | | the same on 40 mismatch samples at tt | 0.48 % | 1 % (own row) |
+| `tail_device` | M8 of one balun, 8 units of 8 fingers of 5 um at L 1 um in two rows of four, drawn by `pigtail::device_rows` | none, checked for DRC, LVS and extraction only | | |
 
-The figures are the worst of tt, ss and ff from `signoff run signoff/primitives.toml` on 2026-12-22, on netlists extracted with R and C. The pair's offset of 42 uV is what is left after its drain ports were balanced, with each load now carrying 0.94 mA. For the 40 um loads of the earlier size table the balance took it from 70 uV (both ports on the centre line) to 3 uV; it was not measured on the centre line at the present sizes.
+The figures are the worst of tt, ss and ff, on netlists extracted with R and C. The pair's offset of 44 uV is what is left after its drain ports were balanced, with each load carrying 0.97 mA at tt, read from the run's tt deck with a current print added. For the 40 um loads of the earlier size table the balance took it from 70 uV (both ports on the centre line) to 3 uV. It was not measured on the centre line at the present sizes.
 
-The mirror bench measures each mirror where the tile uses it. The bias mirror feeds M9's diode, and the tail mirror's output is the tail node of `quad_core`, whose gates sit at the input common mode and drains at the output common mode, with a stand-in for the auxiliary pair taking its share of the current. The bench runs at the sizing study's operating point (input common mode 0.667 of `vdd`, output 0.547, 142 uA into the bias mirror, the auxiliary pair taking 0.162 of the tail). The tail node then sits at 0.279 to 0.307 V, and the tail mirror delivers 5.4 % (ff) to 7.7 % (ss) less than its drawn ratio, because its reference M9 is diode-connected at 0.41 to 0.48 V. The bias mirror runs 0.5 to 1.7 % high, since M13's drain sits at M9's gate and M12's at its own diode. In the tile's bias cell M9 sits under a replica of the main device instead (design review T2), which brings the tail within 0.86 % at tt on the schematic. The row `mirror_ratio_error` stays in `signoff/pending` until the bias cell is drawn with the replica. The same bench prints the source-terminal drop through `check/source_drop.tcl`, and the fault `ring_port_label` in `signoff/primitives.toml` moves the supply port back onto the ring, which the drop row must catch.
+`tail_device` has no bench yet. The run passes it through DRC, LVS (one device, three ports) and extraction (147.4 fF of wiring), and reports its area of 1,571 um2. It is drawn with the same tracks as the balun's M8 part (source track 2 um, signal tracks 1.2 um).
 
-The cap_cmim bench drives one section's top plate at a time at 10 MHz and reads the current into its own bottom plate, with every other net held at 0 V, so that only plate-to-plate capacitance counts. The array is extracted with capacitance only (`parasitics = "c"` for that cell), because Magic's resistance extraction can fail on a cell with no MOS. `tests/test_cmim_figures.tcl` holds the unit (38.95 fF extracted at tt) against the kit's area and edge capacitance (38.30 fF), and the ratio against known capacitors added across either section.
+The mirror bench measures each mirror where the tile uses it. The bias mirror feeds M9's diode, and the tail mirror's output is the tail node of `quad_core`, whose gates sit at the input common mode and drains at the output common mode, with a stand-in for the auxiliary pair taking its share of the current. The bench runs at the sizing study's operating point at tt. The input common mode is 0.667 of `vdd` and the output 0.545, 142 uA goes into the bias mirror, and the auxiliary pair takes 0.136 of the tail.
 
-The array spends much of its area on the dummy ring and the channels: 31,799 um2 for 13.2 pF of drawn MIM, dummies included, of which 10.2 pF is the coupling capacitor that the sizing study chose. Its 271 active units are a prime count, so two extra dummy units close the middle row. This one array is already larger than the tile's area row (20,000 um2, a stretch row).
+| Corner | Tail mirror over its ratio | Bias mirror over its ratio | Tail node |
+|---|---|---|---|
+| tt | -6.41 % | +1.00 % | 0.293 V |
+| ss | -7.81 % | +0.50 % | 0.277 V |
+| ff | -5.47 % | +1.72 % | 0.305 V |
+
+The tail mirror delivers less than its drawn ratio because its reference M9 is diode-connected at 0.41 to 0.48 V, while M8's drain sits on the tail node. The bias mirror runs high, since M13's drain sits at M9's gate and M12's at its own diode. In the tile's bias cell M9 sits under a replica of the main device instead (design review T2), which brings the tail within 0.79 % at tt on the schematic (`make sizing`). The row `mirror_ratio_error` stays in `signoff/pending` until the bias cell is drawn with the replica. The same bench prints the source-terminal drop through `check/source_drop.tcl`, and the fault `ring_port_label` in `signoff/primitives.toml` moves the supply port back onto the ring, which the drop row must catch.
+
+The cap_cmim bench drives one section's top plate at a time at 10 MHz and reads the current into its own bottom plate, with every other net held at 0 V, so that only plate-to-plate capacitance counts. The array is extracted with capacitance only (`parasitics = "c"` for that cell), because Magic's resistance extraction can fail on a cell with no MOS. The bench prints the extracted unit, 38.95 fF at tt. `tests/test_cmim_figures.tcl` holds the unit against the kit's area and edge capacitance (38.30 fF), and the ratio against known capacitors added across either section.
+
+The array spends much of its area on the dummy ring and the channels. It takes 31,799 um2 for 345 units of drawn MIM, 13.2 pF with the dummies, of which the 268 units of the coupling capacitor that the sizing study chose make 10.3 pF. Its 273 active units fill 13 rows of 21, so the map needs no extra dummies. This one array is already larger than the tile's area row (20,000 um2, a stretch row).
 
 ## Ring and dummy check
 
