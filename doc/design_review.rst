@@ -45,9 +45,10 @@ change goes through the same review before you build on it.
        2026-12-22) gives M8 a gds/ID of 0.42 to 0.46 per volt at the tail
        node, and M7 balances it, so the balun's amplitude imbalance is 0.03
        to 0.07 dB and the calibrated range on the tile schematic is 31.7,
-       27.7 and 35.5 dB at tt, ss and ff. The bias cell is open as
-       ``plan:cell:bias`` and the rows as ``vva:spec:tuning_range`` and
-       ``vva:spec:tuning_range_mc``.
+       27.7 and 35.5 dB at tt, ss and ff. The bias cell is laid out and
+       extracted (``signoff run signoff/vva.toml``); the rows stay open as
+       ``vva:spec:tuning_range`` and ``vva:spec:tuning_range_mc`` until the
+       tile is laid out.
    * - R2
      - The input device's Cgd adds a phase error 2 w Cgd/gm4 of about
        3.4 degrees at 1 GHz and gm/ID 14, whatever the width. At ``vctrl`` =
@@ -69,9 +70,11 @@ change goes through the same review before you build on it.
        ``tests/test_balance.tcl``. The sizing study puts Cs at 5 units, which
        gives the balun alone -2.21, -3.58 and -1.32 deg and the tile at
        maximum gain +2.89, +2.17 and +3.11 deg at tt, ss and ff. The balun is
-       open as ``plan:cell:balun`` and the rows as ``vva:spec:phase_error``,
-       ``vva:spec:phase_error_mc`` and ``vva:spec:balun_phase_error`` with
-       their ``/schematic`` rows.
+       laid out, and ``balun_phase_error`` is met on the extracted balun and
+       bias cell (1.34, 0.68 and 1.40 deg). The extracted balun moves the
+       phase the other way from the schematic, which reopens the case for the
+       tile (P4). ``vva:spec:phase_error`` and ``vva:spec:phase_error_mc``
+       stay open until the tile is laid out.
    * - R3
      - At a 100 mV tone one LSB moves the differential residual by about
        0.45 mV. After a preamplifier gain near 9 the rectifier is square-law,
@@ -129,9 +132,10 @@ change goes through the same review before you build on it.
        predicts -4.45 dB at tt and the tile schematic gives -4.47, -4.76 and
        -3.75 dB at tt, ss and ff, with 3.04, 2.64 and 3.39 GHz. The balun
        draws 2.78 mA at tt and the two baluns with their bias 6.49 mA at ff.
-       The balun is open as ``plan:cell:balun`` and the rows as
-       ``vva:spec:max_gain``, ``vva:spec:bandwidth`` and
-       ``vva:spec:supply_current``.
+       The rows stay open as ``vva:spec:max_gain``, ``vva:spec:bandwidth``
+       and ``vva:spec:supply_current`` until the tile is laid out; the
+       extracted balun gives 0.7 to 0.9 dB less gain than its schematic
+       (``doc/sizing.md``).
    * - R6
      - VB5 follows ``vdd`` but ``vctrl`` does not. At 1.14 V the DAC's taps
        drop to 0.608 and 0.722 V, so the null at VB5 = ``vctrl`` = 0.7 V moves
@@ -302,16 +306,21 @@ sweeps of sg13_lv_nmos at 2 mA, changed two parts of the plan. No limit moved.
        ``mirror_ratio_error``.
      - In the schematic. The bias cell's schematic carries the replica (72 um
        at 286 uA); its tail is 0.79 % over its ratio at tt on the balun
-       schematic. The test cell ``mirror_tail`` still has a diode-connected
-       M9, so ``primitives:spec:mirror_ratio_error`` stays open until the
-       bias cell is drawn.
+       schematic. The bias cell is drawn with the replica, and
+       ``bench/balun.sp`` on the extracted bias and balun cells reads the
+       tail -0.97, -0.62 and -1.53 % from eight times two thirds of the bias
+       cell's current at tt, ss and ff, a figure that carries the 1:2 PMOS
+       mirror's own error of about 1 %. The test cell ``mirror_tail`` still
+       has a diode-connected M9, so ``primitives:spec:mirror_ratio_error``
+       stays open.
 
 Sizing study
 ------------
 
 The sizing study (``make sizing``, 2026-12-22) found three budgets of the plan
-that the sized design does not close. None is a specification row, and each is
-printed in ``doc/sizing.md`` with its margin to the row it protects.
+that the sized design does not close, and the extracted balun a fourth case.
+The first three are not specification rows, and each is printed in
+``doc/sizing.md`` with its margin to the row it protects.
 
 .. list-table::
    :header-rows: 1
@@ -352,6 +361,21 @@ printed in ``doc/sizing.md`` with its margin to the row it protects.
      - None; M7 balances the tail's conductance (T1).
      - The rows ``tuning_range`` and ``tuning_range_mc`` over the corners.
      - Open with the balun.
+   * - P4
+     - The extracted balun (``bench/balun.sp``, ``signoff sim`` on
+       2026-12-22) reads +1.34, +0.68 and +1.42 deg at tt, ss and ff against
+       -2.18, -3.53 and -1.30 deg on its schematic, and 0.29 to 0.43 dB of
+       imbalance. Cs was chosen on the schematic so that the balun and the
+       tile at maximum gain lie on opposite sides of zero. With the off
+       balun's term of about +5.1 deg the extracted tile would read near
+       +6.5 deg at tt, over the specification's 5 deg.
+     - High
+     - None yet. Cs is to be chosen again on the extracted balun once the
+       tile is extracted, since each unit moves the balun by about -0.68 deg.
+       Which part of the balun's wiring sets the shift is not found yet.
+     - The rows ``phase_error`` and ``phase_error_mc`` on the extracted
+       tile, and ``balun_phase_error``.
+     - Open with the tile.
 
 Review of the library
 ---------------------

@@ -130,7 +130,7 @@ The table-based input capacitance (749 fF) overstates the simulated one (545 fF)
 
 The study's phase and imbalance are met by the schematic within 0.05 deg and 0.07 dB, where the two benches differ only in the input network. The extracted balun moves by 3 to 4 deg towards positive phase, lies 0.3 to 0.4 dB off in amplitude, and loses 0.7 to 0.9 dB of gain. The phase error stays within the specification's 5 deg at every corner (row balun_phase_error), and it now has the opposite sign to the schematic's, so that the tile's off-balun term (about +5 deg) adds to it instead of cancelling. The imbalance is over its 0.3 dB budget at ss and ff.
 
-Most of the difference comes from the wiring of the tail node and the outputs. Every via cut in the kit's extraction is 9 to 20 ohm, while each output node is only about 100 ohm at 1 GHz. The first drawing of the cell had one or two cuts at each junction, and on an earlier form of this bench, with the input network, its phase moved by +6.4 deg from the schematic and its tail current fell by 11 %. Arrays of cuts, a Metal5 plate over the tail node from M8 to the main pair, and wider source and signal tracks brought it to the figures above. The resistance left in the main pair's shared source track, between the halves of M4 and of M6, is the largest part of what remains. The tail's ratio column takes M9's current as two thirds of the bias cell's, which holds only as far as the 1:2 PMOS mirror does (about 1 % on the schematic), and the extracted V-to-I cell gives 2.6 % less reference current than the schematic.
+Most of the difference comes from the wiring of the tail node and the outputs. Every via cut in the kit's extraction is 9 to 20 ohm, while each output node is only about 100 ohm at 1 GHz. The first drawing of the cell had one or two cuts at each junction, and on an earlier form of this bench, with the input network, its phase moved by +6.4 deg from the schematic and its tail current fell by 11 %. Arrays of cuts, a Metal5 plate over the tail node from M8 to the main pair, and wider source and signal tracks brought it to the figures above. A Metal5 plate over both of the main pair's source tracks, tried once, moved the phase by -0.2 deg and the imbalance by -0.05 dB at tt and was not kept, so the part of the wiring that sets the rest is not found yet. With the off balun's term of about +5 deg, the extracted tile at maximum gain would read near +6.5 deg, so Cs must be chosen again on the extracted balun (design review, P4). The tail's ratio column takes M9's current as two thirds of the bias cell's, which holds only as far as the 1:2 PMOS mirror does (about 1 % on the schematic), and the extracted V-to-I cell gives 2.6 % less reference current than the schematic.
 
 ## Trim DAC
 
