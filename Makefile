@@ -14,7 +14,7 @@ CELLS := $(PRIMITIVE_CELLS) $(TILE_CELLS)
 
 # Tile cells that have a schematic and no layout yet
 SCHEMATIC_CELLS := input_bias vva_tile
-LIBRARY := $(wildcard layout/lib/*.tcl) sizing/sizes.tcl layout/build.tcl layout/post_gds.py
+LIBRARY := $(wildcard layout/lib/*.tcl) sizing/sizes.tcl layout/parts.tcl layout/build.tcl layout/post_gds.py
 
 GDS := $(CELLS:%=build/gds/%.gds)
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice) $(SCHEMATIC_CELLS:%=build/schematic/%.spice)

@@ -409,11 +409,11 @@ signoff/primitives.toml`` on 2026-12-22 unless the row names another run.
      - Row ``mirror_ratio_error``, and the own tests
        ``tail_ratio_at_tail_node`` and ``tail_node_range``.
      - Not met, listed. At the sizing study's operating point the tail node
-       sits at 0.295, 0.279 and 0.307 V at tt, ss and ff, where the tail
-       mirror is off by -6.34, -7.73 and -5.39 %. The bias mirror is off by
-       +1.00, +0.50 and +1.72 %. The row
-       ``primitives:spec:mirror_ratio_error`` stays open until the bias cell
-       puts M9 under the replica (T2).
+       sits at 0.294, 0.277 and 0.306 V at tt, ss and ff, where the tail
+       mirror is off by -6.38, -7.78 and -5.43 %. The bias mirror is off by
+       +1.00, +0.50 and +1.72 %. The bias cell now puts M9 under the
+       replica (T2), but the test cell does not, so the row
+       ``primitives:spec:mirror_ratio_error`` stays open.
    * - L2
      - In ``mirror_tail`` the whole 2.25 mA left through the source track and
        reached the ``vss`` port on the guard ring through one via1 and one

@@ -13,6 +13,7 @@ random seed 1
 lappend auto_path [file join $root layout lib]
 package require pigtail
 source [file join $root sizing sizes.tcl]
+source [file join $root layout parts.tcl]
 
 # Draw the cell and write it
 puts "build: drawing $cell"

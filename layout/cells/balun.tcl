@@ -2,37 +2,32 @@
 set route {}
 
 # Draw the parts
-set tail [dict merge [dict get $sizes m8] {per_row 4 source_track_w 2.0 track_w 1.2}]
+set tail [dict merge [dict get $sizes m8] [dict get $parts tail]]
 pigtail::device_rows [dict merge $tail {name balun_tail nets {g nb d s s vss}}]
 pigtail::guard_ring {name balun_tail}
 
-pigtail::table_quad $sizes m5 m7 {
+pigtail::table_quad $sizes m5 m7 [dict merge [dict get $parts aux] {
     name balun_aux
-    track_w 0.8
-    source_track_w 2.0
     nets {
         A {g vref d vdd s s}
         B {g in   d vdd s s}
     }
-}
+}]
 pigtail::guard_ring {name balun_aux}
 
-pigtail::table_quad $sizes m4 m6 {
+pigtail::table_quad $sizes m4 m6 [dict merge [dict get $parts main] {
     name balun_main
-    track_w 0.8
-    source_track_w 2.0
     nets {
         A {g in   d outn s s}
         B {g vref d outp s s}
     }
-}
+}]
 pigtail::guard_ring {name balun_main}
 
 # The load's source is the output, so it takes the inner (drain-side) columns
 set load [pigtail::common_unit $sizes {m10 m11} {type w l nf units}]
-pigtail::cc_pair [dict merge $load {
+pigtail::cc_pair [dict merge $load [dict get $parts load] {
     name balun_load
-    track_w 0.8
     nets {
         A {g gp d outp s vdd}
         B {g gn d outn s vdd}

@@ -2,7 +2,7 @@
 set route {}
 
 # Draw the parts
-pigtail::table_device $sizes m9 {name bias_ref nets {g nb d y s vss} source_track_w 2.0}
+pigtail::table_device $sizes m9 [dict merge [dict get $parts reference] {name bias_ref nets {g nb d y s vss}}]
 pigtail::guard_ring {name bias_ref}
 
 pigtail::table_device $sizes mrep {name bias_replica nets {g vcm d nb s y}}
@@ -34,7 +34,7 @@ set rvi $part_of(rvi)
 set vtoi $part_of(vtoi)
 set mirror $part_of(mirror)
 
-# RVI ends: the string's taps alternate sides, so find the one on top
+# RVI's two ends
 set low_tap t0
 set high_tap t$bars
 

@@ -2,7 +2,7 @@
 set unit [pigtail::common_unit $sizes {m10 m11} {type w l nf units}]
 
 # The load's source is the output, so it takes the inner (drain-side) columns
-pigtail::cc_pair [dict merge $unit {
+pigtail::cc_pair [dict merge $unit [dict get $parts load] {
     name pair_load
     nets {
         A {g gp d outp s vdd}

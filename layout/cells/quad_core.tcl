@@ -1,7 +1,7 @@
 # Cell quad_core: M4 and M6 of one balun
 set unit [pigtail::common_unit $sizes {m4 m6} {type w l nf units}]
 
-pigtail::quad [dict merge $unit {
+pigtail::quad [dict merge $unit [dict get $parts main] {
     name quad_core
     nets {
         A {g in   d outn s s}

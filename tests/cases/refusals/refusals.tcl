@@ -6,6 +6,7 @@ fconfigure stdout -buffering line
 lappend auto_path [file join $root layout lib]
 package require pigtail
 source [file join $root sizing sizes.tcl]
+source [file join $root layout parts.tcl]
 set table $sizes
 set cases 0
 

@@ -1,0 +1,14 @@
+# Track widths of the tile's parts
+# The tile's cells and the test cells of the same parts read these, so
+# that a test cell is drawn as the tile draws it. Widths in um.
+
+set parts [dict create]
+
+# Main and auxiliary pairs carry the tail current on their source tracks
+dict set parts main {track_w 0.8 source_track_w 2.0}
+dict set parts aux {track_w 0.8 source_track_w 2.0}
+dict set parts load {track_w 0.8}
+
+# M8 carries the tail current on both its source and drain tracks
+dict set parts tail {per_row 4 source_track_w 2.0 track_w 1.2}
+dict set parts reference {source_track_w 2.0}

@@ -74,12 +74,12 @@ You check the test cells with `signoff run signoff/primitives.toml`. It runs DRC
 
 | Cell | Contents | Offset (limit 200 uV) | Drain capacitance mismatch (limit 2 %) |
 |---|---|---|---|
-| `quad_core` | M4 and M6 of one balun, 256 um each, shared source `s` | 3.2 uV | 0.17 % |
-| `pair_load` | the two active-inductor loads, 160 um each, sources at the outputs | 44 uV | 0.97 % |
+| `quad_core` | M4 and M6 of one balun, 256 um each, shared source `s` | 0.39 uV | 0.36 % |
+| `pair_load` | the two active-inductor loads, 160 um each, sources at the outputs | 37 uV | 1.00 % |
 
 | Cell | Contents | Figure | Worst | Limit |
 |---|---|---|---|---|
-| `mirror_tail` | tail mirror of a bias cell, M9 to M8 at 1:8, L 1 um | ratio error, output on the quad's tail node | 7.8 % (ss), not met | 1 % |
+| `mirror_tail` | tail mirror of a bias cell, M9 to M8 at 1:8, L 1 um | ratio error, output on the quad's tail node | 7.78 % (ss), not met | 1 % |
 | `mirror_bias_p` | PMOS mirror of a bias cell, 1:2, in an n-well ring | ratio error, output into M9's diode | 1.72 % (ff), not met | 1 % |
 | both mirrors | | largest source-terminal drop from the supply pin | 1.675 mV | 2 mV (own row) |
 | `rppd_string` | the five R-2R legs of the trim DAC, one bar a 2R leg | INL against the line through codes 0 and 31 | 0.0006 LSB | 0.25 LSB |
@@ -87,17 +87,17 @@ You check the test cells with `signoff run signoff/primitives.toml`. It runs DRC
 | `cmim_array` | | the same on 40 mismatch samples at tt | 0.48 % | 1 % (own row) |
 | `tail_device` | M8 of one balun, 8 units of 8 fingers of 5 um at L 1 um in two rows of four, drawn by `pigtail::device_rows` | none, checked for DRC, LVS and extraction only | | |
 
-The figures are the worst of tt, ss and ff, on netlists extracted with R and C. The pair's offset of 44 uV is what is left after its drain ports were balanced, with each load carrying 0.97 mA at tt, read from the run's tt deck with a current print added. For the 40 um loads of the earlier size table the balance took it from 70 uV (both ports on the centre line) to 3 uV. It was not measured on the centre line at the present sizes.
+The figures are the worst of tt, ss and ff, on netlists extracted with R and C. The pair's offset of 37 uV is what is left after its drain ports were balanced, with each load carrying 0.97 mA at tt (read from an earlier run's tt deck with a current print added). For the 40 um loads of the earlier size table the balance took it from 70 uV (both ports on the centre line) to 3 uV. It was not measured on the centre line at the present sizes.
 
-`tail_device` has no bench yet. The run passes it through DRC, LVS (one device, three ports) and extraction (147.4 fF of wiring), and reports its area of 1,571 um2. It is drawn with the same tracks as the balun's M8 part (source track 2 um, signal tracks 1.2 um).
+`tail_device` has no bench yet. The run passes it through DRC, LVS (one device, three ports) and extraction (147.4 fF of wiring), and reports its area of 1,571 um2. `quad_core`, `pair_load` and `tail_device` are drawn with the track widths of the balun's parts, which `layout/parts.tcl` gives to both, so that each test cell is the part that the tile uses (for the main pair, 0.8 um signal tracks and 2 um source tracks).
 
 The mirror bench measures each mirror where the tile uses it. The bias mirror feeds M9's diode, and the tail mirror's output is the tail node of `quad_core`, whose gates sit at the input common mode and drains at the output common mode, with a stand-in for the auxiliary pair taking its share of the current. The bench runs at the sizing study's operating point at tt. The input common mode is 0.667 of `vdd` and the output 0.545, 142 uA goes into the bias mirror, and the auxiliary pair takes 0.136 of the tail.
 
 | Corner | Tail mirror over its ratio | Bias mirror over its ratio | Tail node |
 |---|---|---|---|
-| tt | -6.41 % | +1.00 % | 0.293 V |
-| ss | -7.81 % | +0.50 % | 0.277 V |
-| ff | -5.47 % | +1.72 % | 0.305 V |
+| tt | -6.38 % | +1.00 % | 0.294 V |
+| ss | -7.78 % | +0.50 % | 0.277 V |
+| ff | -5.43 % | +1.72 % | 0.306 V |
 
 The tail mirror delivers less than its drawn ratio because its reference M9 is diode-connected at 0.41 to 0.48 V, while M8's drain sits on the tail node. The bias mirror runs high, since M13's drain sits at M9's gate and M12's at its own diode. In the tile's bias cell M9 sits under a replica of the main device instead (design review T2), which brings the tail within 0.79 % at tt on the schematic (`make sizing`). The row `mirror_ratio_error` stays in `signoff/pending` until the bias cell is drawn with the replica. The same bench prints the source-terminal drop through `check/source_drop.tcl`, and the fault `ring_port_label` in `signoff/primitives.toml` moves the supply port back onto the ring, which the drop row must catch.
 
