@@ -1,17 +1,15 @@
 * tile: gain, bandwidth, phase, supply current and trim range
 * Each output carries the specification's 200 fF plus the 70 fF that the
 * sizing study allows for the detector input and the wiring, which the
-* tile schematic does not hold yet. VB5 comes from an ideal source set to
-* the trim DAC's codes: the taps of the size table's divider (9, 2 and 13
-* bars from vdd down) sit at 13/24 and 15/24 of vdd, and one code is a
-* 32nd of the span between them. vctrl is ratiometric, 0.7 V at 1.2 V.
+* tile schematic does not hold yet. VB5 comes from the tile's own trim
+* DAC, whose five code bits are driven from sources at 0 or vdd (trim0 is
+* the LSB, code 16 the middle); its level at each code is read from the
+* tile's inner node vb5. vctrl is ratiometric, 0.7 V at 1.2 V.
 
 .param cload = 270f
-.param tap_low = {13 / 24 * vdd}
-.param tap_step = {2 / 24 * vdd / 32}
 .param vctrl_full = {0.7 * vdd / 1.2}
 
-X1 in outp outn vctrl vb5 vdd vss vva_tile
+X1 in outp outn vctrl trim0 trim1 trim2 trim3 trim4 vdd vss vva_tile
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -19,7 +17,11 @@ Vsrc src 0 dc 0 ac 1
 Rsrc src in 50
 Cloadp outp 0 {cload}
 Cloadn outn 0 {cload}
-Vvb5 vb5 0 {tap_low + 16 * tap_step}
+Vtrim0 trim0 0 0
+Vtrim1 trim1 0 0
+Vtrim2 trim2 0 0
+Vtrim3 trim3 0 0
+Vtrim4 trim4 0 {vdd}
 Vvctrl vctrl 0 0
 
 .control
@@ -30,28 +32,44 @@ set width = 200
 op
 let vddv = v(vdd)
 setplot const
-let tap_low = 13 / 24 * op1.vddv
-let tap_step = 2 / 24 * op1.vddv / 32
-let vfull = 0.7 * op1.vddv / 1.2
+let vddv = op1.vddv
+let vfull = 0.7 * vddv / 1.2
 let index = vector(32)
 let max_p = 0 * index
 let max_n = 0 * index
 let min_p = 0 * index
 let min_n = 0 * index
+let vb5_code = 0 * index
 let code = 0
+let bit = 0
+let weight = 1
 
-* sweep every code at both ends of vctrl, gains of each output at 1 GHz
+* sweep every code: VB5 at the operating point, then the gains of each
+* output at 1 GHz at both ends of vctrl. The code's mask is divided by a
+* test that the analysis gave one point, since ngspice pads a short vector
+* with its last value instead of failing.
 repeat 32
-  let vb = const.tap_low + const.code * const.tap_step
-  alter vvb5 dc = $&vb
+  let const.bit = 0
+  let const.weight = 1
+  repeat 5
+    set k = "$&const.bit"
+    let level = const.vddv * (floor(const.code / const.weight) - 2 * floor(const.code / const.weight / 2))
+    alter vtrim$k dc = $&level
+    let const.bit = const.bit + 1
+    let const.weight = 2 * const.weight
+  end
   alter vvctrl dc = 0
+  op
+  let const.vb5_code = const.vb5_code + (const.index eq const.code) * v(x1.vb5)
   ac lin 1 1e9 1e9
-  let const.max_p = const.max_p + (const.index eq const.code) * db(v(outp) / v(in))
-  let const.max_n = const.max_n + (const.index eq const.code) * db(v(outn) / v(in))
+  let pick = (const.index eq const.code) / (length(frequency) eq 1)
+  let const.max_p = const.max_p + pick * db(v(outp) / v(in))
+  let const.max_n = const.max_n + pick * db(v(outn) / v(in))
   alter vvctrl dc = $&const.vfull
   ac lin 1 1e9 1e9
-  let const.min_p = const.min_p + (const.index eq const.code) * db(v(outp) / v(in))
-  let const.min_n = const.min_n + (const.index eq const.code) * db(v(outn) / v(in))
+  let pick = (const.index eq const.code) / (length(frequency) eq 1)
+  let const.min_p = const.min_p + pick * db(v(outp) / v(in))
+  let const.min_n = const.min_n + pick * db(v(outn) / v(in))
   let const.code = const.code + 1
 end
 setplot const
@@ -89,17 +107,34 @@ repeat 3
 end
 let range_uncal_db = range_worse[16]
 let trim_code = best
-print trim_code range_db range_uncal_db
+let best_code = best
+print trim_code best_code range_db range_uncal_db
 
-* supply current at minimum gain and the best code
-let vb = tap_low + best * tap_step
-alter vvb5 dc = $&vb
-alter vvctrl dc = $&vfull
+* trim steps against the mean step; a DAC that does not move fails on the
+* division
+let steps = vb5_code[1,31] - vb5_code[0,30]
+let mean_step = (vb5_code[31] - vb5_code[0]) / 31 / (length(vb5_code) eq 32)
+let trim_dnl_lsb = vecmax(abs(steps / mean_step - 1))
+print trim_dnl_lsb
+
+* set the best code on the bit sources
+let bit = 0
+let weight = 1
+repeat 5
+  set k = "$&bit"
+  let level = vddv * (floor(best / weight) - 2 * floor(best / weight / 2))
+  alter vtrim$k dc = $&level
+  let bit = bit + 1
+  let weight = 2 * weight
+end
+
+* supply current at minimum gain
+alter vvctrl dc = $&const.vfull
 op
 let idd_min_gain_ma = -i(vdd) * 1000
 print idd_min_gain_ma
 
-* maximum gain at the best code: gain, bandwidth and phase
+* maximum gain: gain, bandwidth and phase
 alter vvctrl dc = 0
 ac dec 40 1e7 2e10
 let gain_p = db(v(outp) / v(in))

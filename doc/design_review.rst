@@ -154,10 +154,13 @@ change goes through the same review before you build on it.
        at tt with a sigma of 4.98 mV of VB5 and picks taps at 0.650 and
        0.750 V (3.125 mV LSB), so six sigma is 9.6 codes. With ``vctrl``
        ratiometric the null stays at code 16.00 at 1.14 V, at ss and -40 C
-       and at ff and 85 C. The rows are open as ``vva:spec:trim_headroom``
-       and ``vva:spec:trim_headroom_mc``, the trim DAC as
-       ``plan:cell:trim_dac``, and the crossing run as
-       ``plan:run:crossings``.
+       and at ff and 85 C. The trim DAC is built (``doc/trim_dac.md``). On
+       the tile schematic with it, the best code is 16 at tt, ss and ff and
+       12 to 20 over 40 samples. The rows stay open as
+       ``vva:spec:trim_headroom`` and ``vva:spec:trim_headroom_mc`` until
+       the tile is laid out whole, and the tile's crossing run as
+       ``plan:run:crossings``. The DAC's own crossing run at 1.14 V holds
+       its rows.
    * - R7
      - With ``fell`` stuck low the search goes 16, 17, 16, 17, steps back and
        stops at 16 without raising ``fail``. The nominal best code is 15 or

@@ -12,3 +12,7 @@ dict set parts load {track_w 0.8}
 # M8 carries the tail current on both its source and drain tracks
 dict set parts tail {per_row 4 source_track_w 2.0 track_w 1.2}
 dict set parts reference {source_track_w 2.0}
+
+# Trim DAC switches in two rows, each beside its n-well tie (LU.a): the
+# termination and low bits in one, the high bits in the other
+dict set parts switches {rows {{t 0 1} {2 3 4}}}

@@ -112,7 +112,7 @@ proc decks::tile {name vb5_fraction vctrl_fraction control {sizes_file ""} {mism
         [frame] \
         "Vvb5 vb5 0 [control $name $vb5_fraction]" \
         "Vvctrl vctrl 0 [control $name $vctrl_fraction]" \
-        "X1 in outp outn vctrl vb5 vdd vss vva_tile" \
+        "X1 in outp outn vctrl vb5 vdd vss vva_core" \
         ".control" $control ".endc" ".end"] \n]
 }
 

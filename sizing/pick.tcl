@@ -214,6 +214,17 @@ proc pick::sizes {targets tables passives} {
     dict set sizes rbias [list w [dict get $rbias w] l [dict get $rbias l] bars 1]
     set rladder [dict get $targets bars rladder]
     dict set sizes rladder [list w [dict get $rladder w] l [dict get $rladder l]]
+    set rdivider [dict get $targets bars rdivider]
+    dict set sizes rdivider [list w [dict get $rdivider w] l [dict get $rdivider l]]
+    set dac [dict get $targets trim_dac]
+    foreach {device half} {msn switch_n msp switch_p} type {nmos pmos} {
+        set unit [dict get $dac $half]
+        dict set sizes $device [list type $type w [dict get $unit w] l [dict get $unit l] \
+            nf [dict get $unit nf] units [dict get $unit units]]
+        dict set sizes [string map {ms mi} $device] [list type $type w [dict get $unit w] \
+            l [dict get $unit l] nf [dict get $unit nf] units [dict get $dac inverter_units]]
+    }
+    dict set sizes cfilter [list units [dict get $dac filter_units]]
     dict set sizes cunit [dict get $targets cunit]
     dict set sizes ccouple [list units $couple_units]
     dict set sizes cdec [list units $dec_units]

@@ -5,7 +5,8 @@
 # A transistor is units of nf fingers of width w and length l (um), so its
 # total width is w * nf * units. An rppd resistor is bars in series of
 # width w and length l (um). A cap_cmim is units of cunit. dac_taps gives
-# the trim DAC's divider in equal bars from vdd down.
+# the trim DAC's divider in equal bars of rdivider from vdd down; msn, msp,
+# min and mip are its switch halves and bit inverters, cfilter its filter.
 
 set sizes [dict create]
 dict set sizes m4 {type nmos w 4.0 l 0.13 nf 32 units 2}
@@ -25,7 +26,13 @@ dict set sizes m13 {type pmos w 4.0 l 1.0 nf 16 units 2}
 dict set sizes rcm_top {w 0.5 l 20.0 bars 1}
 dict set sizes rcm_bottom {w 0.5 l 20.0 bars 2}
 dict set sizes rbias {w 0.5 l 20.0 bars 1}
-dict set sizes rladder {w 1.0 l 10.0}
+dict set sizes rladder {w 0.5 l 80.0}
+dict set sizes rdivider {w 2.0 l 2.1}
+dict set sizes msn {type nmos w 2.0 l 0.13 nf 4 units 2}
+dict set sizes min {type nmos w 2.0 l 0.13 nf 4 units 1}
+dict set sizes msp {type pmos w 8.0 l 0.13 nf 4 units 5}
+dict set sizes mip {type pmos w 8.0 l 0.13 nf 4 units 1}
+dict set sizes cfilter {units 2}
 dict set sizes cunit {w 5.0 l 5.0}
 dict set sizes ccouple {units 268}
 dict set sizes cdec {units 163}

@@ -229,7 +229,8 @@ set header [join [list \
     "# A transistor is units of nf fingers of width w and length l (um), so its" \
     "# total width is w * nf * units. An rppd resistor is bars in series of" \
     "# width w and length l (um). A cap_cmim is units of cunit. dac_taps gives" \
-    "# the trim DAC's divider in equal bars from vdd down."] \n]
+    "# the trim DAC's divider in equal bars of rdivider from vdd down; msn, msp," \
+    "# min and mip are its switch halves and bit inverters, cfilter its filter."] \n]
 write_sizes sizing/sizes.tcl $sizes $header
 say "wrote sizing/sizes.tcl"
 

@@ -59,9 +59,21 @@ dict set targets bars {
     rvi {w 1.0}
     cm {w 0.5 l 20.0}
     rbias {w 0.5 l 20.0}
-    rladder {w 1.0 l 10.0}
+    rladder {w 0.5 l 80.0}
+    rdivider {w 2.0 l 2.1}
 }
 dict set targets cunit {w 5.0 l 5.0}
+
+# Trim DAC: transmission-gate halves and bit inverters drawn from one unit
+# of each type, and the VB5 filter in cap_cmim units. The ladder bar is
+# long and the divider bar short, so that the ladder's code-dependent
+# current barely moves the taps (doc/trim_dac.md, Sizing).
+dict set targets trim_dac {
+    switch_n {w 2.0 l 0.13 nf 4 units 2}
+    switch_p {w 8.0 l 0.13 nf 4 units 5}
+    inverter_units 1
+    filter_units 2
+}
 
 # Active-inductor zero of the load, as a fraction of the signal frequency,
 # for the first pick of RD4

@@ -141,8 +141,11 @@ broken dummy_gate_loose "$inputs/dummy_gate_loose.patch" pair_load \
     "nmos row 1: dummy at the left end has its gate not tied to the substrate ring"
 broken rppd_dummy_loose "$inputs/rppd_dummy_loose.patch" rppd_string \
     "rppd row 1: dummy bar at the left end has its bottom end not tied to the substrate ring"
+# Read the ladder bar's length from the size table, which the test cell uses
+bar_l=$(echo 'source sizing/sizes.tcl; set l [dict get $sizes rladder l]; puts "[format %g [expr {$l + 1}]] [format %g $l]"' | tclsh)
+read -r long_l bar_l <<< "$bar_l"
 broken rppd_dummy_long "$inputs/rppd_dummy_long.patch" rppd_string \
-    "rppd row 1: dummy bar at the right end has L 11 um, its neighbour 10 um"
+    "rppd row 1: dummy bar at the right end has L $long_l um, its neighbour $bar_l um"
 
 # Plant the fault that sign-off runs, and find the fragment it looks for
 says=$(awk '/^\[\[fault\]\]/ {ours = 0} /^name = "ring_removed"$/ {ours = 1}

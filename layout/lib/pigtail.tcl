@@ -105,6 +105,6 @@ proc pigtail::new_cell {name} {
 
 # Load the rest of the package
 set pigtail::dir [file dirname [info script]]
-foreach part {units array rings rppd cmim compose} {
+foreach part {units array rings rppd cmim compose switches} {
     source [file join $pigtail::dir $part.tcl]
 }

@@ -14,6 +14,7 @@ namespace eval pigtail {
         bar_gap 0.48
         bus_h 0.6
         stub_w 0.4
+        stub_stagger 0
         ring_net vss
         tap_prefix t
     }
@@ -106,7 +107,9 @@ proc pigtail::end_groups {bars side} {
 # taps t0 .. tN) or ladder (with bits: ports term, b0 .. b(bits-1), out),
 # and optional routing keys. Each unit end has its own Metal1 pad and vias;
 # neighbouring ends of one net are joined by a Metal2 bus over them, and
-# every port leaves its bus on Metal2 across the ring. Room is left for a
+# every port leaves its bus on Metal2 across the ring. With stub_stagger,
+# each port on a side reaches that much farther than the one on its left,
+# so that runs from the stub ends never meet. Room is left for a
 # substrate ring on the ring net (vss).
 proc pigtail::rppd_string {params} {
     variable rppd_defaults
@@ -177,7 +180,7 @@ proc pigtail::rppd_string {params} {
     set inner_right [expr {[lindex $xs end] + $w / 2.0 + $ring_gap}]
     set inner_top [expr {max($bus_outer, $half_length) + $ring_gap}]
     set inner_bottom [expr {-$inner_top}]
-    set reach [expr {$inner_top + $ring_w + [dict get $params port_reach]}]
+    set base_reach [expr {$inner_top + $ring_w + [dict get $params port_reach]}]
 
     # Give every unit end the same pad and vias, so that no unit carries
     # more wiring than another; only Metal2 joins the ends of a net
@@ -195,6 +198,7 @@ proc pigtail::rppd_string {params} {
     set stub_half [expr {[dict get $params stub_w] / 2.0}]
     set pins {}
     foreach groups [list $top_groups $bottom_groups] sign {1 -1} {
+        set reach $base_reach
         foreach group $groups {
             lassign $group net first last
             set x1 [expr {[lindex $unit_xs $first] - $pad_half}]
@@ -210,6 +214,7 @@ proc pigtail::rppd_string {params} {
             set y_label [expr {$sign * ($reach - 0.2)}]
             port_label $net metal2 [expr {$xm - 0.1}] [expr {$y_label - 0.1}] \
                 [expr {$xm + 0.1}] [expr {$y_label + 0.1}]
+            set reach [expr {$reach + [dict get $params stub_stagger]}]
         }
     }
 

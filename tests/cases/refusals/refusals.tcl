@@ -342,5 +342,23 @@ drawn cmim_ratio_map cmim_ratio drawn_caps {a 2 b 6 D 1} {
     pigtail::cmim_array [dict merge $cunit {name cmim_ratio map {bab bDb bab}}]
 }
 
+# Switch rows
+set switch_unit [dict merge [dict remove [dict get $table msn] units] {switch_units 2 inverter_units 1}]
+refused switch_leg_twice {pigtail::switch_row leg 0 is listed twice} {
+    pigtail::switch_row [dict merge $switch_unit {name switch_twice rows {{t 0} {0 1}}}]
+}
+refused switch_leg_name {pigtail::switch_row a leg is a bit number or t, got 'x'} {
+    pigtail::switch_row [dict merge $switch_unit {name switch_name rows {{t x}}}]
+}
+refused switch_units_zero {pigtail::switch_row switch_units must be a whole number} {
+    pigtail::switch_row [dict merge $switch_unit {name switch_zero switch_units 0 rows {{t 0}}}]
+}
+refused switch_empty_row {pigtail::switch_row a row has no legs} {
+    pigtail::switch_row [dict merge $switch_unit {name switch_empty rows {{t 0} {}}}]
+}
+refused switch_mixed_units {pigtail: msn and mip differ in type} {
+    pigtail::table_switch_row $table msn mip {name switch_mixed rows {{t 0}}}
+}
+
 puts "refusals: finished $cases cases"
 quit -noprompt

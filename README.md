@@ -32,6 +32,7 @@ The library lives in `layout/lib/` as the Tcl package `pigtail`, which Magic loa
 | `pigtail::cmim_array` | unit cap_cmim in a grid with a ring of dummy units, the active units split into groups by a map of letters (D an extra dummy), top and bottom plates of each group routed to its ports, inside a substrate ring. Given the unit count of each group (the test cell takes them from the size table), it refuses a map that holds other counts |
 | `pigtail::ring` | a closed ptap ring (substrate) or ntap ring in n-well on Metal1 around a given box, contacted on every side, labelled `vss` or `vdd` |
 | `pigtail::guard_ring` | the ring of a cell drawn by the generators above, where the generator left room for it, tied to the cell's tracks of the same net |
+| `pigtail::switch_row` | one type's halves of an R-2R DAC's transmission gates with the two inverters of each bit, from one unit, in rows with a dummy at each row end; NMOS in a substrate ring, PMOS in an n-well ring. `pigtail::table_switch_row` takes the gate and inverter units from the size table |
 | `pigtail::stack_parts`, `bus`, `spine`, `bridge_rings` | a cell built of drawn parts: the parts stacked on one axis, each in its own ring, nets joined by Metal4 buses beside the parts or Metal5 spines over them, substrate rings joined on Metal1 |
 
 A generator refuses, with an error that names it, the parameter and the value, any size that it cannot draw exactly: a unit count that is not a whole number of 1 or more, an odd count in a quad or a pair, a pair row count that is odd or does not divide the pair's units, a mirror output that is not 1 to 8 whole times its reference or two odd counts, an odd finger count, a transistor, rppd or cap_cmim w or l below the kit's minimum or off the 0.005 um grid, and a cap_cmim map that is not a rectangle of letters or a net used twice. Transistor units also need w of 0.435 um or more. Below 0.3 um the kit's device generator dogbones the diffusion and moves the contacts off the columns that the routing uses, and below 0.435 um the drain pads under the via1 cuts break the Metal1 area rule (a quad at 0.43 um failed DRC; a quad, a pair and both mirror kinds at 0.435 um passed, on 2026-12-22 outside CI). A cap_cmim unit also needs w of 3.92 um or more and l of 2.04 um or more. Below 2.04 um the kit's top plate is narrower than the TopMetal1 minimum, and below 3.92 um a unit's top-plate tab comes closer than the TopMetal1 space to its left neighbour. `tests/test_refusals.sh` tries each limit with its drawable neighbour. Arrays of units at the corners of that range (3.92 x 2.04, 3.92 x 30, 30 x 2.04 and 30 x 30 um, map `bab bDb bab`) were drawn once on 2026-12-22 and passed the DRC and LVS checks of `signoff run` in a scratch configuration; CI does not repeat this.
@@ -46,27 +47,29 @@ A cell is built by a script in `layout/cells/` that reads its sizes from `sizing
 
 ## Sizing
 
-The sizing study in `sizing/` sizes the balun and its bias cell from operating-point tables of sg13_lv_nmos and sg13_lv_pmos, settles M7, RD4, Cs and the coupling capacitor by simulating the schematics, and writes the size table. `doc/sizing.md` gives the chosen sizes, each budget against its row at tt, ss and ff, and the budgets that do not close. The schematics of the tile's cells (`input_bias`, `balun`, `bias` and `vva_tile`) are built by `make schematics`. `balun` and `bias` are laid out; `input_bias` and `vva_tile` are not yet.
+The sizing study in `sizing/` sizes the balun and its bias cell from operating-point tables of sg13_lv_nmos and sg13_lv_pmos, settles M7, RD4, Cs and the coupling capacitor by simulating the schematics, and writes the size table. `doc/sizing.md` gives the chosen sizes, each budget against its row at tt, ss and ff, and the budgets that do not close. The schematics of the tile's cells (`input_bias`, `balun`, `bias`, `trim_dac` and `vva_tile`) are built by `make schematics`. `balun`, `bias` and `trim_dac` are laid out; `input_bias` and `vva_tile` are not yet.
 
-## Balun and bias cells
+## Balun, bias and trim DAC cells
 
-`layout/cells/balun.tcl` and `layout/cells/bias.tcl` build the tile's first two cells from parts that the generators draw, each part in its own ring. The parts are stacked on the cell's vertical axis and joined by the composition procedures.
+`layout/cells/balun.tcl`, `layout/cells/bias.tcl` and `layout/cells/trim_dac.tcl` build the tile's first three cells from parts that the generators draw, each part in its own ring. The parts are stacked on the cell's vertical axis and joined by the composition procedures.
 
 | Cell | Parts, bottom to top | Ports |
 |---|---|---|
 | `balun` | Cs (cap_cmim array, 5 units, tail node to `vss`), M8 (`device_rows`, 2 rows of 4 units), M5 and M7 (`quad`, 4 and 10 units), M4 and M6 (`quad`), the loads M10 and M11 (`cc_pair`), the two RD4 bars (`rppd_string`, `vdd` between them) | `in`, `vref`, `outp`, `outn`, `nb`, `vdd`, `vss` |
 | `bias` | M9 (`device_rows`), the replica MR, RVI (`rppd_string`), the V-to-I device MVI, the PMOS mirror M12 and M13 (`mirror`, in an n-well ring) | `ctrl`, `vcm`, `nb`, `vdd`, `vss` |
+| `trim_dac` | the VB5 filter (`cmim_array`, 2 units), the divider (`rppd_string`, 24 bars), the R-2R ladder (`rppd_string`), the NMOS and PMOS switch rows (`switch_row`) | `code0` to `code4`, `vb5`, `vdd`, `vss` |
 
 The two outputs of the balun run on Metal5 spines at 2.4 um on either side of the axis, from the main pair's drain tracks to the loads' source tracks, so that both have the same length, the same crossings and each other as their neighbour. The tail node is a Metal5 plate over M8 and the auxiliary pair, risen to the main pair's lower source track. Every junction of the composed wiring is an array of via cuts, because each cut is 9 to 20 ohm in the kit's extraction and each output node is only about 100 ohm at 1 GHz. `doc/sizing.md` holds the extracted balun against the sizing study.
 
-`signoff/vva.toml` signs off both cells in DRC, LVS and extraction, and holds the tile's rows. `vva_tile` and `input_bias` have no layout yet (`layout = ""`), so the rows that run on the tile are held to its schematic.
+`doc/trim_dac.md` is the trim DAC's guide, with its measured figures. `signoff/vva.toml` signs off the three cells in DRC, LVS and extraction, and holds the tile's rows. `vva_tile` and `input_bias` have no layout yet (`layout = ""`), so the rows that run on the tile are held to its schematic.
 
 | Bench | Runs on | Prints |
 |---|---|---|
 | `bench/balun.sp` | one extracted balun fed by one extracted bias cell, control at 0.7 V, 270 fF on each output, gates driven from 50 ohm at the common mode | `phase_error_deg` (row balun_phase_error), gains, imbalance, supply and tail currents |
-| `bench/tile.sp` | the tile schematic with VB5 from an ideal source on the trim DAC's 32 codes | `range_db`, `range_uncal_db`, `gain_max_db`, `bw_ghz`, `phase_error_deg`, `idd_min_gain_ma` and the best code (`trim_code`) |
+| `bench/dac.sp` | the extracted trim DAC over its 32 codes in one DC sweep | `dnl_lsb` (rows dac_dnl and dac_dnl_mc), `inl_lsb`, `vb5_mid_v`, `switch_ratio_pct` (row dac_switch_ratio) |
+| `bench/tile.sp` | the tile schematic over the 32 codes on its trim inputs, with VB5 from the trim DAC's schematic | `range_db`, `range_uncal_db`, `gain_max_db`, `bw_ghz`, `phase_error_deg`, `idd_min_gain_ma`, `trim_dnl_lsb` on the tile's VB5 node, and the best code (`best_code`, also printed as `trim_code`) |
 
-`tests/test_tile_bench.tcl` runs `bench/tile.sp` on a stand-in tile whose gains follow a formula and holds every printed figure against the same formula, with the outputs in both orders, the best code at either end, a range set by a neighbour, and a missing or undriven tile. It also holds the divider fractions typed in both benches (the trim taps and the common mode) against the size table. The ring check reads one rule file for each part (`check/rules/CELL_PART.toml`), since each part has its own ring. It does not check that the composed cell holds no device outside its parts.
+`tests/test_tile_bench.tcl` runs `bench/tile.sp` on a stand-in tile whose gains follow a formula and holds every printed figure against the same formula, with the outputs in both orders, the best code at either end, a range set by a neighbour, and a missing or undriven tile. Two of its cases give the stand-in's DAC one uneven step, larger and smaller, and hold `trim_dnl_lsb` against the hand value. It also checks that `bench/tile.sp` types no divider fraction, since the taps now live only in the trim DAC, and holds the common-mode fraction typed in the balun bench against the size table. `tests/test_dac_bench.tcl` does the same for `bench/dac.sp` against a nodal solution of an ideal ladder in Tcl. The ring check reads one rule file for each part (`check/rules/CELL_PART.toml`), since each part has its own ring. It does not check that the composed cell holds no device outside its parts.
 
 ## Test cells and their figures
 
@@ -82,12 +85,15 @@ You check the test cells with `signoff run signoff/primitives.toml`. It runs DRC
 | `mirror_tail` | tail mirror of a bias cell, M9 to M8 at 1:8, L 1 um | ratio error, output on the quad's tail node | 7.78 % (ss), not met | 1 % |
 | `mirror_bias_p` | PMOS mirror of a bias cell, 1:2, in an n-well ring | ratio error, output into M9's diode | 1.72 % (ff), not met | 1 % |
 | both mirrors | | largest source-terminal drop from the supply pin | 1.675 mV | 2 mV (own row) |
-| `rppd_string` | the five R-2R legs of the trim DAC, one bar a 2R leg | INL against the line through codes 0 and 31 | 0.0006 LSB | 0.25 LSB |
+| `rppd_string` | the five R-2R legs of the trim DAC, one bar of 0.5 x 80 um a 2R leg | INL against the line through codes 0 and 31 | 0.00003 LSB | 0.25 LSB |
+| `rppd_string` | | the same on 40 mismatch samples at tt | 0.077 LSB | 0.25 LSB (own row) |
 | `cmim_array` | the input coupling capacitor (268 units of 5 x 5 um, 10.6 pF extracted at tt) around a 1:4 ratioed section, in a ring of 72 dummy units | ratio error of the 4-unit section against the 1-unit section | 0.12 % (ff) | 1 % |
 | `cmim_array` | | the same on 40 mismatch samples at tt | 0.48 % | 1 % (own row) |
 | `tail_device` | M8 of one balun, 8 units of 8 fingers of 5 um at L 1 um in two rows of four, drawn by `pigtail::device_rows` | none, checked for DRC, LVS and extraction only | | |
 
 The figures are the worst of tt, ss and ff, on netlists extracted with R and C. The pair's offset of 37 uV is what is left after its drain ports were balanced, with each load carrying 0.97 mA at tt (read from an earlier run's tt deck with a current print added). For the 40 um loads of the earlier size table the balance took it from 70 uV (both ports on the centre line) to 3 uV. It was not measured on the centre line at the present sizes.
+
+`switch_row` is the trim DAC's PMOS switch row, drawn as the DAC draws it. Like `tail_device` it has no bench: the run passes it through DRC, LVS and extraction (1,907 fF of wiring) and reports its area of 4,706 um2. The DAC's own bench measures its gates.
 
 `tail_device` has no bench yet. The run passes it through DRC, LVS (one device, three ports) and extraction (147.4 fF of wiring), and reports its area of 1,571 um2. `quad_core`, `pair_load` and `tail_device` are drawn with the track widths of the balun's parts, which `layout/parts.tcl` gives to both, so that each test cell is the part that the tile uses (for the main pair, 0.8 um signal tracks and 2 um source tracks).
 

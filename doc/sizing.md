@@ -81,7 +81,7 @@ The balun alone is one balun with its bias cell and the input network, control a
 | tuning range at the best code and its neighbours, dB | specification 20 | 31.7 | 27.7 | 35.5 | yes |
 | best code | specification 2 to 29 | 16 | 16 | 16 | yes |
 
-The bandwidth is taken against the passband's peak, not against the gain at 1 GHz. The supply current still lacks the trim DAC and the detector, which must fit in the 0.5 mA left under the ff budget.
+The bandwidth is taken against the passband's peak, not against the gain at 1 GHz. The supply current here lacks the trim DAC and the detector, which must fit in the 0.5 mA left under the ff budget. The trim DAC's divider takes about 0.17 mA of it (doc/trim_dac.md).
 
 ### Budgets that do not close
 
@@ -148,7 +148,7 @@ VB5 comes from an R-2R ladder between two taps of a divider of equal rppd bars f
 | null at ss, -40 C, 1.14 V, ratiometric controls | code 16.00 |
 | null at ff, 85 C, 1.14 V, ratiometric controls | code 16.00 |
 
-Both taps and `vctrl` follow `vdd`, so the null stays at code 16 at 1.14 V. The trim moves balun A's gm4 by 0.183 % per mV, so one LSB is 0.57 % of gm4.
+Both taps and `vctrl` follow `vdd`, so the null stays at code 16 at 1.14 V. The trim moves balun A's gm4 by 0.183 % per mV, so one LSB is 0.57 % of gm4. The cell that draws this divider and its ladder, with its measured steps, is described in doc/trim_dac.md.
 
 ## gm/ID of the balun devices
 
