@@ -31,8 +31,9 @@ set width = 200
 * plot of its own
 op
 let vddv = v(vdd)
+set first = $curplot
 setplot const
-let vddv = op1.vddv
+let vddv = {$first}.vddv
 let vfull = 0.7 * vddv / 1.2
 let index = vector(32)
 let max_p = 0 * index

@@ -74,3 +74,25 @@ proc rppd_series {name plus minus bulk device} {
     }
     return $lines
 }
+
+# One type's halves of an R-2R DAC's transmission gates and the two
+# inverters of each bit, as pigtail::switch_row draws them: bit k's
+# inverters give bn$k and bp$k, a set bit joins leg$k to th, and the
+# termination legt is held on tl
+proc switch_half {type bits inverter switch} {
+    set nmos [expr {$type eq "nmos"}]
+    set prefix [expr {$nmos ? "MN" : "MP"}]
+    set rail [expr {$nmos ? "vss" : "vdd"}]
+    set supply [expr {$nmos ? "vdd" : "vss"}]
+    set lines {}
+    for {set k 0} {$k < $bits} {incr k} {
+        set on_high [expr {$nmos ? "bp$k" : "bn$k"}]
+        set on_low [expr {$nmos ? "bn$k" : "bp$k"}]
+        lappend lines [mos ${prefix}A$k bn$k code$k $rail $rail $inverter] \
+            [mos ${prefix}B$k bp$k bn$k $rail $rail $inverter] \
+            [mos ${prefix}H$k leg$k $on_high th $rail $switch] \
+            [mos ${prefix}L$k leg$k $on_low tl $rail $switch]
+    }
+    lappend lines [mos ${prefix}HT legt $rail th $rail $switch] [mos ${prefix}LT legt $supply tl $rail $switch]
+    return $lines
+}

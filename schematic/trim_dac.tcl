@@ -43,21 +43,8 @@ for {set k 0} {$k < $bits} {incr k} {
     }
 }
 
-# Bit inverters: bn is the inverted code bit, bp the bit buffered again
-for {set k 0} {$k < $bits} {incr k} {
-    lappend body [mos MNA$k bn$k code$k vss vss min] [mos MPA$k bn$k code$k vdd vdd mip]
-    lappend body [mos MNB$k bp$k bn$k vss vss min] [mos MPB$k bp$k bn$k vdd vdd mip]
-}
-
-# Transmission gates: a set bit joins its leg to th, a clear bit to tl
-for {set k 0} {$k < $bits} {incr k} {
-    lappend body [mos MNH$k leg$k bp$k th vss msn] [mos MPH$k leg$k bn$k th vdd msp]
-    lappend body [mos MNL$k leg$k bn$k tl vss msn] [mos MPL$k leg$k bp$k tl vdd msp]
-}
-
-# Termination: the same two gates, the low one held on and the high one off
-lappend body [mos MNHT legt vss th vss msn] [mos MPHT legt vdd th vdd msp]
-lappend body [mos MNLT legt vdd tl vss msn] [mos MPLT legt vss tl vdd msp]
+# Bit inverters and transmission gates, each gate's NMOS and PMOS halves
+set body [concat $body [switch_half nmos $bits min msn] [switch_half pmos $bits mip msp]]
 
 # Filter from VB5 to vss
 set body [concat $body [cmim CF vb5 vss cunit [dict get $sizes cfilter units]]]

@@ -55,9 +55,7 @@ lappend parts {balun_tail tail} {balun_aux aux} {balun_main main} {balun_load lo
 pigtail::new_cell balun
 set placed [pigtail::stack_parts balun $parts $route]
 foreach part $placed {set part_of([dict get $part instance]) $part}
-foreach lower [lrange $placed 0 end-1] upper [lrange $placed 1 end] {
-    pigtail::bridge_rings $lower $upper {-6.0 6.0} $route
-}
+pigtail::bridge_stack $placed {-6.0 6.0} $route
 set tail $part_of(tail)
 set aux $part_of(aux)
 set main $part_of(main)

@@ -25,9 +25,7 @@ set placed [pigtail::stack_parts bias {
     {bias_ref ref} {bias_replica replica} {bias_rvi rvi} {bias_vtoi vtoi} {bias_mirror mirror}
 } $route]
 foreach part $placed {set part_of([dict get $part instance]) $part}
-foreach lower [lrange $placed 0 end-2] upper [lrange $placed 1 end-1] {
-    pigtail::bridge_rings $lower $upper {-2.0 2.0} $route
-}
+pigtail::bridge_stack $placed {-2.0 2.0} $route
 set ref $part_of(ref)
 set replica $part_of(replica)
 set rvi $part_of(rvi)

@@ -34,9 +34,7 @@ set placed [pigtail::stack_parts trim_dac {
     {dac_filter filter} {dac_divider divider} {dac_ladder ladder} {dac_switch_n switch_n} {dac_switch_p switch_p}
 } $route]
 foreach part $placed {set part_of([dict get $part instance]) $part}
-foreach lower [lrange $placed 0 end-2] upper [lrange $placed 1 end-1] {
-    pigtail::bridge_rings $lower $upper {-4.0 4.0} $route
-}
+pigtail::bridge_stack $placed {-4.0 4.0} $route
 set filter $part_of(filter)
 set divider $part_of(divider)
 set ladder $part_of(ladder)
@@ -44,24 +42,12 @@ set switch_n $part_of(switch_n)
 set switch_p $part_of(switch_p)
 set switches [list $switch_n $switch_p]
 
-# Pins of a net on the switch rows
-proc switch_pins {switches net} {
-    set pins {}
-    foreach part $switches {
-        foreach pin [dict get $part pins] {
-            if {[lindex $pin 0] eq $net} {lappend pins $pin}
-        }
-    }
-    if {[llength $pins] == 0} {error "trim_dac: no switch pin on $net"}
-    return $pins
-}
-
 # Code bits and their inverted copies on the left
 set index 0
 set ports {}
 for {set k 0} {$k < $bits} {incr k} {
     foreach net [list code$k bn$k] {
-        set bus [pigtail::bus $placed left $index [switch_pins $switches $net] $route]
+        set bus [pigtail::bus $placed left $index [pigtail::parts_pins $switches $net] $route]
         if {$net eq "code$k"} {lappend ports $net $bus}
         incr index
     }
@@ -69,33 +55,33 @@ for {set k 0} {$k < $bits} {incr k} {
 
 # Divider's top and high tap and VB5 on the left, low tap, ladder legs
 # and vss on the right; each tap's run leaves away from the other's
-set bus [pigtail::bus $placed left $index [concat [switch_pins $switches vdd] \
+set bus [pigtail::bus $placed left $index [concat [pigtail::parts_pins $switches vdd] \
     [pigtail::part_pins $divider t0]] $route]
 lappend ports vdd $bus
 incr index
-pigtail::bus $placed left $index [concat [switch_pins $switches th] \
+pigtail::bus $placed left $index [concat [pigtail::parts_pins $switches th] \
     [pigtail::part_pins $divider $high_tap]] $route
 incr index
 set bus [pigtail::bus $placed left $index [concat [pigtail::part_pins $ladder out] \
     [pigtail::part_pins $filter vb5]] $route]
 lappend ports vb5 $bus
 set index 0
-pigtail::bus $placed right $index [concat [switch_pins $switches tl] \
+pigtail::bus $placed right $index [concat [pigtail::parts_pins $switches tl] \
     [pigtail::part_pins $divider $low_tap]] $route
 incr index
 foreach net {legt leg0 leg1 leg2 leg3 leg4} pin {term b0 b1 b2 b3 b4} {
-    pigtail::bus $placed right $index [concat [switch_pins $switches $net] \
+    pigtail::bus $placed right $index [concat [pigtail::parts_pins $switches $net] \
         [pigtail::part_pins $ladder $pin]] $route
     incr index
 }
-set bus [pigtail::bus $placed right $index [concat [switch_pins $switches vss] \
+set bus [pigtail::bus $placed right $index [concat [pigtail::parts_pins $switches vss] \
     [pigtail::part_pins $divider t$divider_bars]] $route]
 lappend ports vss $bus
 incr index
 
 # Buffered code bits on the right, outside the rest
 for {set k 0} {$k < $bits} {incr k} {
-    pigtail::bus $placed right $index [switch_pins $switches bp$k] $route
+    pigtail::bus $placed right $index [pigtail::parts_pins $switches bp$k] $route
     incr index
 }
 

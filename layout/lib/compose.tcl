@@ -297,6 +297,32 @@ proc pigtail::bridge_rings {lower upper xs params} {
     }
 }
 
+# Join the rings of every two neighbours of a stack that share a ring kind
+# and net, on Metal1 at each x; a part in another ring (an n-well part in
+# a substrate stack) is passed over
+proc pigtail::bridge_stack {placed xs params} {
+    foreach lower [lrange $placed 0 end-1] upper [lrange $placed 1 end] {
+        set a [dict get $lower ring]
+        set b [dict get $upper ring]
+        if {[dict get $a kind] ne [dict get $b kind] || [dict get $a net] ne [dict get $b net]} continue
+        bridge_rings $lower $upper $xs $params
+    }
+}
+
+# Pins of one net over several parts; fails when none has one
+proc pigtail::parts_pins {parts net} {
+    set found {}
+    foreach part $parts {
+        foreach pin [dict get $part pins] {
+            if {[lindex $pin 0] eq $net} {lappend found $pin}
+        }
+    }
+    if {[llength $found] == 0} {
+        error "pigtail: no part of [lmap part $parts {dict get $part instance}] has a pin $net"
+    }
+    return $found
+}
+
 # Port label on a box of the given layer
 proc pigtail::label_box {name layer box} {
     lassign $box x1 y1 x2 y2
