@@ -9,17 +9,17 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT_MAGICRC)
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 PRIMITIVE_CELLS := quad_core pair_load mirror_tail mirror_bias_p rppd_string cmim_array tail_device switch_row
-TILE_CELLS := bias balun trim_dac
+TILE_CELLS := bias balun trim_dac input_bias
 CELLS := $(PRIMITIVE_CELLS) $(TILE_CELLS)
 
 # Tile cells that have a schematic and no layout yet
-SCHEMATIC_CELLS := input_bias vva_tile
+SCHEMATIC_CELLS := vva_tile
 LIBRARY := $(wildcard layout/lib/*.tcl) sizing/sizes.tcl layout/parts.tcl layout/build.tcl layout/post_gds.py
 
 GDS := $(CELLS:%=build/gds/%.gds)
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice) $(SCHEMATIC_CELLS:%=build/schematic/%.spice)
 
-.PHONY: all layouts schematics signoff test own-tests rerun check-rings sizing clean
+.PHONY: all layouts schematics signoff test own-tests rerun check-rings sizing parasitics clean
 
 all: layouts schematics signoff
 
@@ -46,6 +46,11 @@ build/schematic/%.spice: schematic/%.tcl schematic/netlist.tcl sizing/sizes.tcl
 # Rerun the sizing study: sweeps, picks, the size table and its report
 sizing:
 	tclsh sizing/study.tcl
+
+# Rerun the baluns bench with each net's parasitics of the extracted balun
+# shorted or deleted, and rank the nets by how far they move its figures
+parasitics: layouts schematics
+	tclsh sizing/parasitics.tcl signoff/vva.toml baluns balun --corner tt --figures phase_signed_deg,gain_max_db,bw_ghz
 
 # Sign off what was built
 signoff: layouts schematics

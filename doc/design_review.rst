@@ -42,10 +42,10 @@ change goes through the same review before you build on it.
      - The sizing study's imbalance and range at tt, ss and ff, and the rows
        ``tuning_range`` and ``tuning_range_mc``.
      - Replaced in part by T1. The sizing study (``make sizing``,
-       2026-12-22) gives M8 a gds/ID of 0.42 to 0.46 per volt at the tail
-       node, and M7 balances it, so the balun's amplitude imbalance is 0.03
-       to 0.07 dB and the calibrated range on the tile schematic is 31.7,
-       27.7 and 35.5 dB at tt, ss and ff. The bias cell is laid out and
+       2026-12-23) gives M8 a gds/ID of 0.42 to 0.45 per volt at the tail
+       node, and M7 balances it, so the extracted balun's amplitude
+       imbalance is 0.15, 0.00 and 0.10 dB and the calibrated range on the
+       tile schematic is 26.5, 24.5 and 29.8 dB at tt, ss and ff. The bias cell is laid out and
        extracted (``signoff run signoff/vva.toml``); the rows stay open as
        ``vva:spec:tuning_range`` and ``vva:spec:tuning_range_mc`` until the
        tile is laid out.
@@ -67,13 +67,11 @@ change goes through the same review before you build on it.
        the whole tile from the first balun onward.
      - Budgeted, not closed at 2.5 deg (P1). The equations with the Cgd
        term are coded in ``sizing/balance.tcl`` and held against .ac by
-       ``tests/test_balance.tcl``. The sizing study puts Cs at 5 units, which
-       gives the balun alone -2.21, -3.58 and -1.32 deg and the tile at
-       maximum gain +2.89, +2.17 and +3.11 deg at tt, ss and ff. The balun is
-       laid out, and ``balun_phase_error`` is met on the extracted balun and
-       bias cell (1.34, 0.68 and 1.40 deg). The extracted balun moves the
-       phase the other way from the schematic, which reopens the case for the
-       tile (P4). ``vva:spec:phase_error`` and ``vva:spec:phase_error_mc``
+       ``tests/test_balance.tcl``. Cs is chosen on the extracted cells (P4):
+       the extracted balun alone reads -3.42, -4.92 and -2.45 deg and two
+       extracted baluns wired as the tile +4.92, +4.44 and +4.83 deg at tt,
+       ss and ff, both within 5 deg by about 0.1 deg at their worst corners
+       (P5). ``vva:spec:phase_error`` and ``vva:spec:phase_error_mc``
        stay open until the tile is laid out.
    * - R3
      - At a 100 mV tone one LSB moves the differential residual by about
@@ -128,14 +126,14 @@ change goes through the same review before you build on it.
      - The sizing study's gain prediction compared with .ac of the balun as a
        second simulation, and the rows ``max_gain``, ``bandwidth`` and
        ``supply_current``.
-     - Budgeted, the gain not closed at -4 dB (P2). The study's gain model
-       predicts -4.45 dB at tt and the tile schematic gives -4.47, -4.76 and
-       -3.75 dB at tt, ss and ff, with 3.04, 2.64 and 3.39 GHz. The balun
-       draws 2.78 mA at tt and the two baluns with their bias 6.49 mA at ff.
-       The rows stay open as ``vva:spec:max_gain``, ``vva:spec:bandwidth``
-       and ``vva:spec:supply_current`` until the tile is laid out; the
-       extracted balun gives 0.7 to 0.9 dB less gain than its schematic
-       (``doc/sizing.md``).
+     - Budgeted, the gain not closed at -4 dB (P2). The tile schematic gives
+       -5.12, -5.08 and -4.67 dB at tt, ss and ff, with 3.34, 2.90 and
+       3.77 GHz, and two extracted baluns behind the extracted input
+       network -5.74, -5.89 and -5.27 dB with 2.38, 2.07 and 2.70 GHz (P6).
+       The balun draws 2.78 mA at tt and the two baluns with their bias
+       6.49 mA at ff. The rows stay open as ``vva:spec:max_gain``,
+       ``vva:spec:bandwidth`` and ``vva:spec:supply_current`` until the tile
+       is laid out.
    * - R6
      - VB5 follows ``vdd`` but ``vctrl`` does not. At 1.14 V the DAC's taps
        drop to 0.608 and 0.722 V, so the null at VB5 = ``vctrl`` = 0.7 V moves
@@ -151,12 +149,13 @@ change goes through the same review before you build on it.
      - The rows ``trim_headroom`` and ``trim_headroom_mc``, and the crossing
        run at 1.14 V with a short Monte Carlo.
      - Span chosen. The sizing study finds the null of 40 mismatch samples
-       at tt with a sigma of 4.98 mV of VB5 and picks taps at 0.650 and
-       0.750 V (3.125 mV LSB), so six sigma is 9.6 codes. With ``vctrl``
+       at tt with a sigma of 6.54 mV of VB5 and picks taps at 0.633 and
+       0.767 V (4.167 mV LSB, an even middle of 4 bars in 36), so six sigma
+       is 9.4 codes. With ``vctrl``
        ratiometric the null stays at code 16.00 at 1.14 V, at ss and -40 C
        and at ff and 85 C. The trim DAC is built (``doc/trim_dac.md``). On
        the tile schematic with it, the best code is 16 at tt, ss and ff and
-       12 to 20 over 40 samples. The rows stay open as
+       13 to 19 over 40 samples. The rows stay open as
        ``vva:spec:trim_headroom`` and ``vva:spec:trim_headroom_mc`` until
        the tile is laid out whole, and the tile's crossing run as
        ``plan:run:crossings``. The DAC's own crossing run at 1.14 V holds
@@ -190,15 +189,17 @@ change goes through the same review before you build on it.
      - The sizing study's run of the halved pair, and the fault entry
        ``crossed_pair_half``.
      - The case holds. With M5 and M7 at half finger width the tile
-       schematic keeps 25.2, 22.9 and 25.8 dB at tt, ss and ff (31.7, 27.7
-       and 35.5 dB at full width), so the fault cannot fail
+       schematic keeps 26.0, 23.1 and 27.5 dB at tt, ss and ff (26.5, 24.5
+       and 29.8 dB at full width), so the fault cannot fail
        ``spec:tuning_range``. ``plan:fault:crossed_pair_half`` stays open with
        this result until the tile lands, where the entry is listed as a miss.
 
 So far the generator library has all its generators and the ring and dummy
-check, with their layout benches, and the sizing study has chosen every size
-of the balun and its bias cell. None of the tile's blocks is drawn yet. When the test or run of a finding
-lands, you update that finding's row in this table to say so. Its pending row
+check, with their layout benches, the sizing study has chosen every size of
+the balun and its bias cell, and the balun, the bias cell, the trim DAC and
+the input network are drawn; the detector, the track-and-hold and the tile
+as a whole are not. When the test or run of a finding lands, you update
+that finding's row in this table to say so. Its pending row
 leaves ``signoff/pending`` only then.
 
 Second review
@@ -294,8 +295,9 @@ sweeps of sg13_lv_nmos at 2 mA, changed two parts of the plan. No limit moved.
      - The sizing study's balance at tt, ss and ff, the rows
        ``balun_phase_error`` and ``tuning_range``, and the fault
        ``crossed_pair_half``.
-     - Sized. M7 has 10 units against M5's 4, chosen by .ac; the imbalance is
-       0.03, -0.03 and -0.07 dB at tt, ss and ff. The fault does not fail its
+     - Sized. M7 has 12 units against M5's 4, chosen on the extracted
+       baluns; the extracted balun's imbalance is 0.15, 0.00 and 0.10 dB at
+       tt, ss and ff. The fault does not fail its
        row (R8).
    * - T2
      - The extracted ``mirror_tail`` with a diode-connected M9 near 0.45 V
@@ -320,10 +322,12 @@ sweeps of sg13_lv_nmos at 2 mA, changed two parts of the plan. No limit moved.
 Sizing study
 ------------
 
-The sizing study (``make sizing``, 2026-12-22) found three budgets of the plan
-that the sized design does not close, and the extracted balun a fourth case.
-The first three are not specification rows, and each is printed in
-``doc/sizing.md`` with its margin to the row it protects.
+The sizing study (``make sizing``) found three budgets of the plan that the
+sized design does not close, and the extracted balun a fourth case. The
+first three are not specification rows, and each is printed in
+``doc/sizing.md`` with its margin to the row it protects. The extracted
+baluns (``bench/baluns.sp``, 2026-12-23) added P5, and P6 records the
+changes of the plan made for them.
 
 .. list-table::
    :header-rows: 1
@@ -342,19 +346,24 @@ The first three are not specification rows, and each is printed in
        3.4 deg of R2. No Cs puts both the balun alone and the tile at maximum
        gain within 2.5 deg.
      - Medium
-     - None in the sizing. Cs is chosen for the least worst of both over the
-       corners, 3.58 deg, under the specification's 5 deg.
-     - The rows ``phase_error``, ``phase_error_mc`` and
-       ``balun_phase_error``.
-     - Open with the balun.
+     - None in the sizing. The lever of a longer channel for M5 and M7 was
+       tried and does not exist in this process: at VGS 0.50 V and VDS
+       0.91 V the tables give gm/ID 14.2 at L 0.13 um and 8.5 at L 0.5 um,
+       since the shorter channel has the higher threshold, so the longer
+       pair would sit further from 14 (``doc/sizing.md``, Trials).
+     - The rows ``phase_error``, ``phase_error_mc``, ``balun_phase_error``
+       and ``baluns_phase_error``.
+     - Open, see P5. On the schematic the balun alone is -3.02, -4.66 and
+       -1.91 deg and the tile +1.97, +1.02 and +2.38 deg at tt, ss and ff.
    * - P2
      - With the loads above gm/ID 14 at M4's current, the tile schematic's
-       maximum gain is -4.47 dB at tt, short of the -4 dB budget.
+       maximum gain was -4.47 dB at tt, short of the -4 dB budget, and the
+       extracted baluns lost 0.6 to 0.8 dB more.
      - Low
-     - None. RD4 past 8 um adds under 0.15 dB and costs ss bandwidth. The
-       specification's -6 dB leaves 1.24 dB at ss.
-     - The rows ``max_gain`` and ``bandwidth``.
-     - Open with the balun.
+     - The changes of P6, chosen for the extracted baluns' gain and
+       bandwidth together; the schematic now reads -5.12 dB at tt.
+     - The rows ``baluns_max_gain``, ``max_gain`` and ``bandwidth``.
+     - Open with the tile; the extracted baluns keep 0.11 dB at ss.
    * - P3
      - The tail node is 0.050 V above M8's saturation voltage at ss, short of
        0.1 V. Raising the common mode or widening M8 gains margin but takes
@@ -373,12 +382,123 @@ The first three are not specification rows, and each is printed in
        balun's term of about +5.1 deg the extracted tile would read near
        +6.5 deg at tt, over the specification's 5 deg.
      - High
-     - None yet. Cs is to be chosen again on the extracted balun once the
-       tile is extracted, since each unit moves the balun by about -0.68 deg.
-       Which part of the balun's wiring sets the shift is not found yet.
-     - The rows ``phase_error`` and ``phase_error_mc`` on the extracted
-       tile, and ``balun_phase_error``.
-     - Open with the tile.
+     - The wiring that sets the shift was found (U1, U2) and redrawn, and Cs
+       was chosen again on the extracted cells: 6 units of 5 x 5.25 um.
+     - The rows ``baluns_phase_error`` and ``balun_phase_error`` on the
+       extracted cells, and ``phase_error`` on the tile once it is laid out.
+     - Met on the extracted baluns (``signoff run signoff/vva.toml``,
+       2026-12-23): two baluns wired as the tile read +4.92, +4.44 and
+       +4.83 deg at tt, ss and ff, and the balun alone -3.42, -4.92 and
+       -2.45 deg. The first drawing read +14.3 deg in the same bench at tt,
+       not the estimated +6.5 deg. ``phase_error`` stays open until the
+       tile is laid out.
+   * - P5
+     - On the extracted cells the off balun's feedthrough puts the tile at
+       maximum gain 8.3 deg above the balun alone at tt and 9.4 deg at ss,
+       and Cs moves both alike. ``baluns_phase_error`` and
+       ``balun_phase_error`` hold only with the tile at tt and the balun
+       alone at ss each within about 0.1 deg of 5 deg, and 22 of 40
+       mismatch samples of the tile exceed 5 deg (4.36 to 5.83 deg).
+     - High
+     - None found in this architecture. M4's Cgd is set by its gm/ID, which
+       M5 and M7 hold at 16.9 (P1). Every trial is listed in
+       ``doc/sizing.md`` (Trials). A cascode on the main pair, which would
+       keep the off balun's Cgd from the outputs, would change the
+       architecture and the 1.2 V stack, and has not been studied.
+     - The rows ``baluns_phase_error``, ``balun_phase_error`` and
+       ``baluns_phase_error_mc``.
+     - Open. ``vva:spec:baluns_phase_error_mc`` stays in
+       ``signoff/pending`` with its figure.
+   * - P6
+     - With the first drawing's gate-source coupling of the loads (36 fF)
+       removed by the track rule (U1), the extracted baluns lose 0.3 dB at
+       1 GHz, and at ss they reach only -6.22 dB and 1.93 GHz against the
+       specification's -6 dB and 2 GHz.
+     - High
+     - Changes of the plan, made on the extracted cells and not reviewed by
+       others: a cap_cmim of 30.7 fF from each load's gate to its source
+       with RD4 at 1.41 kohm (2.5 um), the coupling capacitor sized for
+       0.3 dB of loss (406 units), the reference decoupling at 0.03 of the
+       gate load (521 units), M7 at 12 units, and the input network laid
+       out from the library (95,563 um2, most of it those capacitors).
+     - The rows ``baluns_max_gain`` and ``baluns_bandwidth``, and
+       ``max_gain`` and ``bandwidth`` once the tile is laid out.
+     - Met on the extracted baluns: -5.74, -5.89 and -5.27 dB and 2.38,
+       2.07 and 2.70 GHz at tt, ss and ff. The area adds to a tile that was
+       already over its stretch row.
+
+Fourth review
+-------------
+
+A review of the landed balun, bias cell and trim DAC by measurement on
+their extracted netlists changed the plan in five places. The repairs are
+made in the generator library and the balun; the tail mirror's repair is
+still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - U1
+     - Gate and drain tracks lay side by side and every gate riser ran
+       0.27 um from a drain riser, so quad_core extracted 76 fF from ``in``
+       to ``outn``, and the tile with extracted baluns read 14.3 deg at
+       maximum gain.
+     - High
+     - Drain tracks nearest the row, gate tracks beyond a 1.2 um space,
+       gates rising only at a unit's outer columns, every riser stopping at
+       its own track, in every array the library draws.
+     - The bench ``baluns`` and its rows; the couplings of quad_core in
+       ``doc/sizing.md``.
+     - Fixed. quad_core's ``in``-``outn`` is 6.8 fF, and with Cs chosen
+       again the rows hold (P4, P5).
+   * - U2
+     - Each extracted balun put about 275 fF of wiring on each output,
+       against 120 fF for both baluns, the detector and the tile's wiring.
+     - High
+     - Outputs routed short and apart; the extracted capacitance of each
+       output reported and held to the budget.
+     - The rows ``baluns_max_gain`` and ``baluns_bandwidth``; the output
+       table in ``doc/sizing.md``.
+     - In part. Each output of one balun now carries 94 fF, so two carry
+       about 188 fF and the 120 fF budget does not close; most of the rest
+       is the contact columns of the main pair and the loads. The rows are
+       met with the changes of P6.
+   * - U3
+     - Magic writes each finger as its own device with ``pre_layout=0``,
+       which carries more gate-drain charge than the schematic's form.
+     - Medium
+     - The study reads device capacitances in the form that extraction
+       writes, and is held against the extracted benches.
+     - The comparison table of ``doc/sizing.md``.
+     - In part. The operating-point tables are swept on one finger with
+       ``pre_layout=0``; the study's own simulations still run the
+       schematic's form, and the table holds both extracted benches beside
+       them.
+   * - U4
+     - ``nb`` coupled 53 fF to ``s`` in M8's rows, and moved the balun's
+       imbalance by 0.18 dB.
+     - Medium
+     - ``nb`` decoupled by a cap_cmim inside the balun, and M8's rows kept
+       to the track rule of U1.
+     - The balun bench's imbalance against its 0.3 dB budget.
+     - In part. The track rule brings ``nb``-``s`` to 24.7 fF and the
+       balun's imbalance to 0.15, 0.00 and 0.10 dB at tt, ss and ff; the
+       decoupling capacitor comes with the tail mirror's repair.
+   * - U5
+     - M8 and M9 are drawn in different cells with different wiring, and
+       the test cell ``mirror_tail`` still has a diode-connected M9.
+     - Medium
+     - M9 and M8 in one ratioed mirror inside the balun, the replica
+       beside the main quad.
+     - The row ``mirror_ratio_error``.
+     - Open, ``primitives:spec:mirror_ratio_error``.
 
 Review of the library
 ---------------------

@@ -13,9 +13,13 @@ set body [list \
 lappend body [mos M10 vdd gp outp vss m10] [mos M11 vdd gn outn vss m11]
 set body [concat $body [rppd_series RDP gp vdd vss rd4] [rppd_series RDN gn vdd vss rd4]]
 
+# Gate-source capacitor of each load, top plate on the gate
+set body [concat $body [cmim CGP gp outp cg [dict get $sizes cg units]] \
+    [cmim CGN gn outn cg [dict get $sizes cg units]]]
+
 # Tail node capacitance, where the study asks for one
 if {[dict get $sizes cs units] > 0} {
-    set body [concat $body [cmim CS s vss cunit [dict get $sizes cs units]]]
+    set body [concat $body [cmim CS s vss cs [dict get $sizes cs units]]]
 }
 
 subckt balun "in vref outp outn nb vdd vss" $body

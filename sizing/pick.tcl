@@ -228,7 +228,8 @@ proc pick::sizes {targets tables passives} {
     dict set sizes cunit [dict get $targets cunit]
     dict set sizes ccouple [list units $couple_units]
     dict set sizes cdec [list units $dec_units]
-    dict set sizes cs [list units 0]
+    dict set sizes cs [list units 0 w [dict get $targets cunit w] l [dict get $targets cunit l]]
+    dict set sizes cg [dict get $targets load_gate_cap]
     dict set sizes cratio [dict get $targets cratio]
     return [list $sizes $design]
 }

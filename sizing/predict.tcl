@@ -28,7 +28,10 @@ proc predict::spread {values} {
 proc predict::dac_taps {vdd control max_bars lsb_floor_mv} {
     set best ""
     for {set total 3} {$total <= $max_bars} {incr total} {
-        for {set middle 1} {$middle <= $total - 2} {incr middle} {
+        # Keep the middle even: the taps of a serpentine rppd string leave
+        # it at the top for odd taps and at the bottom for even ones, and
+        # the trim DAC's layout runs both taps out of the top
+        for {set middle 2} {$middle <= $total - 2} {incr middle 2} {
             set bottom [expr {$control / $vdd * $total - $middle / 2.0}]
             if {abs($bottom - round($bottom)) > 1e-9} continue
             set bottom [expr {int(round($bottom))}]

@@ -4,18 +4,20 @@
 #
 # A transistor is units of nf fingers of width w and length l (um), so its
 # total width is w * nf * units. An rppd resistor is bars in series of
-# width w and length l (um). A cap_cmim is units of cunit. dac_taps gives
-# the trim DAC's divider in equal bars of rdivider from vdd down; msn, msp,
-# min and mip are its switch halves and bit inverters, cfilter its filter.
+# width w and length l (um). A cap_cmim is units of cunit, except cs (the
+# tail capacitor) and cg (the gate-source capacitor of each load), which
+# give their own unit. dac_taps gives the trim DAC's divider in equal bars
+# of rdivider from vdd down; msn, msp, min and mip are its switch halves
+# and bit inverters, cfilter its filter.
 
 set sizes [dict create]
 dict set sizes m4 {type nmos w 4.0 l 0.13 nf 32 units 2}
 dict set sizes m6 {type nmos w 4.0 l 0.13 nf 32 units 2}
 dict set sizes m5 {type nmos w 2.0 l 0.13 nf 2 units 4}
-dict set sizes m7 {type nmos w 2.0 l 0.13 nf 2 units 10}
+dict set sizes m7 {type nmos w 2.0 l 0.13 nf 2 units 12}
 dict set sizes m10 {type nmos w 5.0 l 0.13 nf 16 units 2}
 dict set sizes m11 {type nmos w 5.0 l 0.13 nf 16 units 2}
-dict set sizes rd4 {w 0.5 l 8 bars 1}
+dict set sizes rd4 {w 0.5 l 2.5 bars 1}
 dict set sizes m8 {type nmos w 5.0 l 1.0 nf 8 units 8}
 dict set sizes m9 {type nmos w 5.0 l 1.0 nf 8 units 1}
 dict set sizes mrep {type nmos w 4.0 l 0.13 nf 18 units 1}
@@ -30,12 +32,13 @@ dict set sizes rladder {w 0.5 l 80.0}
 dict set sizes rdivider {w 2.0 l 2.1}
 dict set sizes msn {type nmos w 2.0 l 0.13 nf 4 units 2}
 dict set sizes min {type nmos w 2.0 l 0.13 nf 4 units 1}
-dict set sizes msp {type pmos w 8.0 l 0.13 nf 4 units 5}
+dict set sizes msp {type pmos w 8.0 l 0.13 nf 4 units 6}
 dict set sizes mip {type pmos w 8.0 l 0.13 nf 4 units 1}
 dict set sizes cfilter {units 2}
 dict set sizes cunit {w 5.0 l 5.0}
-dict set sizes ccouple {units 268}
-dict set sizes cdec {units 163}
-dict set sizes cs {units 5}
+dict set sizes ccouple {units 406}
+dict set sizes cdec {units 521}
+dict set sizes cs {units 6 w 5.0 l 5.25}
+dict set sizes cg {units 1 w 5.0 l 4.0}
 dict set sizes cratio {a 1 b 4}
-dict set sizes dac_taps {top 9 middle 2 bottom 13}
+dict set sizes dac_taps {top 13 middle 4 bottom 19}

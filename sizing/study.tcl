@@ -197,6 +197,16 @@ say "centring the phase again"
 set sizes [pick_cs $sizes]
 say "balancing amplitudes again"
 set sizes [pick_m7 $sizes]
+
+# Take the choices made on the extracted baluns over the schematic's
+say "taking the choices made on the extracted baluns"
+dict for {device entry} [dict get $targets extracted] {
+    dict for {key value} $entry {
+        say [format "  %s %s: %s on the schematic, %s on the extracted cells" $device $key \
+            [dict get $sizes $device $key] $value]
+        dict set sizes $device $key $value
+    }
+}
 lassign [candidate $sizes chosen {}] sizes chosen
 
 # Spread of the null over mismatch, for the trim DAC
@@ -228,9 +238,11 @@ set header [join [list \
     "#" \
     "# A transistor is units of nf fingers of width w and length l (um), so its" \
     "# total width is w * nf * units. An rppd resistor is bars in series of" \
-    "# width w and length l (um). A cap_cmim is units of cunit. dac_taps gives" \
-    "# the trim DAC's divider in equal bars of rdivider from vdd down; msn, msp," \
-    "# min and mip are its switch halves and bit inverters, cfilter its filter."] \n]
+    "# width w and length l (um). A cap_cmim is units of cunit, except cs (the" \
+    "# tail capacitor) and cg (the gate-source capacitor of each load), which" \
+    "# give their own unit. dac_taps gives the trim DAC's divider in equal bars" \
+    "# of rdivider from vdd down; msn, msp, min and mip are its switch halves" \
+    "# and bit inverters, cfilter its filter."] \n]
 write_sizes sizing/sizes.tcl $sizes $header
 say "wrote sizing/sizes.tcl"
 

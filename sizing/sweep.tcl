@@ -29,9 +29,12 @@ namespace eval sweep {
     # Devices and lengths of the tile, in um
     variable tables {nmos 0.13 nmos 0.5 nmos 1.0 pmos 1.0}
 
-    # Swept device: total width in um, fingers
-    variable width 10.0
-    variable fingers 2
+    # Swept device: one finger of 5 um with pre_layout=0, the form in which
+    # Magic writes every finger of a drawn device, so that the tables hold
+    # the capacitances that an extracted netlist carries before its wiring
+    variable width 5.0
+    variable fingers 1
+    variable form "pre_layout=0"
 }
 
 # Helpers
@@ -121,6 +124,7 @@ proc sweep::deck {device length corner grid} {
     variable raw
     variable width
     variable fingers
+    variable form
     set kind [sweep::device $device]
     set sign [dict get $kind sign]
     set path [dict get $kind path]
@@ -135,7 +139,7 @@ proc sweep::deck {device length corner grid} {
         "* [dict get $kind cell] L $length um at $corner, operating-point sweep" \
         ".lib cornerMOSlv.lib [dict get $setting section]" \
         ".temp [dict get $setting temp]" \
-        [format "XM1 d g 0 b %s w=%gu l=%gu ng=%d" [dict get $kind cell] $width $length $fingers] \
+        [format "XM1 d g 0 b %s w=%gu l=%gu ng=%d %s" [dict get $kind cell] $width $length $fingers $form] \
         "Vd d 0 0" \
         "Vg g 0 0" \
         "Vb b 0 0" \
@@ -322,6 +326,7 @@ proc sweep::table {device length corner out {grid {}} {work {}}} {
     variable root
     variable width
     variable fingers
+    variable form
     if {$work eq ""} {set work [file join $root build sizing sweep]}
 
     # Default kit root as in the Makefile
@@ -335,8 +340,8 @@ proc sweep::table {device length corner out {grid {}} {work {}}} {
 
     # Write and read back the table
     set path [file join $out $name.csv]
-    set title [format "%s L %g um, W %g um in %d fingers, %s at %g C; written by sizing/sweep.tcl. %s" \
-        [dict get [sweep::device $device] cell] $length $width $fingers \
+    set title [format "%s L %g um, W %g um in %d fingers, %s, %s at %g C; written by sizing/sweep.tcl. %s" \
+        [dict get [sweep::device $device] cell] $length $width $fingers $form \
         [dict get $setting section] [dict get $setting temp] \
         "Magnitudes; id in uA/um, gm_id and gds_id in 1/V, ft in GHz, capacitances in fF/um (cgg and cgd with overlap, cdb junction and intrinsic), voltages in V"]
     write_table $path $title $rows

@@ -70,7 +70,7 @@ dict set targets cunit {w 5.0 l 5.0}
 # current barely moves the taps (doc/trim_dac.md, Sizing).
 dict set targets trim_dac {
     switch_n {w 2.0 l 0.13 nf 4 units 2}
-    switch_p {w 8.0 l 0.13 nf 4 units 5}
+    switch_p {w 8.0 l 0.13 nf 4 units 6}
     inverter_units 1
     filter_units 2
 }
@@ -79,16 +79,33 @@ dict set targets trim_dac {
 # for the first pick of RD4
 dict set targets load_zero 0.2
 
-# Reference ripple: gate capacitance on vref over the decoupling
-dict set targets vref_ripple 0.1
+# Gate-source capacitor of each load (cap_cmim, w and l in um). It raises
+# the active inductor's impedance at 1 GHz, as the gate-source coupling of
+# the first drawn layout did, so that a shorter RD4 can keep the gain.
+dict set targets load_gate_cap {units 1 w 5.0 l 4.0}
+
+# Choices made on the extracted baluns (bench/baluns.sp and bench/balun.sp
+# at tt, ss and ff), which take the place of the schematic's picks; the
+# trials are listed in doc/sizing.md. The tail capacitor's unit length
+# centres the phase between the balun alone and the tile.
+dict set targets extracted {
+    m7 {units 12}
+    rd4 {l 2.5}
+    cs {units 6 l 5.25}
+}
+
+# Reference ripple: gate capacitance on vref over the decoupling. The
+# extracted baluns showed that ripple on vref costs 0.3 deg and 0.2 dB at
+# maximum gain, so the decoupling is held well above the gate load.
+dict set targets vref_ripple 0.03
 
 # Ratioed section of the cap_cmim test cell, in units
 dict set targets cratio {a 1 b 4}
 
 # Candidates tried by simulation
-dict set targets aux_ratio_units {6 8 10 12}
+dict set targets aux_ratio_units {8 10 12 14}
 dict set targets cs_units {0 1 2 3 4 5 6 7 8 9 10}
-dict set targets rd4_lengths {4 6 8 12 16}
+dict set targets rd4_lengths {2 3 4 6 8}
 
 # Bandwidth held above the ss budget when RD4 is chosen, because Cs and
 # M7 are chosen again after it
@@ -96,7 +113,7 @@ dict set targets rd4_bandwidth_margin 1.05
 
 # Coupling loss aimed at when the coupling capacitor is resized from the
 # simulated input capacitance
-dict set targets coupling_aim_db 0.45
+dict set targets coupling_aim_db 0.3
 
 # Trim DAC: the R-2R ladder runs between two taps of a divider of at most
 # this many equal rppd bars, with code 16 at the control voltage; the LSB

@@ -43,6 +43,12 @@ set dac [predict::dac_taps 1.2 0.7 48 3.126]
 verdict [expr {[dict get $dac lsb_mv] > 3.126}] dac_floor_just_past "([format %.3f [dict get $dac lsb_mv]] mV)"
 verdict [fails {predict::dac_taps 1.2 0.7 12 30.0}] dac_floor_unreachable
 
+# Trim DAC divider: an even middle only, so 3.62 mV takes 4 bars in 36
+# (4.17 mV), not the 3 bars in 30 (3.75 mV) that an odd middle would give
+set dac [predict::dac_taps 1.2 0.7 48 3.62]
+verdict [expr {[dict get $dac middle] == 4 && [dict get $dac bars] == 36 && [near [dict get $dac lsb_mv] 4.1667 1e-4]}] \
+    dac_middle_even "([dict filter $dac key top middle bottom])"
+
 # Codes and fractions of the control's full scale
 set dac [predict::dac_taps 1.2 0.7 48 3.125]
 verdict [near [predict::fraction_of $dac 16] 1.0] dac_code16_fraction

@@ -70,31 +70,31 @@ verdict [expr {[deviation [tables::at $table ft_ghz 0.5 0.6 0] $ft] < 1e-3}] ft_
     [format "(table %.3f GHz, from gm and Cgg %.3f GHz)" [tables::at $table ft_ghz 0.5 0.6 0] $ft]
 
 # Capacitances by an .ac run: gate driven, then drain driven
-set deck [join {
-    "* capacitances of one point by ac"
-    ".lib cornerMOSlv.lib mos_tt"
-    ".temp 27"
-    "XM1 d g 0 b sg13_lv_nmos w=10u l=0.13u ng=2"
-    "Vd d 0 0.6"
-    "Vg g 0 0.5 ac 1"
-    "Vb b 0 0"
-    ".control"
-    "ac lin 1 1e6 1e6"
-    "let cgg_ff = -imag(i(vg)) / (2 * pi * 1e6) * 1e15"
-    "print cgg_ff"
-    "alter vg ac = 0"
-    "alter vd ac = 1"
-    "ac lin 1 1e6 1e6"
-    "let cgd_ff = imag(i(vg)) / (2 * pi * 1e6) * 1e15"
-    "let cdb_ff = imag(i(vb)) / (2 * pi * 1e6) * 1e15"
-    "print cgd_ff"
-    "print cdb_ff"
-    ".endc"
-    ".end"
-} \n]
+set deck [join [list \
+    "* capacitances of one point by ac" \
+    ".lib cornerMOSlv.lib mos_tt" \
+    ".temp 27" \
+    [format "XM1 d g 0 b sg13_lv_nmos w=%gu l=0.13u ng=%d %s" $sweep::width $sweep::fingers $sweep::form] \
+    "Vd d 0 0.6" \
+    "Vg g 0 0.5 ac 1" \
+    "Vb b 0 0" \
+    ".control" \
+    "ac lin 1 1e6 1e6" \
+    "let cgg_ff = -imag(i(vg)) / (2 * pi * 1e6) * 1e15" \
+    "print cgg_ff" \
+    "alter vg ac = 0" \
+    "alter vd ac = 1" \
+    "ac lin 1 1e6 1e6" \
+    "let cgd_ff = imag(i(vg)) / (2 * pi * 1e6) * 1e15" \
+    "let cdb_ff = imag(i(vb)) / (2 * pi * 1e6) * 1e15" \
+    "print cgd_ff" \
+    "print cdb_ff" \
+    ".endc" \
+    ".end" \
+] \n]
 set measured [spice::run $work/ac $deck {cgg_ff cgd_ff cdb_ff}]
 foreach {name column} {cgd_ff cgd_per_um_ff cgg_ff cgg_per_um_ff cdb_ff cdb_per_um_ff} {
-    set value [expr {10.0 * [tables::at $table $column 0.5 0.6 0]}]
+    set value [expr {$sweep::width * [tables::at $table $column 0.5 0.6 0]}]
     set probe [dict get $measured $name]
     verdict [expr {[deviation $value $probe] < 0.02}] ${name}_against_ac \
         [format "(table %.4f fF, ac %.4f fF)" $value $probe]

@@ -40,27 +40,56 @@ set bars [dict get $sizes rd4 bars]
 pigtail::rppd_string [dict merge [dict get $sizes rd4] [list name balun_rd4 mode string units [expr {2 * $bars}]]]
 pigtail::guard_ring {name balun_rd4}
 
+# Tail node capacitance, in units of its own size
 set parts {}
 set cs_units [dict get $sizes cs units]
 if {$cs_units > 0} {
-    pigtail::cmim_array [dict merge [dict get $sizes cunit] [list \
+    pigtail::cmim_array [dict merge [dict filter [dict get $sizes cs] key w l] [list \
         name balun_cs map [list [string repeat c $cs_units]] \
         nets {c {top s bot vss}} units [list c $cs_units]]]
     pigtail::guard_ring {name balun_cs}
     lappend parts {balun_cs cs}
 }
-lappend parts {balun_tail tail} {balun_aux aux} {balun_main main} {balun_load load} {balun_rd4 rd4}
+lappend parts {balun_tail tail} {balun_aux aux} {balun_main main} {balun_load load}
+
+# Gate-source capacitor of each load, top plate on the gate
+set cg_units [dict get $sizes cg units]
+foreach side {n p} {
+    pigtail::cmim_array [dict merge [dict filter [dict get $sizes cg] key w l] [list \
+        name balun_cg$side map [list [string repeat g $cg_units]] \
+        nets [list g [list top g$side bot out$side]] units [list g $cg_units]]]
+    pigtail::guard_ring [list name balun_cg$side]
+}
 
 # Stack the parts and tie their substrate rings together
 pigtail::new_cell balun
 set placed [pigtail::stack_parts balun $parts $route]
 foreach part $placed {set part_of([dict get $part instance]) $part}
 pigtail::bridge_stack $placed {-6.0 6.0} $route
+
+# Place the gate-source capacitors side by side over the loads, the n one
+# as drawn and the p one mirrored, so that each top plate leaves towards
+# its gate bus and each bottom plate towards its output spine; RD4 goes
+# above them
+set gap [dict get [pigtail::compose_params $route] part_gap]
+set spread 2.4
+set load_top [lindex [dict get $part_of(load) extent] 3]
+lassign [pigtail::cell_extent balun_cgn] x1 y1 x2 y2
+set clear [expr {$spread + [dict get [pigtail::compose_params $route] pad_w] / 2.0 + 0.9}]
+set y [pigtail::snap [expr {$load_top + $gap - $y1}]]
+set cg(n) [pigtail::place_part balun balun_cgn cgn [pigtail::snap [expr {-$clear - $x2}]] $y]
+set cg(p) [pigtail::place_part balun balun_cgp cgp [pigtail::snap [expr {$clear + $x2}]] $y h]
+foreach side {n p} x {-6.0 6.0} {
+    pigtail::bridge_rings $part_of(load) $cg($side) [list $x] $route
+}
+set cg_top [lindex [dict get $cg(n) extent] 3]
+lassign [pigtail::cell_extent balun_rd4] x1 y1 x2 y2
+set rd4 [pigtail::place_part balun balun_rd4 rd4 0 [pigtail::snap [expr {$cg_top + $gap - $y1}]]]
+lappend placed $cg(n) $cg(p) $rd4
 set tail $part_of(tail)
 set aux $part_of(aux)
 set main $part_of(main)
 set load $part_of(load)
-set rd4 $part_of(rd4)
 
 # Tail node: a Metal5 plate from M8 to the main pair's lower source
 # track, risen at many points, because a few ohms between the pairs'
@@ -73,8 +102,9 @@ for {set x [expr {-$aux_half}]} {$x <= $aux_half + 1e-6} {set x [expr {$x + 3.0}
 }
 pigtail::spine $plate [concat [pigtail::part_pins $tail s] [pigtail::part_pins $aux s] [list $main_s]] $route
 
-# Outputs: one spine on each side of the axis, drawn alike
-set spread 2.4
+# Outputs: one spine on each side of the axis, drawn alike, from the main
+# pair's drain tracks over the loads to the gate-source capacitors' bottom
+# plate tracks, which are run on Metal4 to under the spine
 set ys {}
 foreach net {outn outp} {
     foreach part [list $main $load] {
@@ -85,17 +115,25 @@ foreach net {outn outp} {
 }
 set half [expr {[dict get [pigtail::compose_params $route] pad_w] / 2.0}]
 set low [expr {[tcl::mathfunc::min {*}$ys] - $half}]
-set high [expr {[tcl::mathfunc::max {*}$ys] + $half}]
-foreach net {outn outp} x [list -$spread $spread] {
-    pigtail::spine $x [concat [pigtail::part_pins $main $net] [pigtail::part_pins $load $net]] $route $low $high
+foreach net {outn outp} x [list -$spread $spread] side {n p} {
+    set pin [lindex [pigtail::part_pins $cg($side) $net] 0]
+    lassign $pin name layer exit px1 py1 px2 py2
+    set reach [expr {$x < 0 ? $x + $half + 0.1 : $x - $half - 0.1}]
+    if {$x < 0} {set px2 $reach} else {set px1 $reach}
+    pigtail::rect metal4 $px1 $py1 $px2 $py2
+    set high [expr {($py1 + $py2) / 2.0 + $half}]
+    pigtail::spine $x [concat [pigtail::part_pins $main $net] [pigtail::part_pins $load $net] \
+        [list [list $name $layer $exit $px1 $py1 $px2 $py2]]] $route $low $high
     pigtail::label_box $net metal5 [list [expr {$x - $half}] [expr {$high - 0.6}] [expr {$x + $half}] $high]
 }
 
 # Load gates to their RD4 ends, one on each side
 set top_tap t[expr {2 * $bars}]
 set middle_tap t$bars
-set gn_bus [pigtail::bus $placed left 0 [concat [pigtail::part_pins $load gn] [pigtail::part_pins $rd4 t0]] $route]
-set gp_bus [pigtail::bus $placed right 0 [concat [pigtail::part_pins $load gp] [pigtail::part_pins $rd4 $top_tap]] $route]
+set gn_bus [pigtail::bus $placed left 0 [concat [pigtail::part_pins $load gn] \
+    [pigtail::part_pins $cg(n) gn] [pigtail::part_pins $rd4 t0]] $route]
+set gp_bus [pigtail::bus $placed right 0 [concat [pigtail::part_pins $load gp] \
+    [pigtail::part_pins $cg(p) gp] [pigtail::part_pins $rd4 $top_tap]] $route]
 
 # Gate buses and the supply
 set in_bus [pigtail::bus $placed left 1 [concat [pigtail::part_pins $main in] [pigtail::part_pins $aux in]] $route]

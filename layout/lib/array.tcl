@@ -4,11 +4,19 @@
 #
 # params: name type w l nf rows devices, and optional routing keys.
 # rows is a list of strings such as "DABBAD" (bottom row first). Every row
-# has its own source track group on one side and its own gate and drain
+# has its own source track group on one side and its own drain and gate
 # group on the other; odd rows are flipped, so that rows 0 and 1 face each
-# other with their gate and drain groups. devices maps each letter to
+# other with their drain and gate groups. devices maps each letter to
 # {g NET d NET s NET}. Tracks of one net in different groups are joined by
 # Metal4 straps at both ends.
+#
+# Seen from its row, a signal group holds the drain tracks first, then a
+# space of shield_space, then the gate tracks, so that no gate track lies
+# beside a drain track. Every riser stops at its own track. Odd rows take
+# each group's tracks in the reverse order, so that in an array of an even
+# row count every device sees the same riser lengths over its units. With
+# an odd row count the drain and source risers instead run to the far edge
+# of their part of the group, which keeps that balance.
 proc pigtail::matched_array {params} {
     set params [with_defaults $params]
     set name [dict get $params name]
@@ -26,25 +34,33 @@ proc pigtail::matched_array {params} {
     set unit_h [expr {[lindex [dict get $active gate_bar] 1] - [lindex [dict get $active source_bar] 0]}]
     set group_gap [dict get $params group_gap]
     set space [dict get $params track_space]
+    set shield [dict get $params shield_space]
 
     # Groups bottom to top: S0 R0 T0 T1 R1 S1 S2 R2 T2 ...; a flipped row
-    # takes its groups in reverse order, so the stack is point-symmetric
+    # has its groups below it, so its outward order is drawn downwards
     set nrows [llength $rows]
+    set span_parts [expr {$nrows % 2}]
     set stack {}
     for {set r 0} {$r < $nrows} {incr r} {
         set row [list [lindex $rows $r]]
-        set source [list source [source_nets $row $devices] [dict get $params source_track_w] $r]
-        set signal [list signal [signal_nets $row $devices] [dict get $params track_w] $r]
+        lassign [signal_nets $row $devices] drains gates
+        set sources [source_nets $row $devices]
+        if {$r % 2} {
+            set drains [lreverse $drains]
+            set gates [lreverse $gates]
+            set sources [lreverse $sources]
+        }
+        set source [list source [list [list sources $sources]] [dict get $params source_track_w] $r]
+        set signal [list signal [list [list drains $drains] [list gates $gates]] [dict get $params track_w] $r]
         if {$r % 2 == 0} {
             lappend stack $source [list row $r] $signal
         } else {
-            lset signal 1 [lreverse [lindex $signal 1]]
-            lset source 1 [lreverse [lindex $source 1]]
             lappend stack $signal [list row $r] $source
         }
     }
 
-    # Assign heights
+    # Assign heights. Each group is a list of parts (drains and gates, or
+    # sources), outward from its row; parts are kept apart by shield_space.
     set y 0.0
     set groups {}
     set row_y {}
@@ -59,16 +75,35 @@ proc pigtail::matched_array {params} {
             set y [expr {$y + $unit_h + $group_gap}]
             continue
         }
-        lassign $item kind nets tw r
+        lassign $item kind parts tw r
+        set outward_up [expr {($kind eq "signal") == ($r % 2 == 0)}]
+        set parts [lmap part $parts {if {[llength [lindex $part 1]] == 0} continue; set part}]
+        if {!$outward_up} {
+            set parts [lreverse [lmap part $parts {list [lindex $part 0] [lreverse [lindex $part 1]]}]]
+        }
         set bottom $y
+        set nets {}
         set centres {}
-        foreach net $nets {
-            lappend centres [expr {$y + $tw / 2.0}]
-            set y [expr {$y + $tw + $space}]
+        set part_edges {}
+        set first 1
+        foreach part $parts {
+            lassign $part role part_nets
+            if {!$first} {set y [expr {$y - $space + $shield}]}
+            set first 0
+            set gap [expr {$role eq "drains" ? [dict get $params drain_space] : $space}]
+            set low $y
+            foreach net $part_nets {
+                lappend nets $net
+                lappend centres [expr {$y + $tw / 2.0}]
+                set y [expr {$y + $tw + $gap}]
+            }
+            set y [expr {$y - $gap + $space}]
+            lappend part_edges [list $role $part_nets $low [expr {$y - $space}]]
         }
         set top [expr {$y - $space}]
         lappend groups [dict create kind $kind nets $nets row $r \
-            bottom $bottom top $top centres $centres width $tw]
+            bottom $bottom top $top centres $centres width $tw \
+            up $outward_up parts $part_edges]
         set y [expr {$top + $group_gap}]
     }
     set stack_top [expr {$y - $group_gap}]
@@ -91,19 +126,29 @@ proc pigtail::matched_array {params} {
         }
     }
 
-    # Straps join a net's tracks in different groups, one at each end
-    set strap_nets [strap_nets $groups]
+    # Straps join a net's tracks in different groups, one at each end,
+    # outwards in blocks of sources, gates and drains with shield_space
+    # between blocks. Each block is mirrored at the right end, so that the
+    # nets of a block see the same neighbours over both ends.
     set strap_w [dict get $params strap_w]
-    set strap_pitch [expr {$strap_w + [dict get $params strap_space]}]
+    set strap_space [dict get $params strap_space]
     set ring_gap [dict get $params ring_gap]
     set strap_x [dict create]
-    set k 0
-    foreach net $strap_nets {
-        set offset [expr {$ring_gap + $k * $strap_pitch + $strap_w / 2.0}]
-        dict set strap_x $net [list [expr {$xmin - $offset}] [expr {$xmax + $offset}]]
-        incr k
+    set offset $ring_gap
+    set first 1
+    foreach block [strap_blocks $groups] {
+        if {!$first} {set offset [expr {$offset - $strap_space + $shield}]}
+        set first 0
+        set offsets {}
+        foreach net $block {
+            lappend offsets [expr {$offset + $strap_w / 2.0}]
+            set offset [expr {$offset + $strap_w + $strap_space}]
+        }
+        foreach net $block left $offsets right [lreverse $offsets] {
+            dict set strap_x $net [list [expr {$xmin - $left}] [expr {$xmax + $right}]]
+        }
     }
-    set strap_room [expr {[llength $strap_nets] * $strap_pitch}]
+    set strap_room [expr {[dict size $strap_x] ? $offset - $strap_space - $ring_gap : 0.0}]
     set inner_left [expr {$xmin - $ring_gap - $strap_room}]
     set inner_right [expr {$xmax + $ring_gap + $strap_room}]
     set inner_bottom [expr {-$ring_gap}]
@@ -172,7 +217,7 @@ proc pigtail::matched_array {params} {
                 continue
             }
             route_unit $active $xc $origin $flip [dict get $devices $letter] \
-                $own(signal) $own(source)
+                $own(signal) $own(source) $span_parts [dict get $params source_strips]
         }
     }
 
@@ -261,10 +306,13 @@ proc pigtail::to_global {origin flip y} {
     return [expr {$flip ? $origin - $y : $origin + $y}]
 }
 
-# Route one active unit: sources to the source group, gate and drain to the
-# signal group. Every vertical spans its whole group, so that all units see
-# the same wire lengths and crossings.
-proc pigtail::route_unit {geo xc origin flip nets signal source} {
+# Route one active unit: sources to the source group, drain and gate to
+# the signal group. The gate rises only at the unit's two outer columns, so
+# that no gate riser runs beside the drain risers in the middle. Each riser
+# ends at its own track, or with span at the far edge of its track's part
+# of the group. With strips, each source column also carries Metal2 along
+# the finger, for arrays that carry a supply current.
+proc pigtail::route_unit {geo xc origin flip nets signal source span strips} {
     variable drain_riser_w
     set columns [dict get $geo columns]
     lassign [dict get $geo gate_bar] gb1 gb2
@@ -276,8 +324,9 @@ proc pigtail::route_unit {geo xc origin flip nets signal source} {
     set gate_centre [group_centre $signal $gate_net]
     set drain_centre [group_centre $signal $drain_net]
     set source_centre [group_centre $source $source_net]
-    set signal_far [dict get $signal [expr {$flip ? "bottom" : "top"}]]
-    set source_far [dict get $source [expr {$flip ? "top" : "bottom"}]]
+    set gate_end [riser_end $signal $gate_net $span]
+    set drain_end [riser_end $signal $drain_net $span]
+    set source_end [riser_end $source $source_net $span]
     set left [expr {$xc + [lindex $columns 0] - 0.15}]
     set right [expr {$xc + [lindex $columns end] + 0.15}]
 
@@ -286,43 +335,66 @@ proc pigtail::route_unit {geo xc origin flip nets signal source} {
     rect metal1 $left [to_global $origin $flip $sb1] $right [to_global $origin $flip $sb2]
     set gate_via [expr {($gb1 + $gb2) / 2.0}]
     set source_via [expr {($sb1 + $sb2) / 2.0}]
+    set last_column [expr {[llength $columns] - 1}]
 
     set i 0
     foreach column $columns {
         set x [expr {$xc + $column}]
         if {$i % 2 == 0} {
-            # even column: source down, gate up
+            # even column: source down
             rect metal1 [expr {$x - 0.15}] [to_global $origin $flip $sb1] \
                 [expr {$x + 0.15}] [to_global $origin $flip $c1]
             via via1 $x [to_global $origin $flip $source_via]
             rect metal2 [expr {$x - 0.145}] [to_global $origin $flip [expr {$source_via + 0.105}]] \
-                [expr {$x + 0.145}] $source_far
+                [expr {$x + 0.145}] $source_end
             via_column via2 $x $source_centre [dict get $source width]
 
-            # source column on Metal2 over the finger too, so that the
-            # source current leaves the contacts through many via1 cuts
-            set top [expr {[dict get $geo diff_top] - 0.245}]
-            for {set y [expr {$c1 + 0.1}]} {$y <= $top + 1e-6} {set y [expr {$y + 0.42}]} {
-                via via1 $x [to_global $origin $flip $y]
-                set last $y
+            # source column on Metal2 along the finger, so that the source
+            # current leaves the contacts through many via1 cuts
+            if {$strips} {
+                set top [expr {[dict get $geo diff_top] - 0.245}]
+                for {set y [expr {$c1 + 0.1}]} {$y <= $top + 1e-6} {set y [expr {$y + 0.42}]} {
+                    via via1 $x [to_global $origin $flip $y]
+                    set last $y
+                }
+                if {[info exists last]} {
+                    rect metal2 [expr {$x - 0.1}] [to_global $origin $flip $source_via] \
+                        [expr {$x + 0.1}] [to_global $origin $flip [expr {$last + 0.15}]]
+                    unset last
+                }
             }
-            if {[info exists last]} {
-                rect metal2 [expr {$x - 0.1}] [to_global $origin $flip $source_via] \
-                    [expr {$x + 0.1}] [to_global $origin $flip [expr {$last + 0.15}]]
-                unset last
+
+            # gate up, at the outer columns only
+            if {$i == 0 || $i == $last_column} {
+                via via1 $x [to_global $origin $flip $gate_via]
+                rect metal2 [expr {$x - 0.145}] [to_global $origin $flip [expr {$gate_via - 0.105}]] \
+                    [expr {$x + 0.145}] $gate_end
+                via via2 $x $gate_centre
             }
-            via via1 $x [to_global $origin $flip $gate_via]
-            rect metal2 [expr {$x - 0.145}] [to_global $origin $flip [expr {$gate_via - 0.105}]] \
-                [expr {$x + 0.145}] $signal_far
-            via via2 $x $gate_centre
         } else {
             # odd column: drain up through the gate bar
-            rect metal2 [expr {$x - $drain_riser_w / 2.0}] [to_global $origin $flip [expr {$c1 + 0.04}]] \
-                [expr {$x + $drain_riser_w / 2.0}] $signal_far
+            rect metal2 [expr {$x - $drain_riser_w / 2.0}] [to_global $origin $flip [expr {$c2 - 0.35}]] \
+                [expr {$x + $drain_riser_w / 2.0}] $drain_end
             via via2 $x $drain_centre
         }
         incr i
     }
+}
+
+# Far end of a riser to a net's track: the track's outer edge, or with
+# span the outer edge of the part of the group that holds the track
+proc pigtail::riser_end {group net span} {
+    set up [dict get $group up]
+    set half [expr {[dict get $group width] / 2.0}]
+    if {$span} {
+        foreach part [dict get $group parts] {
+            lassign $part role nets low high
+            if {$net in $nets} {return [expr {$up ? $high : $low}]}
+        }
+        error "pigtail: net $net has no track in its group"
+    }
+    set centre [group_centre $group $net]
+    return [expr {$up ? $centre + $half : $centre - $half}]
 }
 
 # Column of via cuts at 0.42 um pitch across a track of width track_w,
@@ -382,24 +454,20 @@ proc pigtail::row_letters {rows} {
     return [lsort $letters]
 }
 
-# Gate and drain nets in mirror order: g1 d1 ... dN gN for the first and
-# last devices, so that each drain has its own gate on one side and another
-# drain on the other
+# Drain nets and gate nets of a row, each in device order; a net that is
+# both a drain and a gate (a diode) is a drain
 proc pigtail::signal_nets {rows devices} {
-    set letters [row_letters $rows]
-    set half [expr {([llength $letters] + 1) / 2}]
-    set order {}
-    foreach letter [lrange $letters 0 [expr {$half - 1}]] {
-        lappend order [dict get $devices $letter g] [dict get $devices $letter d]
+    set drains {}
+    set gates {}
+    foreach letter [row_letters $rows] {
+        set net [dict get $devices $letter d]
+        if {$net ni $drains} {lappend drains $net}
     }
-    foreach letter [lrange $letters $half end] {
-        lappend order [dict get $devices $letter d] [dict get $devices $letter g]
+    foreach letter [row_letters $rows] {
+        set net [dict get $devices $letter g]
+        if {$net ni $drains && $net ni $gates} {lappend gates $net}
     }
-    set nets {}
-    foreach net $order {
-        if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
-    }
-    return $nets
+    return [list $drains $gates]
 }
 
 proc pigtail::source_nets {rows devices} {
@@ -418,17 +486,31 @@ proc pigtail::group_centre {group net} {
     return [lindex [dict get $group centres] $i]
 }
 
-# Nets that appear in more than one track group
-proc pigtail::strap_nets {groups} {
+# Nets that appear in more than one track group, as blocks of source,
+# gate and drain nets, each sorted; a net that is a drain anywhere is a
+# drain, and a gate net anywhere else is a gate
+proc pigtail::strap_blocks {groups} {
     set count [dict create]
+    set roles [dict create]
     foreach group $groups {
         foreach net [dict get $group nets] {dict incr count $net}
+        foreach part [dict get $group parts] {
+            lassign $part role nets
+            foreach net $nets {dict lappend roles $net $role}
+        }
     }
-    set nets {}
-    dict for {net n} $count {
-        if {$n > 1} {lappend nets $net}
+    set blocks {}
+    foreach role {sources gates drains} {
+        set block {}
+        dict for {net n} $count {
+            if {$n < 2} continue
+            set own [dict get $roles $net]
+            set main [expr {"drains" in $own ? "drains" : ("gates" in $own ? "gates" : "sources")}]
+            if {$main eq $role} {lappend block $net}
+        }
+        if {[llength $block]} {lappend blocks [lsort $block]}
     }
-    return [lsort $nets]
+    return $blocks
 }
 
 # Generators
@@ -555,8 +637,10 @@ proc pigtail::mirror {params} {
     }
     check_array mirror $params
 
-    # Widen the source track, which carries the whole supply current
+    # Widen the source track and strap the source columns, since they
+    # carry the whole supply current
     if {![dict exists $params source_track_w]} {dict set params source_track_w 2.0}
+    if {![dict exists $params source_strips]} {dict set params source_strips 1}
 
     set nets [dict get $params nets]
     dict set params devices [dict create \

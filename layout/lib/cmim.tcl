@@ -335,10 +335,17 @@ proc pigtail::cmim_array {params} {
             }
             lappend taps [list [snap $yc] $track_w]
 
-            # hold the port on the middle row's track: no current flows in it
+            # hold the port on the middle row's track: no current flows in it.
+            # That track also reaches out past the ring on the right as a
+            # pin, for a cell that ties a plate on the dummy net to its own
+            # ground; the pin's end clears the ring's via3 cut.
             if {$j == int($middle)} {
                 port_label $net metal4 [expr {$ring_left - 0.2}] [expr {$yc - $half_t}] \
                     [expr {$ring_left}] [expr {$yc + $half_t}]
+                set reach [expr {$ring_right + 1.2}]
+                rect metal4 $ring_right [expr {$yc - $half_t}] $reach [expr {$yc + $half_t}]
+                lappend pins [list $net metal4 e [snap [expr {$reach - 1.0}]] [snap [expr {$yc - $half_t}]] \
+                    [snap $reach] [snap [expr {$yc + $half_t}]]]
             }
             continue
         }

@@ -235,14 +235,20 @@ proc pigtail::bus {parts side index pins params} {
     return [list $x {*}[draw_bus $x $ys $params]]
 }
 
-# Rise from a Metal3 pin at x towards Metal5: via3 cuts on the track
-# over the pad width. Returns the y; spine draws the Metal4 pads and via4
-# cuts above.
+# Rise from a Metal3 or Metal4 pin at x towards Metal5: via3 cuts on a
+# Metal3 track over the pad width. Returns the y; spine draws the Metal4
+# pads and via4 cuts above.
 proc pigtail::rise {pin x half} {
     lassign $pin net layer side x1 y1 x2 y2
-    if {$layer ne "metal3" || $side ne "h"} {error "pigtail: rise needs a Metal3 track, got $net on $layer"}
-    if {$x < $x1 + $half || $x > $x2 - $half} {error "pigtail: rise at $x is off the track of $net"}
-    cut_array via3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    if {!($layer eq "metal3" && $side eq "h") && !($layer eq "metal4" && $side in {w e})} {
+        error "pigtail: rise needs a Metal3 or Metal4 track, got $net on $layer"
+    }
+    if {$x < $x1 + $half - 1e-6 || $x > $x2 - $half + 1e-6} {error "pigtail: rise at $x is off the track of $net"}
+
+    # a Metal4 track takes the pad and its via4 cuts straight
+    if {$layer eq "metal3"} {
+        cut_array via3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    }
     return [expr {($y1 + $y2) / 2.0}]
 }
 

@@ -17,6 +17,13 @@ namespace eval pigtail {
     # not at 0.43 um
     variable drain_pad_w_min 0.435
 
+    # Half widths of a contact and of the kit's Metal1 over a contact
+    # column, and the length kept at the kit's width at each end of a
+    # column, which clears a drain column's via1 cut (um)
+    variable contact_half 0.08
+    variable column_half 0.13
+    variable column_end_kept 0.34
+
     # Width of a drain riser on Metal2 (um)
     variable drain_riser_w 0.2
 
@@ -28,6 +35,9 @@ namespace eval pigtail {
         unit_gap 0.3
         track_w 0.4
         track_space 0.3
+        shield_space 1.2
+        drain_space 0.3
+        source_strips 0
         source_track_w 0.8
         group_gap 0.35
         strap_w 0.6

@@ -69,15 +69,50 @@ proc pigtail::check_array {generator params} {
 }
 
 # Make (once) a unit device from the kit's generator and return its cell
-# name. Vias to Metal2 go on the odd columns only (the drain side); the even
-# columns are left on Metal1 for the source bar below the unit.
-proc pigtail::unit_cell {type w l nf {dummy 0}} {
+# name. Via1 goes on the odd columns only (the drain side), one cut at the
+# top of each column; the even columns are left on Metal1 for the source
+# bar below the unit. Active units then have their column Metal1 narrowed
+# to the contact width, because beside the next column over the whole
+# finger it is the largest coupling between drain and source. Source
+# columns keep the kit's width where strips of via1 cuts land on them.
+proc pigtail::unit_cell {type w l nf {dummy 0} {strips 0}} {
     check_unit unit_cell $type $w $l $nf
-    set drain_vias [expr {$dummy ? 0 : 100}]
+    set drain_vias [expr {$dummy ? 0 : -1}]
     set device [dict get {nmos sg13_lv_nmos pmos sg13_lv_pmos} $type]
-    return [kit_cell [list $type $w $l $nf $dummy] $device \
+    set key [list $type $w $l $nf $dummy $strips]
+    variable unit_cells
+    set made [dict exists $unit_cells $key]
+    set cell [kit_cell $key $device \
         w $w l $l nf $nf topc 1 botc 0 conn_gates 1 \
         viagate 0 viadrn 0 viasrc $drain_vias doports 0 guard 0]
+    if {!$made && !$dummy} {narrow_columns $cell [unit_geometry $w $l $nf] $strips}
+    return $cell
+}
+
+# Narrow the Metal1 over every contact column of a unit cell to the contact
+# width, between its ends; the ends keep the kit's width, since on a narrow
+# unit the kit's Metal1 stops flush with the end contacts and encloses them
+# from the sides only (M1.c1)
+proc pigtail::narrow_columns {cell geo strips} {
+    variable contact_half
+    variable column_half
+    variable column_end_kept
+    set parent [cellname list self]
+    load $cell
+    lassign [dict get $geo contact] c1 c2
+    set bottom [expr {$c1 + $column_end_kept}]
+    set top [expr {$c2 - $column_end_kept}]
+    set i 0
+    foreach x [dict get $geo columns] {
+        if {!($i % 2 == 0 && $strips) && $top > $bottom} {
+            foreach side {-1 1} {
+                box_um [expr {$x + $side * $contact_half}] $bottom [expr {$x + $side * $column_half}] $top
+                erase metal1
+            }
+        }
+        incr i
+    }
+    load $parent
 }
 
 # Local geometry of a unit (y up, gate contacts on top)
@@ -129,7 +164,8 @@ proc pigtail::place_row {params row y0 flip row_index} {
     foreach letter [split $row ""] {
         set is_dummy [expr {$letter eq "D"}]
         set g [expr {$is_dummy ? $dummy : $active}]
-        set cell [unit_cell $type $w $l [expr {$is_dummy ? $dummy_nf : $nf}] $is_dummy]
+        set cell [unit_cell $type $w $l [expr {$is_dummy ? $dummy_nf : $nf}] $is_dummy \
+            [dict get $params source_strips]]
         set half [dict get $g half_width]
         set xc [snap [expr {$x + $half}]]
         box values 0 0 0 0

@@ -329,7 +329,10 @@ refused cmim_map_counts {pigtail::cmim_array 6 units of group b asks for 5} {
 refused cmim_map_group_absent {pigtail::cmim_array 0 units of group c asks for 1} {
     pigtail::cmim_array [dict merge $cunit {name cmim_counts_c map {bab bDb bab} units {a 2 b 6 c 1}}]
 }
-refused cmim_test_cell_coupling {pigtail::cmim_array group c units asks for 126} {
+refused cmim_test_cell_ratio {cmim_array ratioed section one a unit inside four b units} {
+    cell_with cmim_array {cratio a 2}
+}
+drawn cmim_test_cell_coupling cmim_array drawn_caps {c 126 a 1 b 4 D 4} {
     cell_with cmim_array {ccouple units 126}
 }
 refused cmim_both_plates_dummy {pigtail::cmim_array group c both plates on the dummy net vss} {

@@ -1,8 +1,8 @@
 # Sizing study
 
-The sizing study picks every size of the balun and its bias cell, writes them to `sizing/sizes.tcl`, and holds the design's budgets against simulations of the schematic. Both the schematics in `schematic/` and the layout build scripts read that table, so a size is typed once. The study starts from operating-point tables of the kit's devices (the gm/ID method), then settles four choices by simulation, because each of them depends on capacitances that the tables do not hold.
+The sizing study picks every size of the balun and its bias cell, writes them to `sizing/sizes.tcl`, and holds the design's budgets against simulations of the schematic. Both the schematics in `schematic/` and the layout build scripts read that table, so a size is typed once. The study starts from operating-point tables of the kit's devices (the gm/ID method), then settles four choices by simulation, because each of them depends on capacitances that the tables do not hold. Three choices (M7, RD4 and the tail capacitor's unit) were then made again on the extracted baluns, and the study takes them over its own from `sizing/targets.tcl`; it prints both.
 
-You run it with `make sizing`. It takes about 80 s on one core and writes `build/sizing/report.md`. Every figure below comes from the run of `make sizing` on 2026-12-22, unless a row names another run.
+You run it with `make sizing`. It takes about 80 s on one core and writes `build/sizing/report.md`. Every figure below comes from the run of `make sizing` on 2026-12-23, unless a row names another run.
 
 ## Running it
 
@@ -12,6 +12,7 @@ You run it with `make sizing`. It takes about 80 s on one core and writes `build
 | `tclsh sizing/sweep.tcl` | the operating-point tables alone, into `build/sizing/tables/` |
 | `tclsh sizing/gmid_check.tcl` | gm/ID of the six balun devices at tt, exit 1 when one is 14 or less |
 | `tclsh sizing/balance.tcl` | equations (6) and (7) of the paper against .ac of the balun |
+| `make parasitics` | the net contribution study on the extracted balun in the `baluns` bench (see Extracted baluns) |
 | `make test` | the study's tests (`tests/test_sweep.tcl`, `test_gmid_check.tcl`, `test_balance.tcl`, `test_study.tcl`) among the own tests; the full study is not rerun in CI |
 
 Every ngspice run uses one thread and its own folder under `build/sizing/`, with the kit's `.spiceinit`. A run that fails, prints an error, or lacks a figure stops the study with the folder's name.
@@ -20,23 +21,24 @@ The study's inputs are in `sizing/targets.tcl`: the tail current, mirror ratios,
 
 ## How the sizes are picked
 
-The tables hold gm/ID, ID/W, fT, gds/ID, Cgd/W, Cgg/W, Cdb/W, gmb/gm, Vth and the saturation voltage against VGS, VDS and VSB, for sg13_lv_nmos at L 0.13, 0.5 and 1 um and sg13_lv_pmos at L 1 um, at tt (27 C), ss (85 C) and ff (-40 C).
+The tables hold gm/ID, ID/W, fT, gds/ID, Cgd/W, Cgg/W, Cdb/W, gmb/gm, Vth and the saturation voltage against VGS, VDS and VSB, for sg13_lv_nmos at L 0.13, 0.5 and 1 um and sg13_lv_pmos at L 1 um, at tt (27 C), ss (85 C) and ff (-40 C). The swept device is one finger of 5 um with `pre_layout=0`, the form in which Magic writes every finger of a drawn device, so the tables' capacitances are those that an extracted netlist carries before its wiring (design review U3). The study's simulations still run the schematics, in which each device is one multi-finger instance.
 
 | Entry | Rule |
 |---|---|
 | M5, M7 | VGS where gm/ID is 14.3 at their VDS of 0.91 V; M5 is 4 units of 2 fingers of 2 um (16 um) |
 | M4, M6 | the same VGS at their own VDS, which gives gm/ID 16.9; the width carries the rest of the tail current |
-| M7 units | first from gm7 = gm5 + gs/n with gs the tail's gds, then the count (6, 8, 10 or 12 units) with the least amplitude imbalance in .ac |
+| M7 units | first from gm7 = gm5 + gs/n with gs the tail's gds, then the count (8, 10, 12 or 14 units) with the least amplitude imbalance in .ac; 12 units on the extracted baluns |
 | M10, M11 | gm/ID 14.3 at M4's current, VDS 0.54 V, VSB 0.6 V |
-| RD4 | first for the load zero at 0.2 GHz, then the length (4 to 16 um) with the most gain at tt that keeps 1.05 times the ss bandwidth budget |
+| RD4 | first for the load zero at 0.2 GHz, then the length (2 to 8 um) with the most gain at tt that keeps 1.05 times the ss bandwidth budget; 2.5 um on the extracted baluns |
+| gate-source capacitor of each load | one cap_cmim of 5 x 4 um, set on the extracted baluns (see Extracted baluns) |
 | M8, M9 | gm/ID 8.5 at the tail node, L 1 um, ratio 8 |
 | replica MR | M4's current density at M9's current |
 | V-to-I MVI, RVI | gm/ID 11 at L 0.5 um; RVI set, from the measured tail current, for 2.3 mA |
 | M12, M13 | gm/ID 8 at L 1 um, ratio 2 |
-| coupling capacitor | 0.45 dB of loss on the largest input capacitance that .ac shows at tt, ss and ff |
-| reference decoupling | gate capacitance on `vcm` at a tenth of the decoupling |
-| Cs | the count (0 to 10 units) with the least worst phase error of the balun alone and of the tile at maximum gain, over tt, ss and ff |
-| trim DAC taps | the smallest LSB at or above 1.2 times six sigma of the null over 13 codes, with code 16 exactly at 0.7 V |
+| coupling capacitor | 0.3 dB of loss on the largest input capacitance that .ac shows at tt, ss and ff |
+| reference decoupling | gate capacitance on `vcm` at 0.03 of the decoupling |
+| Cs | the count (0 to 10 units) with the least worst phase error of the balun alone and of the tile at maximum gain, over tt, ss and ff; on the extracted baluns 6 units of 5 x 5.25 um |
+| trim DAC taps | the smallest LSB at or above 1.2 times six sigma of the null over 13 codes, with code 16 exactly at 0.7 V and an even count of middle bars, since the divider's taps leave its serpentine string at the top only for odd taps |
 
 The reason for the high gm/ID of M4 and M6 is worth knowing. M5 and M7 share M4's VGS, but their drains sit at `vdd`, and at L 0.13 um the extra VDS raises their current density, so their gm/ID is about 2.6 lower than M4's. Holding M5 and M7 above 14 therefore puts M4 and M6 at about 16.9.
 
@@ -44,49 +46,51 @@ The reason for the high gm/ID of M4 and M6 is worth knowing. M5 and M7 share M4'
 
 | Device | Size | Current at tt |
 |---|---|---|
-| M4, M6 | 256 um / 0.13 um (2 units of 32 fingers of 4 um) | 998 uA |
-| M5 | 16 um / 0.13 um (4 units of 2 fingers of 2 um) | 90 uA |
-| M7 | 40 um / 0.13 um (10 units of 2 fingers of 2 um) | 224 uA |
-| M10, M11 | 160 um / 0.13 um (2 units of 16 fingers of 5 um) | 998 uA alone, 499 uA at maximum gain |
-| RD4 | one rppd bar 0.5 x 8 um, 4.2 kohm | |
+| M4, M6 | 256 um / 0.13 um (2 units of 32 fingers of 4 um) | 979 uA |
+| M5 | 16 um / 0.13 um (4 units of 2 fingers of 2 um) | 88 uA |
+| M7 | 48 um / 0.13 um (12 units of 2 fingers of 2 um) | 264 uA |
+| M10, M11 | 160 um / 0.13 um (2 units of 16 fingers of 5 um) | 979 uA alone, 490 uA at maximum gain |
+| RD4 | one rppd bar 0.5 x 2.5 um, 1.41 kohm | |
+| gate-source capacitor of each load | one cap_cmim of 5 x 4 um, 30.7 fF, top plate on the gate | |
 | M8 | 320 um / 1 um (8 units of 8 fingers of 5 um) | 2.31 mA |
 | M9 | 40 um / 1 um | 286 uA |
 | MR (replica) | 72 um / 0.13 um | 286 uA |
 | MVI | 20 um / 0.5 um, source resistor one rppd bar 1 x 6.8 um | 142 uA |
 | M12, M13 | 64 um and 128 um / 1 um (PMOS) | 142 and 286 uA |
-| Cs | 5 units of 5 x 5 um cap_cmim, 192 fF | |
-| coupling capacitor | 268 units, 10.3 pF | |
-| reference decoupling | 163 units, 6.2 pF | |
+| Cs | 6 units of 5 x 5.25 um cap_cmim, 241 fF | |
+| coupling capacitor | 406 units of 5 x 5 um, 15.5 pF | |
+| reference decoupling | 521 units of 5 x 5 um, 20.0 pF | |
 | common-mode divider | three rppd bars 0.5 x 20 um, 0.8 V | 38 uA |
 
-The currents of M4 to M7, and of M10 and M11 alone, come from the operating point that `tclsh sizing/gmid_check.tcl` wrote to `build/sizing/gmid/run.log` on 2026-12-22. The auxiliary pair's unit is narrow, two fingers of 2 um, so that M5 and M7 both come in even unit counts, because the quad draws each of them as two diagonal halves.
+The currents of M4 to M7, and of M10 and M11 alone, come from the operating point that `tclsh sizing/gmid_check.tcl` wrote to `build/sizing/gmid/run.log` on 2026-12-23. The capacitances and RD4 are the kit's models at tt, from one ngspice operating point and one .ac point of each device on 2026-12-23. The auxiliary pair's unit is narrow, two fingers of 2 um, so that M5 and M7 both come in even unit counts, because the quad draws each of them as two diagonal halves.
 
 ## Budgets
 
-The balun alone is one balun with its bias cell and the input network, control at 0.7 V. The tile is two baluns with crossed outputs and VB5 from an ideal source. Each output carries the specification's 200 fF and 70 fF for the detector input and the wiring until the tile is extracted.
+The balun alone is one balun with its bias cell and the input network, control at 0.7 V. The tile is two baluns with crossed outputs and VB5 from an ideal source. Each output carries the specification's 200 fF and 70 fF for the detector input and the tile's own wiring. These are schematic figures; the extracted baluns are in their own section below, and M7, RD4 and Cs were chosen there.
 
 | Budget | Value | tt | ss | ff | Closes |
 |---|---|---|---|---|---|
-| single-ended maximum gain, dB | -4 or more at tt | -4.47 | -4.76 | -3.75 | no |
-| coupling loss, dB | 0.5 or less | 0.40 | 0.35 | 0.47 | yes |
-| bandwidth at maximum gain, GHz | 2.5 or more at ss | 3.04 | 2.64 | 3.39 | yes |
-| balun alone, phase error, deg | 2.5 or less | -2.21 | -3.58 | -1.32 | no |
-| tile at maximum gain, phase error, deg | 2.5 or less | 2.89 | 2.17 | 3.11 | no |
-| balun amplitude imbalance, dB | 0.3 or less | 0.03 | -0.03 | -0.07 | yes |
+| single-ended maximum gain, dB | -4 or more at tt | -5.12 | -5.08 | -4.67 | no |
+| coupling loss, dB | 0.5 or less | 0.27 | 0.24 | 0.32 | yes |
+| bandwidth at maximum gain, GHz | 2.5 or more at ss | 3.34 | 2.90 | 3.77 | yes |
+| balun alone, phase error, deg | 2.5 or less | -3.02 | -4.66 | -1.91 | no |
+| tile at maximum gain, phase error, deg | 2.5 or less | 1.97 | 1.02 | 2.38 | yes |
+| balun amplitude imbalance, dB | 0.3 or less | 0.38 | 0.32 | 0.27 | no |
 | balun current, mA | 2.8 or less at tt | 2.78 | 2.37 | 3.27 | yes |
-| tail node over M8's saturation voltage, V | 0.1 or more at ss | 0.086 | 0.050 | 0.121 | no |
+| tail node over M8's saturation voltage, V | 0.1 or more at ss | 0.087 | 0.051 | 0.122 | no |
 | output over M4's drain need, V | 0.15 or more at ss | 0.22 | 0.22 | 0.23 | yes |
-| gds/ID of M8, 1/V | 0.2 or less (superseded) | 0.42 | 0.46 | 0.43 | no |
+| gds/ID of M8, 1/V | 0.2 or less (superseded) | 0.42 | 0.45 | 0.43 | no |
 | supply current at minimum gain, mA, baluns with bias and divider | 7 or less at ff | 5.51 | 4.70 | 6.49 | yes |
-| tuning range at the best code and its neighbours, dB | specification 20 | 31.7 | 27.7 | 35.5 | yes |
+| tuning range at the best code and its neighbours, dB | specification 20 | 26.5 | 24.5 | 29.8 | yes |
 | best code | specification 2 to 29 | 16 | 16 | 16 | yes |
 
-The bandwidth is taken against the passband's peak, not against the gain at 1 GHz. The supply current here lacks the trim DAC and the detector, which must fit in the 0.5 mA left under the ff budget. The trim DAC's divider takes about 0.17 mA of it (doc/trim_dac.md).
+The bandwidth is taken against the passband's peak, not against the gain at 1 GHz. The supply current here lacks the trim DAC and the detector, which must fit in the 0.5 mA left under the ff budget. The trim DAC's divider takes about 0.11 mA of it (doc/trim_dac.md).
 
 ### Budgets that do not close
 
-- **Phase error, 2.5 deg.** Balun B's M4 is off at maximum gain, but its Cgd still feeds `in` into `outp`. Against balun A's signal current this term is 5.1 deg at tt (5.6 deg predicted from the tables), not the 3.4 deg that the plan took at gm/ID 14, because M4 sits at gm/ID 16.9 (see above). The tile at maximum gain therefore reads about 5.1 deg above the balun alone, and no Cs puts both within 2.5 deg. With Cs at 5 units the worst is 3.6 deg (balun alone at ss) against the specification's 5 deg.
-- **Maximum gain, -4 dB.** -4.47 dB at tt and -4.76 dB at ss, against the specification's -6 dB. The loads must sit at gm/ID above 14 at M4's current, which makes their (gm + gmb + gds)/ID high, and RD4 beyond 8 um adds under 0.15 dB while costing ss bandwidth.
+- **Phase error, 2.5 deg.** Balun B's M4 is off at maximum gain, but its Cgd still feeds `in` into `outp`. Against balun A's signal current this term is 5.0 deg at tt on the schematic (5.3 deg predicted from the tables), not the 3.4 deg that the plan took at gm/ID 14, because M4 sits at gm/ID 16.9 (see above). The tile at maximum gain therefore reads about 5 deg above the balun alone, and no Cs puts both within 2.5 deg. On the extracted cells the gap is 8.3 deg at tt, and Cs is set there (see Extracted baluns), which leaves the schematic balun alone at -4.66 deg at ss.
+- **Maximum gain, -4 dB.** -5.12 dB at tt on the schematic, against the specification's -6 dB. RD4 is short and each load has a gate-source capacitor, a pair chosen for the extracted baluns' gain and bandwidth together; on the schematic a longer RD4 would give more gain (-3.50 dB at 8 um), but the extracted baluns then lose their ss bandwidth.
+- **Amplitude imbalance, 0.3 dB.** 0.38 dB at tt on the schematic, because M7 has the 12 units that balance the extracted baluns (0.07 dB at tt there); the schematic's own pick, 10 units, gives 0.09 dB.
 - **Tail margin, 0.1 V at ss.** 0.050 V. A higher common mode or a wider M8 raises it, but both take the replica out of saturation at ff and 85 C, which raises the mirror's error there. Those trials were made while the study was written and are not repeated by `make sizing`. The tail's gds is balanced by M7 instead (see the design review's third finding).
 - **gds/ID of M8, 0.2 per volt.** 0.42 to 0.46. The third review found this budget out of reach at the tail node's voltage and replaced it with the balance by M7. The row is printed for the record.
 
@@ -96,41 +100,109 @@ The study predicts each budget from the tables before it simulates. The gain mod
 
 | Figure at tt | Predicted | Simulated |
 |---|---|---|
-| tail node, V | 0.301 | 0.296 |
-| output common mode, V | 0.655 | 0.654 |
-| tail node over M8's saturation voltage, V | 0.087 | 0.086 |
-| maximum gain, dB | -4.45 | -4.47 |
-| bandwidth, GHz | 2.34 | 3.04 |
-| coupling loss, dB | 0.61 | 0.40 |
-| off balun's phase term, deg | 5.58 | 5.10 |
+| tail node, V | 0.301 | 0.297 |
+| output common mode, V | 0.655 | 0.656 |
+| tail node over M8's saturation voltage, V | 0.087 | 0.087 |
+| maximum gain, dB | -5.95 | -5.12 |
+| bandwidth, GHz | 2.82 | 3.34 |
+| coupling loss, dB | 0.375 | 0.272 |
+| off balun's phase term, deg | 5.29 | 4.99 |
 | supply current at minimum gain at ff, mA | 6.36 | 6.49 |
-| trim sensitivity, change of balun A's gm4, %/mV | 0.206 | 0.183 |
+| trim sensitivity, change of balun A's gm4, %/mV | 0.206 | 0.184 |
 
-The table-based input capacitance (749 fF) overstates the simulated one (545 fF), mostly through the off balun's gate capacitance, so the coupling capacitor is sized from the simulation. The model's bandwidth is low by a fifth, since it leaves out the loads' gate resistance at high frequency.
+The table-based input capacitance (685 fF) overstates the simulated one (546 fF), mostly through the off balun's gate capacitance, so the coupling capacitor is sized from the simulation. The gain model leaves out the loads' gate-source capacitors and the loads' gate resistance at high frequency, so it reads 0.8 dB low and its bandwidth a sixth low.
 
-## Extracted balun against the study
+## Extracted baluns
 
-`bench/balun.sp` runs one extracted balun fed by one extracted bias cell, control at 0.7 V, 270 fF on each output. Its gates are driven from a 50 ohm source at the common mode and its reference gates sit on an ideal source, so that the input network is left out. The table holds that bench on the schematics and on the netlists extracted with R and C (`signoff sim signoff/vva.toml balun --corner C`, with and without `--schematic`, on 2026-12-22), beside the study's balun alone, which carries the input network.
+Two benches hold the extracted cells against the study. `bench/balun.sp` runs one extracted balun fed by one extracted bias cell, control at 0.7 V, 270 fF on each output, with its gates driven from 50 ohm at the common mode and its reference gates on an ideal source. `bench/baluns.sp` runs two extracted baluns with their extracted bias cells, wired as the tile with crossed outputs, behind the extracted input network (capacitance only), VB5 at 0.7 V, `vctrl` at 0 V and 270 fF on each output. The table comes from `signoff sim signoff/vva.toml BENCH --corner C --samples 0`, with and without `--schematic`, on 2026-12-23, beside the study's balun alone and tile.
 
-| Figure | Corner | Study | Bench, schematic | Bench, extracted | Extracted less schematic |
-|---|---|---|---|---|---|
-| phase error, deg | tt | -2.21 | -2.18 | +1.34 | +3.53 |
-| | ss | -3.58 | -3.53 | +0.68 | +4.21 |
-| | ff | -1.32 | -1.30 | +1.42 | +2.72 |
-| amplitude imbalance, dB | tt | 0.03 | 0.08 | -0.29 | -0.38 |
-| | ss | -0.03 | 0.02 | -0.43 | -0.44 |
-| | ff | -0.07 | 0.00 | -0.33 | -0.33 |
-| gain from the gates to the worse output, dB | tt | | -1.76 | -2.44 | -0.68 |
-| | ss | | -2.12 | -3.02 | -0.91 |
-| | ff | | -0.93 | -1.65 | -0.71 |
-| balun current (tail), mA | tt | 2.31 | 2.31 | 2.20 | -4.7 % |
-| tail over eight times two thirds of the bias cell's current, % | tt | | +1.15 | -0.97 | |
-| | ss | | +1.03 | -0.62 | |
-| | ff | | +1.28 | -1.53 | |
+| Figure | Corner | Study | balun, schematic | balun, extracted | baluns, schematic | baluns, extracted |
+|---|---|---|---|---|---|---|
+| balun alone, phase error, deg | tt | -3.02 | -2.99 | -3.42 | | |
+| | ss | -4.66 | -4.62 | -4.92 | | |
+| | ff | -1.91 | -1.88 | -2.45 | | |
+| balun alone, imbalance, dB | tt | 0.38 | 0.40 | 0.15 | | |
+| | ss | 0.32 | 0.34 | 0.00 | | |
+| | ff | 0.27 | 0.29 | 0.10 | | |
+| tile at maximum gain, phase error, deg | tt | 1.97 | | | 1.97 | 4.92 |
+| | ss | 1.02 | | | 1.02 | 4.44 |
+| | ff | 2.38 | | | 2.38 | 4.83 |
+| maximum gain, dB | tt | -5.12 | | | -5.12 | -5.74 |
+| | ss | -5.08 | | | -5.08 | -5.89 |
+| | ff | -4.67 | | | -4.67 | -5.27 |
+| bandwidth, GHz | tt | 3.34 | | | 3.34 | 2.38 |
+| | ss | 2.90 | | | 2.90 | 2.07 |
+| | ff | 3.77 | | | 3.77 | 2.70 |
+| tail over eight times two thirds of the bias cell's current, % | tt | | +1.19 | -0.99 | | |
 
-The study's phase and imbalance are met by the schematic within 0.05 deg and 0.07 dB, where the two benches differ only in the input network. The extracted balun moves by 3 to 4 deg towards positive phase, lies 0.3 to 0.4 dB off in amplitude, and loses 0.7 to 0.9 dB of gain. The phase error stays within the specification's 5 deg at every corner (row balun_phase_error), and it now has the opposite sign to the schematic's, so that the tile's off-balun term (about +5 deg) adds to it instead of cancelling. The imbalance is over its 0.3 dB budget at ss and ff.
+Extraction moves the tile by about +3 deg and the balun alone by -0.3 to -0.6 deg, and takes 0.6 to 0.8 dB of gain and about a third of the bandwidth. The rows baluns_max_gain, baluns_bandwidth, baluns_phase_error and balun_phase_error hold at every corner, with little margin (see Phase window). The tail's ratio column takes M9's current as two thirds of the bias cell's, which holds only as far as the 1:2 PMOS mirror does.
 
-Most of the difference comes from the wiring of the tail node and the outputs. Every via cut in the kit's extraction is 9 to 20 ohm, while each output node is only about 100 ohm at 1 GHz. The first drawing of the cell had one or two cuts at each junction, and on an earlier form of this bench, with the input network, its phase moved by +6.4 deg from the schematic and its tail current fell by 11 %. Arrays of cuts, a Metal5 plate over the tail node from M8 to the main pair, and wider source and signal tracks brought it to the figures above. A Metal5 plate over both of the main pair's source tracks, tried once, moved the phase by -0.2 deg and the imbalance by -0.05 dB at tt and was not kept, so the part of the wiring that sets the rest is not found yet. With the off balun's term of about +5 deg, the extracted tile at maximum gain would read near +6.5 deg, so Cs must be chosen again on the extracted balun (design review, P4). The tail's ratio column takes M9's current as two thirds of the bias cell's, which holds only as far as the 1:2 PMOS mirror does (about 1 % on the schematic), and the extracted V-to-I cell gives 2.6 % less reference current than the schematic.
+### Output node capacitance
+
+The first drawing ordered each row's tracks gate A, drain A, drain B, gate B, and ran every gate riser beside a drain riser across the whole group (design review U1). The library now puts a row's drain tracks nearest the row and its gate tracks beyond a 1.2 um space, lets a gate rise only at its unit's two outer columns, stops every riser at its own track, narrows each contact column's Metal1 to the contact, and keeps via1 strips along the finger only where a supply current flows (mirrors and the tail). Couplings of the extracted cells, summed over each net pair, before (build of 62d327e) and after (this build), from `signoff extract` on 2026-12-23:
+
+| Cell | Pair | Before, fF | After, fF |
+|---|---|---|---|
+| quad_core | `in`-`outn` | 75.7 | 6.8 |
+| | `vref`-`outp` | 73.7 | 6.8 |
+| | `s`-`outn`, `s`-`outp` | 78.0, 78.7 | 30.5, 30.5 |
+| | `outn`-`outp` | 18.5 | 8.2 |
+| pair_load | `gp`-`outp`, `gn`-`outn` | 35.9, 35.7 | 5.1, 4.9 |
+| | `vdd`-`outp` | 48.0 | 18.4 |
+| balun | `nb`-`s` | 53.2 | 24.7 |
+
+Each output of one extracted balun, to every net but the load:
+
+| Output | Before, fF | After, fF | Largest parts after |
+|---|---|---|---|
+| `outp` | 275.1 | 93.7 | `s` 31.0, `vdd` 18.7, `outn` 13.8, `vss` 13.7, `vref` 7.1, `gp` 5.8 |
+| `outn` | 275.8 | 94.4 | `s` 31.0, `vdd` 18.2, `outp` 13.8, `vss` 13.7, `in` 7.1, `gn` 5.7 |
+
+Each tile output carries two baluns, so their wiring alone is about 188 fF against the 120 fF that the architecture's budget allows for both baluns, the detector input and the tile's wiring. The budget does not close. What is left is mostly the contact columns of the main pair (`s`) and of the loads (`vdd`), about 0.12 fF for each um of device width, and the bottom plate and dummy ring of each gate-source capacitor (`vss`). The detector is not built, so its input capacitance is not known; the benches' 70 fF allowance stands for it and for the tile's own wiring. With 270 fF on each output the extracted baluns keep 2.07 GHz at ss.
+
+### Net contribution study
+
+`make parasitics` (`sizing/parasitics.tcl`) takes the `baluns` bench at tt, reruns it with each net's parasitic resistors shorted, each net's capacitors deleted, and each net pair over 5 fF deleted, in both baluns at once, and writes the changes as a sorted table to `build/parasitics/baluns_balun_tt/`. `tests/test_parasitics.tcl` holds it against a planted coupling and a hand calculation, two couplings in both orders, and missing or garbled netlists and failed runs. The run on this build (2026-12-23, 49 variants, 139 s of wall time) gave, largest phase changes first:
+
+| Change | C, fF | Phase, deg | Gain, dB | Bandwidth, GHz |
+|---|---|---|---|---|
+| `vss` capacitance deleted | 277.2 | +1.59 | +0.29 | +0.11 |
+| `s`-`vss` deleted | 80.0 | +1.49 | -0.02 | +0.05 |
+| `in` capacitance deleted | 74.1 | -1.47 | +0.09 | +0.00 |
+| `outp` capacitance deleted | 93.7 | -1.45 | +0.06 | +0.22 |
+| `outp`-`s` deleted | 31.0 | -1.09 | +0.03 | +0.02 |
+| `s` capacitance deleted | 196.3 | +0.86 | -0.03 | +0.18 |
+| `in`-`outn` deleted | 7.1 | -0.79 | +0.01 | +0.00 |
+| `outn` capacitance deleted | 94.4 | -0.68 | +0.06 | +0.30 |
+
+The `in`-`outn` pair moves the phase by about -0.11 deg per fF, because in the off balun B it feeds `in` into the tile's `outp`. The tail node's capacitance to `vss` acts with Cs. The loads' gate nets hold about 23 fF each, and deleting one gains 0.37 dB: every femtofarad from a load's gate to ground lowers the active inductor's impedance at 1 GHz.
+
+### Trials
+
+Each trial below was run on the extracted cells with `signoff sim` at tt, ss and ff, or on the netlists that signoff extracted with one change made by hand, on 2026-12-23.
+
+| Trial | Result | Kept |
+|---|---|---|
+| track order, gate risers at the outer columns, risers stopping at their tracks, no source strips outside mirrors and the tail | `in`-`outn` 76 to 8 fF; baluns 14.3 to 6.4 deg at tt, but 0.3 dB less gain, since the old gate-source coupling of the loads (36 fF) had raised the active inductor's impedance | yes |
+| one via1 cut at the top of each drain column | `s`-`out` 47 to 41 fF in quad_core; no change of gain | yes |
+| 1.2 um between the drain tracks and between all tracks of the main pair, the auxiliary pair and the loads | balun `outn`-`outp` 29 to 13 fF, `in`-`vref` 36 to 21 fF; +0.28 dB at ss | yes |
+| contact columns' Metal1 narrowed to the contact | `s`-`out` 41 to 29 fF, `vdd`-`out` 24 to 17 fF | yes |
+| straps in blocks, mirrored at the right end | quad_core's `s`-`outp` and `s`-`outn` from 31.1 and 28.4 fF to 30.5 and 30.5 fF | yes |
+| M5 and M7 at L 0.5 um, M4 at gm/ID 14.6 (design review P1) | refused at the pick: at the main pair's VGS the longer devices reach gm/ID 7.6, since at VGS 0.50 V and VDS 0.91 V the tables give 14.2 at L 0.13 um and 8.5 at L 0.5 um (the shorter channel has the higher threshold) | no |
+| auxiliary pair halved (M5 2 units, M7 6), its current given to M4, M6 and the loads | schematic tile -4.58 dB against -4.47 dB, imbalance -0.32 dB | no |
+| RD4 from 8 to 4 um, nothing else | +0.16 GHz and -0.15 dB at ss | in part |
+| gate-source capacitor on each load, 15 to 55 fF, with RD4 2 to 4 um | at RD4 3 um and 39 fF, ss -5.67 dB and 2.07 GHz against -6.22 dB and 1.93 GHz; the balun alone moves 0.3 deg more than the tile | yes, 30.7 fF with RD4 2.5 um |
+| coupling capacitor for 0.3 dB of loss instead of 0.45 dB | +0.23 dB at ss | yes |
+| reference decoupling three times larger | an ideal `vref` gives -0.3 deg and +0.18 dB at tt; 521 units take most of it | yes |
+| M7 from 10 to 12 units | imbalance of the baluns from 0.33 to 0.14 dB | yes |
+| input network laid out (capacitance only) | 0.18 dB less gain than its schematic at ss: the coupling capacitor's top plates and tracks put 358 fF on the gate node | yes |
+| Cs 6 units of 5 x 5 um | baluns 5.13 deg at tt | no |
+| Cs 6 units of 5 x 5.27 um, gate-source capacitor 5 x 3.5 um | baluns 4.90 deg at tt, balun alone -4.89 deg at ss, -5.98 dB at ss | no |
+| Cs 6 units of 5 x 5.25 um, gate-source capacitor 5 x 4 um | the figures above | yes |
+
+### Phase window
+
+The tile at maximum gain and the balun alone differ by the off balun's feedthrough, 8.3 deg at tt and 9.4 deg at ss on the extracted cells, and Cs moves both alike (about 0.75 deg for each 5 x 5 um unit at tt, 1.23 times that at ss). Both rows hold at 5 deg only when the tile at tt and the balun alone at ss are pulled to within about 0.1 deg of the limit, which is where Cs now puts them (4.92 and -4.92 deg). The 40 mismatch samples spread the tile's phase by 0.4 deg sigma, so `baluns_phase_error_mc` reaches 5.83 deg and stays open. The remaining levers are the off balun's own Cgd, which the gm/ID of M4 sets (the trial at L 0.5 um above), and a cascode on the main pair, which the architecture does not have (design review P5).
 
 ## Trim DAC
 
@@ -138,17 +210,17 @@ VB5 comes from an R-2R ladder between two taps of a divider of equal rppd bars f
 
 | Figure | Value |
 |---|---|
-| null offset, mean | -0.25 mV |
-| null offset, sigma | 4.98 mV |
-| null offset, worst of 40 | -11.5 mV |
-| divider bars, top, middle, bottom | 9, 2, 13 |
-| taps at 1.2 V | 0.650 and 0.750 V |
-| LSB | 3.125 mV |
-| six sigma | 9.6 codes, so the best code stays within codes 6 to 26 |
+| null offset, mean | -0.18 mV |
+| null offset, sigma | 6.54 mV |
+| null offset, worst of 40 | -14.1 mV |
+| divider bars, top, middle, bottom | 13, 4, 19 |
+| taps at 1.2 V | 0.633 and 0.767 V |
+| LSB | 4.167 mV |
+| six sigma | 9.4 codes, so the best code stays within codes 7 to 25 |
 | null at ss, -40 C, 1.14 V, ratiometric controls | code 16.00 |
 | null at ff, 85 C, 1.14 V, ratiometric controls | code 16.00 |
 
-Both taps and `vctrl` follow `vdd`, so the null stays at code 16 at 1.14 V. The trim moves balun A's gm4 by 0.183 % per mV, so one LSB is 0.57 % of gm4. The cell that draws this divider and its ladder, with its measured steps, is described in doc/trim_dac.md.
+Both taps and `vctrl` follow `vdd`, so the null stays at code 16 at 1.14 V. The trim moves balun A's gm4 by 0.184 % per mV, so one LSB is 0.77 % of gm4. The null spreads more than on the earlier size table (4.98 mV sigma), because M7 now has the 12 units that balance the extracted baluns, which leaves the schematic's amplitudes 0.38 dB apart. The cell that draws this divider and its ladder, with its measured steps, is described in doc/trim_dac.md.
 
 ## gm/ID of the balun devices
 
@@ -156,11 +228,11 @@ Both taps and `vctrl` follow `vdd`, so the null stays at code 16 at 1.14 V. The 
 
 | Device | gm/ID at tt |
 |---|---|
-| M4, M6 | 16.86 |
-| M5, M7 | 15.04 |
-| M10, M11 | 14.38 |
+| M4, M6 | 16.95 |
+| M5, M7 | 15.14 |
+| M10, M11 | 14.46 |
 
-These come from `tclsh sizing/gmid_check.tcl` on 2026-12-22. M10 and M11 hold the least margin, 0.38. The check covers tt only. At ff, 85 C and 1.14 V, a crossing of the specification's ranges, M5 and M7 fall to 13.5 and the loads to 12.9 (see Crossings).
+These come from `tclsh sizing/gmid_check.tcl` on 2026-12-23. M10 and M11 hold the least margin, 0.46. The check covers tt only. At ff, 85 C and 1.14 V, a crossing of the specification's ranges, M5 and M7 fall to 13.6 and the loads to 13.0 (see Crossings).
 
 ## Balance equations
 
@@ -168,12 +240,12 @@ These come from `tclsh sizing/gmid_check.tcl` on 2026-12-22. M10 and M11 hold th
 
 | Prediction at tt | Ratio, dB | Phase, deg | Error, dB | Error, deg |
 |---|---|---|---|---|
-| equations (6) and (7) as printed | +0.261 | -9.21 | +0.230 | -7.00 |
-| nodal, two-terminal capacitances | +0.030 | -2.85 | -0.001 | -0.64 |
-| extended | +0.031 | -2.21 | 0.000 | +0.002 |
-| .ac | +0.031 | -2.21 | | |
+| equations (6) and (7) as printed | +0.507 | -10.15 | +0.125 | -7.13 |
+| nodal, two-terminal capacitances | +0.377 | -3.60 | -0.005 | -0.58 |
+| extended | +0.377 | -2.98 | -0.005 | +0.04 |
+| .ac | +0.382 | -3.02 | | |
 
-The printed equations miss by 7 deg, because they leave out the feedthrough of M4's Cgd, which the paper neglects. That case is a listed miss (`misses:balance:printed_vs_ac`). Two-terminal capacitances alone still miss by 0.64 deg, since the drain charge of each device also answers its gate, so the extended form uses the charge matrix. RD4 is read from the kit's DC resistance, which includes the bar's heads.
+These come from `tclsh sizing/balance.tcl` on 2026-12-23. The printed equations miss by 7 deg, because they leave out the feedthrough of M4's Cgd, which the paper neglects. That case is a listed miss (`misses:balance:printed_vs_ac`). Two-terminal capacitances alone still miss by 0.58 deg, since the drain charge of each device also answers its gate, so the extended form uses the charge matrix. RD4 is read from the kit's DC resistance, which includes the bar's heads.
 
 ## Crossings
 
@@ -181,18 +253,20 @@ The locked corners pair ss with 85 C and ff with -40 C. The study also runs the 
 
 | Figure | ss_cold | ff_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|
-| balun current, mA | 1.84 | 3.23 | 2.13 | 3.05 |
-| tail node over M8's saturation voltage, V | 0.038 | 0.079 | 0.025 | 0.126 |
+| balun current, mA | 1.85 | 3.23 | 2.13 | 3.05 |
+| tail node over M8's saturation voltage, V | 0.039 | 0.080 | 0.026 | 0.127 |
 | output over M4's drain need, V | 0.24 | 0.17 | 0.24 | 0.19 |
 | replica over its saturation voltage, V | 0.175 | -0.061 | 0.190 | -0.101 |
-| gm/ID of M5 and M7 | 19.2 | 13.5 | 18.3 | 13.8 |
-| gm/ID of M10 and M11 | 18.2 | 12.9 | 17.4 | 13.1 |
-| balun alone, phase error, deg | -3.41 | -1.44 | -2.66 | -2.08 |
-| maximum gain, dB | -4.00 | -5.02 | -3.99 | -4.92 |
-| bandwidth, GHz | 2.40 | 3.34 | 2.68 | 3.13 |
-| tile at maximum gain, phase error, deg | 2.51 | 3.58 | 2.76 | 3.10 |
+| gm/ID of M5 and M7 | 19.4 | 13.6 | 18.4 | 13.9 |
+| gm/ID of M10 and M11 | 18.3 | 13.0 | 17.5 | 13.2 |
+| balun alone, phase error, deg | -4.52 | -2.13 | -3.46 | -2.99 |
+| maximum gain, dB | -4.11 | -5.86 | -4.71 | -5.26 |
+| bandwidth, GHz | 2.69 | 3.68 | 3.09 | 3.34 |
+| tile at maximum gain, phase error, deg | 1.35 | 2.73 | 1.84 | 2.08 |
 
-Every specification row that the schematic can show still holds at the crossings, but three budgets do not. At ss_cold the bandwidth is 2.40 GHz, under the 2.5 GHz budget and over the specification's 2 GHz. At ff and 85 C the replica leaves saturation, and M5, M7 and the loads fall below gm/ID 14. The tail margin is smallest at ss_bcs. These cases stay with the crossing run (`plan:run:crossings`), which runs each block's bench there once the blocks are drawn.
+These are schematic figures; the extracted cells have not been run at the crossings.
+
+Every specification row that the schematic can show still holds at the crossings, but two budgets do not. At ff and 85 C the replica leaves saturation, and M5, M7 and the loads fall below gm/ID 14. The tail margin is smallest at ss_bcs. These cases stay with the crossing run (`plan:run:crossings`), which runs each block's bench there once the blocks are drawn.
 
 ## Crossed pair at half width
 
@@ -200,8 +274,8 @@ The planted fault halves the finger width of M5 and M7. The study runs the tile 
 
 | Corner | Range, full width | Range, half width |
 |---|---|---|
-| tt | 31.7 dB | 25.2 dB |
-| ss | 27.7 dB | 22.9 dB |
-| ff | 35.5 dB | 25.8 dB |
+| tt | 26.5 dB | 26.0 dB |
+| ss | 24.5 dB | 23.1 dB |
+| ff | 29.8 dB | 27.5 dB |
 
-The halved pair leaves the range above the specification's 20 dB at every corner. Halving it removes half of M7's surplus over M5, which balances the tail's conductance (about 1 mS at tt, from the tables). The half that is left over is about 2.5 % of gm4 + gm7 (20 mS), and it adds in quadrature to the balun's own phase error of 2.2 deg (3.8 %), which predicts a range near 27 dB at tt against the 25.2 dB simulated. The fault entry `crossed_pair_half` therefore cannot fail `spec:tuning_range`, and it is kept in `signoff/pending` as a miss with this analysis. The design is not weakened to catch it.
+The halved pair leaves the range above the specification's 20 dB at every corner. Halving it removes half of M7's surplus over M5, which balances the tail's conductance (about 1 mS at tt, from the tables), but on this size table the schematic's range is set less by that balance than by the balun's own phase error (-3.0 deg at tt) and the coarser LSB, so the halved pair moves it by only 0.4 to 2.3 dB. The fault entry `crossed_pair_half` therefore cannot fail `spec:tuning_range`, and it is kept in `signoff/pending` as a miss with this analysis. The design is not weakened to catch it.
