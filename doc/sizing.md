@@ -179,7 +179,7 @@ The `in`-`outn` pair moves the phase by about -0.11 deg per fF, because in the o
 
 ### Trials
 
-Each trial below was run on the extracted cells with `signoff sim` at tt, ss and ff, or on the netlists that signoff extracted with one change made by hand, on 2026-12-23.
+Each trial below was run on 2026-12-23, either on the extracted cells with `signoff sim` at tt, ss and ff, or on copies of the decks and netlists that `signoff sim` wrote, with capacitor or device lines added, removed or changed and ngspice run again.
 
 | Trial | Result | Kept |
 |---|---|---|

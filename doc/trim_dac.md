@@ -33,7 +33,7 @@ In the tile the code inputs are the ports `trim0` to `trim4`.
 
 ## Layout
 
-`layout/cells/trim_dac.tcl` stacks five parts on one axis, each in its own ring: the filter, the divider, the ladder, the NMOS switch row and the PMOS switch row. Each net joins its parts through a Metal4 bus beside the stack. The ladder's ports reach out in steps of 1.2 um (`stub_stagger`), so that runs from neighbouring ports never meet. The cell measures 146 × 216 um, most of it the 80 um ladder and the bus fans.
+`layout/cells/trim_dac.tcl` stacks five parts on one axis, each in its own ring: the filter, the divider, the ladder, the NMOS switch row and the PMOS switch row. Each net joins its parts through a Metal4 bus beside the stack. The ladder's ports reach out in steps of 1.2 um (`stub_stagger`), so that runs from neighbouring ports never meet. The cell measures 162 × 216 um (34,966 um2 in `signoff run`), most of it the 80 um ladder and the bus fans.
 
 The switch rows come from `pigtail::switch_row`, which draws one type's gate halves and the bit inverters of a list of legs from one unit, in rows with a dummy at each row end. `pigtail::table_switch_row` takes the units from the size table. The legs are split over two rows (the termination with bits 0 and 1, then bits 2 to 4), so that every PMOS unit stays within 20 um of the n-well tie (rule LU.a). The test cell `switch_row` in `signoff/primitives.toml` is the DAC's PMOS row as the DAC draws it. `make check-rings` reads one rule file for each part (`check/rules/trim_dac_*.toml`), and `make rerun` draws the DAC and the test cell twice.
 
