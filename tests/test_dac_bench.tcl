@@ -136,31 +136,11 @@ proc hand {values} {
 # Run the bench on a stand-in; returns its printed figures, and error when
 # ngspice reported one
 proc run_bench {name subckt} {
-    global root work vdd
+    global work vdd
     puts "-- $name: running bench/dac.sp"
-    set folder [file join $work $name]
-    file mkdir $folder
-    set bench [split [string trimright [read [set f [open [file join $root bench dac.sp]]]][close $f]] \n]
-    set deck [join [concat [list "* dac bench on a stand-in" ".param vdd=$vdd" $subckt] [lrange $bench 1 end]] \n]
-    set out [open [file join $folder run.sp] w]
-    puts $out $deck
-    close $out
     set start [clock milliseconds]
-    catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"}
+    set found [bench_on_stand_in dac.sp [file join $work $name] $subckt $vdd]
     puts [format "-- %s: ngspice took %.2f s" $name [expr {([clock milliseconds] - $start) / 1000.0}]]
-    set found [dict create]
-    set log [read [set f [open [file join $folder run.log]]]][close $f]
-
-    # Void the run on what signoff voids: error lines, an aborted analysis
-    # and ngspice's index warnings, after which it reads the last element
-    if {[regexp -line -nocase {^\s*(error|fatal)\M|simulation\(s\) aborted|^Warning: (upper|lower) limit} $log]} {
-        dict set found error 1
-    }
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+)\s*=\s*(\S+)\s*$} $line -> key value] && [string is double -strict $value]} {
-            dict set found $key $value
-        }
-    }
     return $found
 }
 

@@ -41,26 +41,8 @@ proc stand_in {p n {dac {}}} {
 
 # Run the bench on a stand-in; returns its printed figures
 proc run_bench {name subckt} {
-    global root work
-    set folder [file join $work $name]
-    file mkdir $folder
-    set bench [split [string trimright [read [set f [open [file join $root bench tile.sp]]]][close $f]] \n]
-    set deck [join [concat [list "* tile bench on a stand-in" ".param vdd=1.2" $subckt] [lrange $bench 1 end]] \n]
-    set out [open [file join $folder run.sp] w]
-    puts $out $deck
-    close $out
-    catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"}
-    set figures [dict create]
-    set log [read [set f [open [file join $folder run.log]]]][close $f]
-
-    # An ngspice error voids a run, as signoff treats it
-    if {[regexp -line {^Error} $log]} {dict set figures error 1}
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+)\s*=\s*(\S+)\s*$} $line -> key value] && [string is double -strict $value]} {
-            dict set figures $key $value
-        }
-    }
-    return $figures
+    global work
+    return [bench_on_stand_in tile.sp [file join $work $name] $subckt]
 }
 
 # Figures of the same stand-in by formula

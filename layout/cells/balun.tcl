@@ -74,11 +74,13 @@ pigtail::bridge_stack $placed {-6.0 6.0} $route
 set gap [dict get [pigtail::compose_params $route] part_gap]
 set spread 2.4
 set load_top [lindex [dict get $part_of(load) extent] 3]
-lassign [pigtail::cell_extent balun_cgn] x1 y1 x2 y2
 set clear [expr {$spread + [dict get [pigtail::compose_params $route] pad_w] / 2.0 + 0.9}]
-set y [pigtail::snap [expr {$load_top + $gap - $y1}]]
-set cg(n) [pigtail::place_part balun balun_cgn cgn [pigtail::snap [expr {-$clear - $x2}]] $y]
-set cg(p) [pigtail::place_part balun balun_cgp cgp [pigtail::snap [expr {$clear + $x2}]] $y h]
+lassign [pigtail::cell_extent balun_cgn] x1 y1 x2 y2
+set cg(n) [pigtail::place_part balun balun_cgn cgn [pigtail::snap [expr {-$clear - $x2}]] \
+    [pigtail::snap [expr {$load_top + $gap - $y1}]]]
+lassign [pigtail::cell_extent balun_cgp] x1 y1 x2 y2
+set cg(p) [pigtail::place_part balun balun_cgp cgp [pigtail::snap [expr {$clear + $x2}]] \
+    [pigtail::snap [expr {$load_top + $gap - $y1}]] h]
 foreach side {n p} x {-6.0 6.0} {
     pigtail::bridge_rings $part_of(load) $cg($side) [list $x] $route
 }
@@ -153,9 +155,5 @@ if {$cs_units > 0} {
 }
 
 # Label the ports on their buses
-set half [expr {[dict get [pigtail::compose_params $route] bus_w] / 2.0}]
-foreach {net bus} [list in $in_bus vref $vref_bus vdd $vdd_bus nb $nb_bus vss $vss_bus] {
-    lassign $bus x low high
-    pigtail::label_box $net metal4 [list [expr {$x - $half}] $low [expr {$x + $half}] [expr {$low + 0.6}]]
-}
+pigtail::label_buses [list in $in_bus vref $vref_bus vdd $vdd_bus nb $nb_bus vss $vss_bus] $route
 select clear

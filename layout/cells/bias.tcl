@@ -51,9 +51,5 @@ set vdd_bus [pigtail::bus $placed right 1 [pigtail::part_pins $mirror vdd] $rout
 set vcm_bus [pigtail::bus $placed right 2 [pigtail::part_pins $replica vcm] $route]
 
 # Label the ports on their buses
-set half [expr {[dict get [pigtail::compose_params $route] bus_w] / 2.0}]
-foreach {net bus} [list ctrl $ctrl_bus vcm $vcm_bus nb $nb_bus vdd $vdd_bus vss $vss_bus] {
-    lassign $bus x low high
-    pigtail::label_box $net metal4 [list [expr {$x - $half}] $low [expr {$x + $half}] [expr {$low + 0.6}]]
-}
+pigtail::label_buses [list ctrl $ctrl_bus vcm $vcm_bus nb $nb_bus vdd $vdd_bus vss $vss_bus] $route
 select clear

@@ -62,9 +62,5 @@ lappend ports vss [pigtail::bus $placed right 2 [concat [pigtail::part_pins $div
     [pigtail::part_pins $caps vss]] $route]
 
 # Label the ports on their buses
-set half [expr {[dict get [pigtail::compose_params $route] bus_w] / 2.0}]
-foreach {net bus} $ports {
-    lassign $bus x low high
-    pigtail::label_box $net metal4 [list [expr {$x - $half}] $low [expr {$x + $half}] [expr {$low + 0.6}]]
-}
+pigtail::label_buses $ports $route
 select clear

@@ -86,9 +86,5 @@ for {set k 0} {$k < $bits} {incr k} {
 }
 
 # Label the ports on their buses
-set half [expr {[dict get [pigtail::compose_params $route] bus_w] / 2.0}]
-foreach {net bus} $ports {
-    lassign $bus x low high
-    pigtail::label_box $net metal4 [list [expr {$x - $half}] $low [expr {$x + $half}] [expr {$low + 0.6}]]
-}
+pigtail::label_buses $ports $route
 select clear

@@ -15,8 +15,8 @@
 # beside a drain track. Every riser stops at its own track. Odd rows take
 # each group's tracks in the reverse order, so that in an array of an even
 # row count every device sees the same riser lengths over its units. With
-# an odd row count the drain and source risers instead run to the far edge
-# of their part of the group, which keeps that balance.
+# an odd row count every riser instead runs to the far edge of its part of
+# the group, which keeps that balance.
 proc pigtail::matched_array {params} {
     set params [with_defaults $params]
     set name [dict get $params name]

@@ -329,6 +329,16 @@ proc pigtail::parts_pins {parts net} {
     return $found
 }
 
+# Label ports on their buses, each at the bus's low end: ports is a list of
+# net and bus ({x low high}, as bus returns it)
+proc pigtail::label_buses {ports params} {
+    set half [expr {[dict get [compose_params $params] bus_w] / 2.0}]
+    foreach {net bus} $ports {
+        lassign $bus x low high
+        label_box $net metal4 [list [expr {$x - $half}] $low [expr {$x + $half}] [expr {$low + 0.6}]]
+    }
+}
+
 # Port label on a box of the given layer
 proc pigtail::label_box {name layer box} {
     lassign $box x1 y1 x2 y2
