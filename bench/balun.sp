@@ -12,7 +12,8 @@
 .param cload = 270f
 
 Xbalun g vcm outp outn nb vdd vss balun
-Xbias ctl vcm nb vddb vss bias
+Xbias ctl ib vddb vss bias
+Vref_meter ib nb 0
 
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
@@ -25,15 +26,15 @@ Cloadp outp 0 {cload}
 Cloadn outn 0 {cload}
 
 .control
-* supply and tail; the bias cell has its own supply, so that the tail's
-* ratio to M9 can be read. M13 carries two thirds of the bias cell's
-* current when its mirror is exact (1:2), which is taken as M9's current.
+* supply and tail: the bias cell, on its own supply, hands the balun its
+* reference current through Vref_meter into the replica and M9, so all
+* that the balun draws from vdd is M8's tail current
 op
-let idd_ma = -(i(vdd) + i(vddb)) * 1000
+let ref_ma = i(vref_meter) * 1000
 let tail_ma = -i(vdd) * 1000
-let reference_ma = -i(vddb) * 1000 * 2 / 3
-let tail_ratio_error_pct = (tail_ma / (8 * reference_ma) - 1) * 100
-print idd_ma tail_ma reference_ma tail_ratio_error_pct
+let idd_ma = -(i(vdd) + i(vddb)) * 1000
+let tail_ratio_error_pct = (tail_ma / (8 * ref_ma) - 1) * 100
+print idd_ma tail_ma ref_ma tail_ratio_error_pct
 
 * gain from the gates, imbalance and phase at 1 GHz
 ac lin 1 1e9 1e9

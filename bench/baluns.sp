@@ -12,8 +12,8 @@
 XN in g vcm vdd vss input_bias
 XA g vcm outp outn nba vdd vss balun
 XB g vcm outn outp nbb vdd vss balun
-XBA vb5 vcm nba vdd vss bias
-XBB vctrl vcm nbb vdd vss bias
+XBA vb5 nba vdd vss bias
+XBB vctrl nbb vdd vss bias
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

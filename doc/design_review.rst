@@ -309,15 +309,16 @@ sweeps of sg13_lv_nmos at 2 mA, changed two parts of the plan. No limit moved.
        replica's drain.
      - The mirror bench with the replica in the reference path, and the row
        ``mirror_ratio_error``.
-     - In the schematic. The bias cell's schematic carries the replica (72 um
-       at 286 uA); its tail is 0.79 % over its ratio at tt on the balun
-       schematic. The bias cell is drawn with the replica, and
-       ``bench/balun.sp`` on the extracted bias and balun cells reads the
-       tail -0.97, -0.62 and -1.53 % from eight times two thirds of the bias
-       cell's current at tt, ss and ff, a figure that carries the 1:2 PMOS
-       mirror's own error of about 1 %. The test cell ``mirror_tail`` still
-       has a diode-connected M9, so ``primitives:spec:mirror_ratio_error``
-       stays open.
+     - Met at the locked corners. The replica (104 um at L 0.13 um) now
+       sits in the balun with M9 and M8 (U5), at the density that gives M4's
+       VGS at its own lower VDS. On the extracted test cell ``mirror_tail``
+       the tail is -0.23, -0.50 and -0.13 % from its ratio at tt, ss and ff,
+       and ``bench/balun.sp`` reads the extracted balun's tail -0.55, -0.60
+       and -0.69 % from eight times the reference current that it measures
+       (``signoff run`` and ``signoff sim`` on 2026-12-23). At the crossings
+       the tail is -1.22 % at ss, -40 C and 1.14 V, and the replica leaves
+       saturation at 85 C and 1.14 V (94 mV at ff), both listed as rows of
+       the project's own configuration.
 
 Sizing study
 ------------
@@ -418,7 +419,7 @@ changes of the plan made for them.
      - Changes of the plan, made on the extracted cells and not reviewed by
        others: a cap_cmim of 30.7 fF from each load's gate to its source
        with RD4 at 1.41 kohm (2.5 um), the coupling capacitor sized for
-       0.3 dB of loss (406 units), the reference decoupling at 0.03 of the
+       0.3 dB of loss (403 units), the reference decoupling at 0.03 of the
        gate load (521 units), M7 at 12 units, and the input network laid
        out from the library (95,563 um2, most of it those capacitors).
      - The rows ``baluns_max_gain`` and ``baluns_bandwidth``, and
@@ -488,17 +489,26 @@ still to come.
      - ``nb`` decoupled by a cap_cmim inside the balun, and M8's rows kept
        to the track rule of U1.
      - The balun bench's imbalance against its 0.3 dB budget.
-     - In part. The track rule brings ``nb``-``s`` to 24.7 fF and the
-       balun's imbalance to 0.15, 0.00 and 0.10 dB at tt, ss and ff; the
-       decoupling capacitor comes with the tail mirror's repair.
+     - Fixed. ``nb`` has 8 cap_cmim units (about 0.3 pF) to ``vss``, the
+       fewest at which the wiring's 28 fF from ``s`` to ``nb`` moves the
+       schematic balun's imbalance by at most a third of the budget
+       (0.086 dB at ff, ``make sizing`` on 2026-12-23). The extracted
+       balun's imbalance is 0.12, -0.05 and 0.07 dB at tt, ss and ff
+       (``signoff sim`` on 2026-12-23).
    * - U5
      - M8 and M9 are drawn in different cells with different wiring, and
        the test cell ``mirror_tail`` still has a diode-connected M9.
      - Medium
      - M9 and M8 in one ratioed mirror inside the balun, the replica
        beside the main quad.
-     - The row ``mirror_ratio_error``.
-     - Open, ``primitives:spec:mirror_ratio_error``.
+     - The row ``mirror_ratio_error``, and the balun bench's tail ratio
+       against the reference current itself.
+     - Fixed. One procedure draws the mirror array (two rows of one M9
+       unit between eight M8 units) and the replica for both the balun and
+       ``mirror_tail``, and a ground plate over the array holds every unit's
+       source within 0.41 mV of the pin. The bias cell now holds only the
+       V-to-I cell and the PMOS mirror, whose L is 2 um and whose diode VSD
+       matches the output's (its error is within 0.36 % at tt, ss and ff).
 
 Review of the library
 ---------------------
@@ -531,12 +541,10 @@ signoff/primitives.toml`` on 2026-12-22 unless the row names another run.
        study holds its R1 budget at this tail node, not at the diode voltage.
      - Row ``mirror_ratio_error``, and the own tests
        ``tail_ratio_at_tail_node`` and ``tail_node_range``.
-     - Not met, listed. At the sizing study's operating point the tail node
-       sits at 0.294, 0.277 and 0.306 V at tt, ss and ff, where the tail
-       mirror is off by -6.38, -7.78 and -5.43 %. The bias mirror is off by
-       +1.00, +0.50 and +1.72 %. The bias cell now puts M9 under the
-       replica (T2), but the test cell does not, so the row
-       ``primitives:spec:mirror_ratio_error`` stays open.
+     - Met. With the replica in the test cell (T2, U5) the tail node sits
+       at 0.291, 0.273 and 0.304 V at tt, ss and ff, where the tail mirror is
+       off by -0.23, -0.50 and -0.13 % and the bias mirror by +0.02, -0.25
+       and +0.36 % (``signoff run signoff/primitives.toml`` on 2026-12-23).
    * - L2
      - In ``mirror_tail`` the whole 2.25 mA left through the source track and
        reached the ``vss`` port on the guard ring through one via1 and one
@@ -555,10 +563,13 @@ signoff/primitives.toml`` on 2026-12-22 unless the row names another run.
        against a hand calculation and bad inputs. The fault
        ``ring_port_label`` puts the port back on the ring and must fail that
        row.
-     - Fixed. The largest drop is 1.09 mV in ``mirror_tail`` (ff) and
-       0.31 mV in ``mirror_bias_p``. With the fault applied, ``signoff sim
-       signoff/primitives.toml mirror --corner tt`` on a patched copy gave
-       7.6 mV.
+     - Fixed. The largest drop is 0.41 mV in ``mirror_tail`` (ff) and
+       0.31 mV in ``mirror_bias_p`` (``signoff run`` on 2026-12-23). Since
+       the tail mirror has a ground plate, the fault ``ring_port_label`` now
+       puts ``mirror_tail``'s ground port on its array's ring, and
+       ``signoff run`` catches it. The library's own ring label rule, planted
+       wrong, raises ``mirror_bias_p``'s drop from 0.31 to 1.70 mV only,
+       under the 2 mV row, so no gate catches that form of the fault.
    * - L3
      - ``pair_load`` had an offset of 52 to 85 uV. Each output track had its
        port on the centre line, so the outer A units sat 1.5 unit pitches

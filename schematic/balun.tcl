@@ -6,8 +6,12 @@ set body [list \
     [mos M4 outn in s vss m4] \
     [mos M6 outp vref s vss m6] \
     [mos M5 vdd vref s vss m5] \
-    [mos M7 vdd in s vss m7] \
-    [mos M8 s nb vss vss m8]]
+    [mos M7 vdd in s vss m7]]
+
+# Tail mirror: the reference current enters the replica of the main
+# device, whose gate sits at the reference common mode and whose drain
+# gives the mirror gate nb; M9 under it sits at the tail node's voltage
+lappend body [mos MR nb vref y vss mrep] [mos M9 y nb vss vss m9] [mos M8 s nb vss vss m8]
 
 # Active-inductor loads with their gate resistors
 lappend body [mos M10 vdd gp outp vss m10] [mos M11 vdd gn outn vss m11]
@@ -16,6 +20,9 @@ set body [concat $body [rppd_series RDP gp vdd vss rd4] [rppd_series RDN gn vdd 
 # Gate-source capacitor of each load, top plate on the gate
 set body [concat $body [cmim CGP gp outp cg [dict get $sizes cg units]] \
     [cmim CGN gn outn cg [dict get $sizes cg units]]]
+
+# Mirror gate decoupling
+set body [concat $body [cmim CNB nb vss cnb [dict get $sizes cnb units]]]
 
 # Tail node capacitance, where the study asks for one
 if {[dict get $sizes cs units] > 0} {

@@ -86,8 +86,9 @@ proc decks::frame {} {
 }
 
 # One balun with its bias cell and the input network, control at a
-# fraction of full scale. Device paths: xa.xm4, xba.xm9, xn.
-proc decks::balun {name fraction control {sizes_file ""} {mismatch 0}} {
+# fraction of full scale, with extra deck lines where given. Device paths:
+# xa.xm4, xa.xm9, xba.xmvi, xn.
+proc decks::balun {name fraction control {sizes_file ""} {mismatch 0} {extra {}}} {
     set cells [netlists {input_bias balun bias} $sizes_file]
     return [join [list \
         "* balun alone, [string map {\n " "} [condition $name]]" \
@@ -97,7 +98,8 @@ proc decks::balun {name fraction control {sizes_file ""} {mismatch 0}} {
         "Vctl ctl 0 [control $name $fraction]" \
         "XN in g vcm vdd vss input_bias" \
         "XA g vcm outp outn nba vdd vss balun" \
-        "XBA ctl vcm nba vdd vss bias" \
+        "XBA ctl nba vdd vss bias" \
+        {*}$extra \
         ".control" $control ".endc" ".end"] \n]
 }
 

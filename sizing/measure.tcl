@@ -13,8 +13,9 @@ proc measure::phase_lines {name} {
         "let $name = ${name}_wrap"] \n]
 }
 
-# One balun alone at 1 GHz, control at full scale
-proc measure::balun {work condition {sizes_file ""}} {
+# One balun alone at 1 GHz, control at full scale, with extra deck lines
+# where given
+proc measure::balun {work condition {sizes_file ""} {extra {}}} {
     set control [join [list \
         "op" \
         "let idd_ma = -i(vdd) * 1000" \
@@ -25,14 +26,14 @@ proc measure::balun {work condition {sizes_file ""}} {
         "let tail_margin_v = v(xa.s) - [decks::op xa.xm8 vdss]" \
         "let vds_main_v = v(outn) - v(xa.s)" \
         "let output_margin_v = v(outn) - v(xa.s) - [decks::op xa.xm4 vdss]" \
-        "let replica_margin_v = v(nba) - v(xba.y) - [decks::op xba.xmr vdss]" \
+        "let replica_margin_v = v(nba) - v(xa.y) - [decks::op xa.xmr vdss]" \
         "let gds_id_tail = [decks::op xa.xm8 gds] / [decks::op xa.xm8 ids]" \
         "let tail_ma = [decks::op xa.xm8 ids] * 1000" \
         "let gmid_main = [decks::op xa.xm4 gm] / [decks::op xa.xm4 ids]" \
         "let gmid_aux = [decks::op xa.xm5 gm] / [decks::op xa.xm5 ids]" \
         "let gmid_load = [decks::op xa.xm10 gm] / [decks::op xa.xm10 ids]" \
         "print gmid_main gmid_aux gmid_load" \
-        "let mirror_error_pct = ([decks::op xa.xm8 ids] / (8 * [decks::op xba.xm9 ids]) - 1) * 100" \
+        "let mirror_error_pct = ([decks::op xa.xm8 ids] / (8 * [decks::op xa.xm9 ids]) - 1) * 100" \
         "print idd_ma vs_v vsrc_v vout_v vgs_load_v vds_main_v tail_margin_v output_margin_v replica_margin_v gds_id_tail tail_ma mirror_error_pct" \
         "ac lin 1 1e9 1e9" \
         "let gain_p = db(v(outp) / v(in))" \
@@ -46,7 +47,7 @@ proc measure::balun {work condition {sizes_file ""}} {
     set figures {idd_ma vs_v vsrc_v vout_v vgs_load_v vds_main_v tail_margin_v output_margin_v replica_margin_v
         gds_id_tail tail_ma mirror_error_pct gmid_main gmid_aux gmid_load gp gn imbalance_db phase_deg}
     return [spice::run [file join $work balun_$condition] \
-        [decks::balun $condition 1.0 $control $sizes_file] $figures]
+        [decks::balun $condition 1.0 $control $sizes_file 0 $extra] $figures]
 }
 
 # The tile at maximum gain: gain and phase at 1 GHz, bandwidth, coupling

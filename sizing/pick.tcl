@@ -141,7 +141,14 @@ proc pick::sizes {targets tables passives} {
     set nf_tail [even [expr {$itail / ($density_tail * 1e-6) / ([dict get $tail w] * [dict get $tail units])}]]
     set i9 [expr {$itail / [dict get $targets tail_ratio]}]
     set replica [dict get $units replica]
-    set nf_replica [even [expr {$i9 / ($density_main * 1e-6) / ([dict get $replica w] * [dict get $replica units])}]]
+
+    # The replica sits at M4's VGS on the tail node, but its drain is M9's
+    # gate, so it runs at M9's VGS less the tail node; it takes the density
+    # that gives M4's VGS at that VDS, so that M9's drain meets the tail node
+    set vds_replica [expr {$vgs_tail - $vs}]
+    set density_replica [tables::at $short id_per_um $vgs $vds_replica $vs]
+    set nf_replica [even [expr {$i9 / ($density_replica * 1e-6) / ([dict get $replica w] * [dict get $replica units])}]]
+    dict set design vds_replica $vds_replica
 
     # V-to-I device: its source sits at the control less its VGS
     set vtoi [dict get $units vtoi]
@@ -159,11 +166,14 @@ proc pick::sizes {targets tables passives} {
     dict set design ivi $ivi
     dict set design vsrc $vsrc
 
-    # PMOS mirror of the bias cell
+    # PMOS mirror of the bias cell: its output sits at the mirror gate nb,
+    # M9's VGS, so M12 takes the VSG that gives its diode the same VSD
     set pmirror [dict get $units pmirror]
     set ptable [dict get $tables pmos_l[format %g [dict get $pmirror l]]]
-    set vgs_p [tables::solve_vgs $ptable gm_id [dict get $pmirror gmid] 0.6 0]
-    set density_p [tables::at $ptable id_per_um $vgs_p 0.6 0]
+    set vgs_p [expr {$vdd - $vgs_tail}]
+    set density_p [tables::at $ptable id_per_um $vgs_p $vgs_p 0]
+    dict set design vsg_mirror $vgs_p
+    dict set design gmid_mirror [tables::at $ptable gm_id $vgs_p $vgs_p 0]
     set nf_p [even [expr {$ivi / ($density_p * 1e-6) / ([dict get $pmirror w] * [dict get $pmirror units])}]]
 
     # Gate capacitance on the input and on the reference; M4's Cgd counts
@@ -229,6 +239,8 @@ proc pick::sizes {targets tables passives} {
     dict set sizes ccouple [list units $couple_units]
     dict set sizes cdec [list units $dec_units]
     dict set sizes cs [list units 0 w [dict get $targets cunit w] l [dict get $targets cunit l]]
+    dict set sizes cnb [list units [lindex [dict get $targets cnb_units] end] \
+        w [dict get $targets cunit w] l [dict get $targets cunit l]]
     dict set sizes cg [dict get $targets load_gate_cap]
     dict set sizes cratio [dict get $targets cratio]
     return [list $sizes $design]

@@ -22,6 +22,32 @@ proc predict::spread {values} {
     return [dict create mean $mean sigma [expr {sqrt($squares / ($count - 1))}] worst $worst count $count]
 }
 
+# Fewest units whose shifts all lie within the allowed magnitude: shifts
+# maps each candidate count to its list of shifts (one per corner). The
+# largest count is the fallback when none fits. Returns the count and the
+# worst shift of each candidate.
+proc predict::fewest_within {shifts allowed} {
+    if {[dict size $shifts] == 0} {error "predict: no candidate to choose from"}
+    if {![string is double -strict $allowed] || $allowed < 0} {error "predict: allowed shift '$allowed' is not a magnitude"}
+    set worst [dict create]
+    foreach units [lsort -integer [dict keys $shifts]] {
+        set values [dict get $shifts $units]
+        if {[llength $values] == 0} {error "predict: candidate $units has no shift"}
+        set largest 0.0
+        foreach value $values {
+            if {![string is double -strict $value]} {error "predict: shift '$value' of $units units is not a number"}
+            set largest [expr {max($largest, abs($value))}]
+        }
+        dict set worst $units $largest
+    }
+    set counts [dict keys $worst]
+    set chosen [lindex $counts end]
+    foreach units $counts {
+        if {[dict get $worst $units] <= $allowed} {set chosen $units; break}
+    }
+    return [list $chosen $worst]
+}
+
 # Divider of equal bars (top, middle, bottom) whose taps hold the R-2R
 # ladder, with code 16 exactly at the control voltage; the smallest LSB at
 # or above the floor, then the fewest bars

@@ -18,13 +18,13 @@ dict set sizes m7 {type nmos w 2.0 l 0.13 nf 2 units 12}
 dict set sizes m10 {type nmos w 5.0 l 0.13 nf 16 units 2}
 dict set sizes m11 {type nmos w 5.0 l 0.13 nf 16 units 2}
 dict set sizes rd4 {w 0.5 l 2.5 bars 1}
-dict set sizes m8 {type nmos w 5.0 l 1.0 nf 8 units 8}
-dict set sizes m9 {type nmos w 5.0 l 1.0 nf 8 units 1}
-dict set sizes mrep {type nmos w 4.0 l 0.13 nf 18 units 1}
+dict set sizes m8 {type nmos w 5.0 l 1.0 nf 4 units 16}
+dict set sizes m9 {type nmos w 5.0 l 1.0 nf 4 units 2}
+dict set sizes mrep {type nmos w 4.0 l 0.13 nf 26 units 1}
 dict set sizes mvi {type nmos w 5.0 l 0.5 nf 4 units 1}
-dict set sizes rvi {w 1.0 l 6.8 bars 1}
-dict set sizes m12 {type pmos w 4.0 l 1.0 nf 16 units 1}
-dict set sizes m13 {type pmos w 4.0 l 1.0 nf 16 units 2}
+dict set sizes rvi {w 1.0 l 6.2 bars 1}
+dict set sizes m12 {type pmos w 4.0 l 2.0 nf 12 units 1}
+dict set sizes m13 {type pmos w 4.0 l 2.0 nf 12 units 2}
 dict set sizes rcm_top {w 0.5 l 20.0 bars 1}
 dict set sizes rcm_bottom {w 0.5 l 20.0 bars 2}
 dict set sizes rbias {w 0.5 l 20.0 bars 1}
@@ -36,9 +36,10 @@ dict set sizes msp {type pmos w 8.0 l 0.13 nf 4 units 6}
 dict set sizes mip {type pmos w 8.0 l 0.13 nf 4 units 1}
 dict set sizes cfilter {units 2}
 dict set sizes cunit {w 5.0 l 5.0}
-dict set sizes ccouple {units 406}
+dict set sizes ccouple {units 403}
 dict set sizes cdec {units 521}
-dict set sizes cs {units 6 w 5.0 l 5.25}
+dict set sizes cs {units 6 w 5.0 l 4.65}
+dict set sizes cnb {units 8 w 5.0 l 5.0}
 dict set sizes cg {units 1 w 5.0 l 4.0}
 dict set sizes cratio {a 1 b 4}
 dict set sizes dac_taps {top 13 middle 4 bottom 19}

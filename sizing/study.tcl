@@ -181,12 +181,37 @@ proc pick_cc {sizes} {
     return $sizes
 }
 
+# Mirror gate decoupling: the fewest units at which the wiring's coupling
+# from s to nb moves the imbalance by at most a share of the budget
+proc pick_cnb {sizes} {
+    global targets work corners
+    set allowed [expr {[dict get $targets nb_ripple_share] * [dict get $targets budget imbalance_db]}]
+    set coupling [list "Cnb_wiring xa.s nba [dict get $targets nb_coupling_ff]f"]
+    set shifts [dict create]
+    foreach units [lsort -integer [dict get $targets cnb_units]] {
+        lassign [candidate $sizes cnb_$units [list {cnb units} $units]] trial path
+        foreach corner $corners {
+            set bare [dict get [measure::balun [file join $work cnb_$units] $corner $path] imbalance_db]
+            set coupled [dict get [measure::balun [file join $work cnb_${units}_coupled] $corner $path $coupling] imbalance_db]
+            dict lappend shifts $units [expr {$coupled - $bare}]
+        }
+        say [format "  nb decoupling %3d units: the wiring's %g fF moves the imbalance %s dB at %s" $units \
+            [dict get $targets nb_coupling_ff] [join [lmap shift [dict get $shifts $units] {format %+.3f $shift}] /] [join $corners /]]
+    }
+    lassign [predict::fewest_within $shifts $allowed] chosen worst
+    say [format "  %d units, the fewest that keep the shift within %.3f dB" $chosen $allowed]
+    dict set sizes cnb units $chosen
+    return $sizes
+}
+
 # Each choice is made with the others in place, so the phase and the
 # amplitude are chosen again after RD4
 say "setting the tail current"
 set sizes [pick_tail $sizes]
 say "sizing the coupling capacitor"
 set sizes [pick_cc $sizes]
+say "decoupling the mirror gate"
+set sizes [pick_cnb $sizes]
 say "balancing amplitudes with M7"
 set sizes [pick_m7 $sizes]
 say "centring the phase with Cs"

@@ -27,7 +27,7 @@ namespace eval sweep {
     }
 
     # Devices and lengths of the tile, in um
-    variable tables {nmos 0.13 nmos 0.5 nmos 1.0 pmos 1.0}
+    variable tables {nmos 0.13 nmos 0.5 nmos 1.0 pmos 2.0}
 
     # Swept device: one finger of 5 um with pre_layout=0, the form in which
     # Magic writes every finger of a drawn device, so that the tables hold

@@ -47,10 +47,10 @@ dict set targets units {
     main {w 4.0 l 0.13 units 2}
     aux  {w 2.0 l 0.13 nf 2 units 4}
     load {w 5.0 l 0.13 units 2}
-    tail {w 5.0 l 1.0 units 8 gmid 8.5}
+    tail {w 5.0 l 1.0 units 16 gmid 8.5}
     replica {w 4.0 l 0.13 units 1}
     vtoi {w 5.0 l 0.5 units 1 gmid 11}
-    pmirror {w 4.0 l 1.0 units 1 gmid 8}
+    pmirror {w 4.0 l 2.0 units 1}
 }
 
 # rppd bars (um) and cap_cmim unit (um)
@@ -86,18 +86,31 @@ dict set targets load_gate_cap {units 1 w 5.0 l 4.0}
 
 # Choices made on the extracted baluns (bench/baluns.sp and bench/balun.sp
 # at tt, ss and ff), which take the place of the schematic's picks; the
-# trials are listed in doc/sizing.md. The tail capacitor's unit length
-# centres the phase between the balun alone and the tile.
+# trials are listed in doc/sizing.md. RVI gives the extracted balun its
+# 2.3 mA at tt, and the tail capacitor's unit length centres the phase
+# between the balun alone and the tile.
 dict set targets extracted {
     m7 {units 12}
     rd4 {l 2.5}
-    cs {units 6 l 5.25}
+    rvi {l 6.2}
+    cs {units 6 l 4.65}
 }
 
 # Reference ripple: gate capacitance on vref over the decoupling. The
 # extracted baluns showed that ripple on vref costs 0.3 deg and 0.2 dB at
 # maximum gain, so the decoupling is held well above the gate load.
 dict set targets vref_ripple 0.03
+
+# Mirror gate decoupling (design review U4). The wiring couples the tail
+# node s to the mirror gate nb, whose ripple then moves M8's current like
+# a tail conductance. The schematic carries M8's own Cgd but not the
+# wiring, so the study adds the wiring's coupling (nb_coupling_ff, read
+# from the extracted balun) and takes the fewest cap_cmim units at which
+# it moves the imbalance by at most this share of the imbalance budget, at
+# every corner.
+dict set targets cnb_units {8 16 32 64 128}
+dict set targets nb_coupling_ff 28
+dict set targets nb_ripple_share 0.333
 
 # Ratioed section of the cap_cmim test cell, in units
 dict set targets cratio {a 1 b 4}

@@ -9,14 +9,14 @@ set cload 270e-15
 set pi [expr {acos(-1)}]
 
 # Stand-in cells. The input network passes in to g. The bias cell turns
-# its control into nb, 1 at the full 0.7 V (ratiometric) and 0 at 0 V. A
+# its control into ib, 1 at the full 0.7 V (ratiometric) and 0 at 0 V. A
 # balun drives each output through an RC pole of its own (rp, cp on outp;
 # rn, cn on outn), a unit buffer and a 1 kohm resistor, scaled by nb, so
 # that an off balun holds its outputs at 0 V through 1 kohm.
 proc stand_in {p n} {
     set lines [list \
         ".subckt input_bias in g vcm vdd vss" "Eg g 0 in 0 1" "Vcm vcm 0 0.8" ".ends input_bias" \
-        ".subckt bias ctrl vcm nb vdd vss" "Bnb nb 0 V = v(ctrl) / (0.7 * v(vdd) / 1.2)" ".ends bias" \
+        ".subckt bias ctrl ib vdd vss" "Bib ib 0 V = v(ctrl) / (0.7 * v(vdd) / 1.2)" ".ends bias" \
         ".subckt balun in vref outp outn nb vdd vss"]
     foreach side {p n} values [list $p $n] sign {"" -} {
         dict with values {

@@ -75,13 +75,13 @@ expect() {
 
 # Draw one broken cell and expect its one problem: name, patch, cell, problem
 broken() {
-    local name=$1 patch=$2 cell=$3 problem=$4 total=${5:-2}
+    local name=$1 patch=$2 cell=$3 problem=$4 total=${5:-2} part=${6:-$3}
     if ! build_case "$name" "$patch" "$cell"; then
         verdict "$name" 1
         return
     fi
-    expect 1 "$work/$name/out/$cell.gds" "check/rules/$cell.toml" \
-        "^rings: $cell: $(literal "$problem")$" "^rings: $cell failed: $total problem\(s\)$"
+    expect 1 "$work/$name/out/$cell.gds" "check/rules/$part.toml" \
+        "^rings: $part: $(literal "$problem")$" "^rings: $part failed: $total problem\(s\)$"
     verdict "$name" $?
 }
 
@@ -130,7 +130,7 @@ broken dummy_missing_right "$inputs/dummy_missing_right.patch" quad_core \
 broken dummy_long "$inputs/dummy_long.patch" quad_core \
     "nmos row 2: dummy at the right end has L 0.23 um, its neighbour 0.13 um" 4
 broken dummy_short "$inputs/dummy_short.patch" mirror_tail \
-    "nmos row 1: dummy at the left end has L 0.9 um, its neighbour 1 um"
+    "nmos row 1: dummy at the left end has L 0.9 um, its neighbour 1 um" 4 mirror_tail_array
 broken dummy_narrow "$inputs/dummy_narrow.patch" pair_load \
     "nmos row 1: dummy at the left end has W 4.5 um, its neighbour 5 um" 4
 broken dummy_wide "$inputs/dummy_wide.patch" quad_core \

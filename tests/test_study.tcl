@@ -66,6 +66,19 @@ verdict [fails {predict::best_code {14 -40 15 -33 16 -30}}] best_code_at_edge
 verdict [fails {predict::best_code {14 -40 15 nan 16 -30}}] best_code_garbled
 verdict [fails {predict::best_code {14 -40 15 -33}}] best_code_too_few
 
+# Fewest decoupling units within the allowed shift, worst corner of each
+lassign [predict::fewest_within {8 {-0.081 -0.076 -0.086} 16 {-0.075 -0.070 -0.080} 32 {-0.066 -0.061 -0.071}} 0.085] chosen
+verdict [expr {$chosen == 16}] fewest_worst_corner_last "($chosen units)"
+lassign [predict::fewest_within {32 {-0.071 -0.061} 8 {-0.086 -0.081} 16 {-0.080 -0.075}} 0.085] chosen
+verdict [expr {$chosen == 16}] fewest_other_order "($chosen units)"
+lassign [predict::fewest_within {8 {0.086 -0.02} 16 {0.02 -0.086}} 0.086] chosen
+verdict [expr {$chosen == 8}] fewest_at_the_limit "($chosen units)"
+lassign [predict::fewest_within {8 {0.0861} 16 {0.0862}} 0.086] chosen worst
+verdict [expr {$chosen == 16 && [near [dict get $worst 16] 0.0862]}] fewest_none_fits "($chosen units)"
+verdict [fails {predict::fewest_within {} 0.1}] fewest_no_candidate
+verdict [fails {predict::fewest_within {8 {0.01 abc}} 0.1}] fewest_garbled
+verdict [fails {predict::fewest_within {8 {}} 0.1}] fewest_empty_candidate
+
 # Tuning range by hand: maximum gain -4 dB, neighbour at -31 dB
 set range [expr {-4.0 - [lindex [predict::best_code {14 -28 15 -33 16 -40 17 -31 18 -27}] 1]}]
 verdict [near $range 27.0] range_hand "($range dB)"

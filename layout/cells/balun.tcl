@@ -1,10 +1,9 @@
 # Cell balun: one active balun of the tile
 set route {}
 
-# Draw the parts
-set tail [dict merge [dict get $sizes m8] [dict get $parts tail]]
-pigtail::device_rows [dict merge $tail {name balun_tail nets {g nb d s s vss}}]
-pigtail::guard_ring {name balun_tail}
+# Draw the parts: the tail mirror with its replica as the test cell
+# mirror_tail draws them
+draw_tail_mirror $sizes $parts balun_tail
 
 pigtail::table_quad $sizes m5 m7 [dict merge [dict get $parts aux] {
     name balun_aux
@@ -40,8 +39,18 @@ set bars [dict get $sizes rd4 bars]
 pigtail::rppd_string [dict merge [dict get $sizes rd4] [list name balun_rd4 mode string units [expr {2 * $bars}]]]
 pigtail::guard_ring {name balun_rd4}
 
+# Mirror gate decoupling, top plate on nb, in rows of at most eight units
+set cnb_units [dict get $sizes cnb units]
+set per_row [expr {min($cnb_units, 8)}]
+if {$cnb_units % $per_row} {error "balun: cnb units $cnb_units do not fill rows of $per_row"}
+set map [lrepeat [expr {$cnb_units / $per_row}] [string repeat c $per_row]]
+pigtail::cmim_array [dict merge [dict filter [dict get $sizes cnb] key w l] [list \
+    name balun_cnb map $map \
+    nets {c {top nb bot vss}} units [list c $cnb_units]]]
+pigtail::guard_ring {name balun_cnb}
+set parts {{balun_cnb cnb}}
+
 # Tail node capacitance, in units of its own size
-set parts {}
 set cs_units [dict get $sizes cs units]
 if {$cs_units > 0} {
     pigtail::cmim_array [dict merge [dict filter [dict get $sizes cs] key w l] [list \
@@ -50,7 +59,7 @@ if {$cs_units > 0} {
     pigtail::guard_ring {name balun_cs}
     lappend parts {balun_cs cs}
 }
-lappend parts {balun_tail tail} {balun_aux aux} {balun_main main} {balun_load load}
+lappend parts {balun_tail_array tail} {balun_aux aux} {balun_tail_replica replica} {balun_main main} {balun_load load}
 
 # Gate-source capacitor of each load, top plate on the gate
 set cg_units [dict get $sizes cg units]
@@ -89,20 +98,25 @@ lassign [pigtail::cell_extent balun_rd4] x1 y1 x2 y2
 set rd4 [pigtail::place_part balun balun_rd4 rd4 0 [pigtail::snap [expr {$cg_top + $gap - $y1}]]]
 lappend placed $cg(n) $cg(p) $rd4
 set tail $part_of(tail)
+set replica $part_of(replica)
 set aux $part_of(aux)
 set main $part_of(main)
 set load $part_of(load)
 
-# Tail node: a Metal5 plate from M8 to the main pair's lower source
-# track, risen at many points, because a few ohms between the pairs'
-# sources upsets their balance at 1 GHz
+# Tail node: a Metal5 plate from the auxiliary pair's source tracks to
+# the main pair's lower one, risen at many points, because a few ohms
+# between the pairs' sources upsets their balance at 1 GHz. M8, a current
+# source, and Cs join it on a bus.
 set main_s [lindex [lsort -real -index 4 [pigtail::part_pins $main s]] 0]
 set aux_half [expr {min(-[lindex [dict get $aux span] 0], [lindex [dict get $aux span] 1]) - 1.2}]
 set plate {}
 for {set x [expr {-$aux_half}]} {$x <= $aux_half + 1e-6} {set x [expr {$x + 3.0}]} {
     lappend plate [pigtail::snap $x]
 }
-pigtail::spine $plate [concat [pigtail::part_pins $tail s] [pigtail::part_pins $aux s] [list $main_s]] $route
+pigtail::spine $plate [concat [pigtail::part_pins $aux s] [list $main_s]] $route
+
+# Ground: a Metal5 plate over the tail mirror's array, as in mirror_tail
+set ground [tail_ground $tail $route]
 
 # Outputs: one spine on each side of the axis, drawn alike, from the main
 # pair's drain tracks over the loads to the gate-source capacitors' bottom
@@ -139,21 +153,26 @@ set gp_bus [pigtail::bus $placed right 0 [concat [pigtail::part_pins $load gp] \
 
 # Gate buses and the supply
 set in_bus [pigtail::bus $placed left 1 [concat [pigtail::part_pins $main in] [pigtail::part_pins $aux in]] $route]
-set vref_bus [pigtail::bus $placed right 1 [concat [pigtail::part_pins $main vref] [pigtail::part_pins $aux vref]] $route]
+set vref_bus [pigtail::bus $placed right 1 [concat [pigtail::part_pins $main vref] \
+    [pigtail::part_pins $replica vref] [pigtail::part_pins $aux vref]] $route]
 set vdd_bus [pigtail::bus $placed right 2 [concat [pigtail::part_pins $aux vdd] \
     [pigtail::part_pins $load vdd] [pigtail::part_pins $rd4 $middle_tap]] $route]
 
-# Tail gate and ground, from M8's tracks
-set nb_bus [pigtail::bus $placed left 2 [pigtail::part_pins $tail nb] $route]
-set vss_bus [pigtail::bus $placed left 3 [pigtail::part_pins $tail vss] $route]
-pigtail::bus $placed right 3 [pigtail::part_pins $tail vss] $route
+# Mirror gate: the array's gates, the replica's drain and the decoupling
+set nb_bus [pigtail::bus $placed left 2 [concat [pigtail::part_pins $part_of(cnb) nb] \
+    [pigtail::part_pins $tail nb] [pigtail::part_pins $replica nb]] $route]
 
-# Tail capacitor to the tail node
-if {$cs_units > 0} {
-    pigtail::bus $placed left 4 [concat [pigtail::part_pins $part_of(cs) s] \
-        [lrange [lsort -real -index 4 [pigtail::part_pins $tail s]] 0 0]] $route
-}
+# M9's drain to the replica's source
+pigtail::bus $placed right 3 [concat [pigtail::part_pins $tail y] [pigtail::part_pins $replica y]] $route
 
-# Label the ports on their buses
-pigtail::label_buses [list in $in_bus vref $vref_bus vdd $vdd_bus nb $nb_bus vss $vss_bus] $route
+# M8's drain and the tail capacitor to the plate, at the auxiliary pair's
+# lower source track
+set aux_s [lindex [lsort -real -index 4 [pigtail::part_pins $aux s]] 0]
+set s_pins [concat [pigtail::part_pins $tail s] [list $aux_s]]
+if {$cs_units > 0} {set s_pins [concat [pigtail::part_pins $part_of(cs) s] $s_pins]}
+pigtail::bus $placed left 3 $s_pins $route
+
+# Label the ports on their buses, and ground on its plate
+pigtail::label_buses [list in $in_bus vref $vref_bus vdd $vdd_bus nb $nb_bus] $route
+pigtail::label_box vss metal5 $ground
 select clear

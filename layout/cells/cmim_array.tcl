@@ -19,7 +19,6 @@ for {set rows 3} {$rows * $rows <= 4 * $active} {incr rows 2} {
     if {$cols % 2 == 0} {incr cols}
     if {$cols < 3} {set cols 3}
     set spare [expr {$rows * $cols - $active}]
-    if {$spare % 2} continue
     set score [expr {$spare + abs($rows - $cols)}]
     if {$best eq "" || $score < [lindex $best 0]} {set best [list $score $rows $cols $spare]}
 }
@@ -32,13 +31,16 @@ foreach {dr dc letter} {-1 0 b 0 -1 b 0 0 a 0 1 b 1 0 b} {
     set row [lindex $map [expr {$middle_row + $dr}]]
     lset map [expr {$middle_row + $dr}] [string replace $row [expr {$middle_col + $dc}] [expr {$middle_col + $dc}] $letter]
 }
+# Spare places become dummy units, half at the start of the first row and
+# the rest at the end of the last
 set half [expr {$spare / 2}]
-lset map 0 [string replace [lindex $map 0] 0 [expr {$half - 1}] [string repeat D $half]]
-set last [lindex $map end]
-lset map end [string replace $last [expr {$cols - $half}] end [string repeat D $half]]
-if {$half == 0} {
-    lset map 0 [string repeat c $cols]
-    lset map end $last
+set rest [expr {$spare - $half}]
+if {$half > 0} {
+    lset map 0 [string replace [lindex $map 0] 0 [expr {$half - 1}] [string repeat D $half]]
+}
+if {$rest > 0} {
+    set last [lindex $map end]
+    lset map end [string replace $last [expr {$cols - $rest}] end [string repeat D $rest]]
 }
 
 pigtail::cmim_array [dict merge $unit [list name cmim_array map $map nets {c {top gate bot in}}]]

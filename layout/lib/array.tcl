@@ -607,11 +607,14 @@ proc pigtail::table_device {sizes device params} {
     return [device_rows [dict merge $unit $params]]
 }
 
-# Ratioed mirror: reference R (diode) of ref_units units and output O of
-# out_units units, 1 to 8 times as many, in one symmetric row about the
-# centroid, dummies at both row ends.
-# params: name type w l nf ref_units out_units, nets
-# {ref NET out NET source NET}.
+# Ratioed mirror: reference R of ref_units units and output O of
+# out_units units, 1 to 8 times as many, in row_count rows (1 by default)
+# that each hold an equal share of both and are symmetric about the
+# centroid, dummies at both row ends. R is diode-connected unless nets
+# names a gate: then R's drain is ref and both devices' gates are gate, as
+# under a replica that sets the gate from R's drain voltage.
+# params: name type w l nf ref_units out_units [row_count], nets
+# {ref NET out NET source NET [gate NET]}.
 proc pigtail::mirror {params} {
     if {[dict exists $params ratio]} {
         error "pigtail::mirror: takes ref_units and out_units, not ratio"
@@ -620,6 +623,8 @@ proc pigtail::mirror {params} {
         if {![dict exists $params $key]} {error "pigtail::mirror: needs $key"}
         check_count mirror $key [dict get $params $key]
     }
+    set row_count [expr {[dict exists $params row_count] ? [dict get $params row_count] : 1}]
+    check_count mirror row_count $row_count
     set ref_units [dict get $params ref_units]
     set out_units [dict get $params out_units]
     if {$out_units % $ref_units != 0} {
@@ -630,10 +635,17 @@ proc pigtail::mirror {params} {
         error "pigtail::mirror: out_units $out_units is $ratio times ref_units $ref_units, and the ratio must be 1 to 8"
     }
 
-    # Refuse two odd counts: each would need the one middle unit of a
-    # symmetric row to keep its centroid there
-    if {$ref_units % 2 != 0 && $out_units % 2 != 0} {
-        error "pigtail::mirror: ref_units $ref_units and out_units $out_units are both odd, so no row order shares one centroid"
+    # Refuse rows that cannot hold an equal share of each device
+    if {$ref_units % $row_count != 0 || $out_units % $row_count != 0} {
+        error "pigtail::mirror: row_count $row_count does not divide both ref_units $ref_units and out_units $out_units"
+    }
+    set ref_row [expr {$ref_units / $row_count}]
+    set out_row [expr {$out_units / $row_count}]
+
+    # Refuse two odd counts in a row: each would need the one middle unit
+    # of a symmetric row to keep its centroid there
+    if {$ref_row % 2 != 0 && $out_row % 2 != 0} {
+        error "pigtail::mirror: ref_units $ref_row and out_units $out_row in a row are both odd, so no row order shares one centroid"
     }
     check_array mirror $params
 
@@ -642,11 +654,17 @@ proc pigtail::mirror {params} {
     if {![dict exists $params source_track_w]} {dict set params source_track_w 2.0}
     if {![dict exists $params source_strips]} {dict set params source_strips 1}
 
+    # Gate from the reference's drain, or from its own net
     set nets [dict get $params nets]
+    foreach key {ref out source} {
+        if {![dict exists $nets $key]} {error "pigtail::mirror: nets needs $key"}
+    }
+    set gate [expr {[dict exists $nets gate] ? [dict get $nets gate] : [dict get $nets ref]}]
     dict set params devices [dict create \
-        R [list g [dict get $nets ref] d [dict get $nets ref] s [dict get $nets source]] \
-        O [list g [dict get $nets ref] d [dict get $nets out] s [dict get $nets source]]]
-    dict set params rows [list "D[palindrome $ref_units $out_units]D"]
+        R [list g $gate d [dict get $nets ref] s [dict get $nets source]] \
+        O [list g $gate d [dict get $nets out] s [dict get $nets source]]]
+    dict set params rows [lrepeat $row_count "D[palindrome $ref_row $out_row]D"]
+    dict unset params row_count
     return [matched_array $params]
 }
 

@@ -344,3 +344,22 @@ proc pigtail::label_box {name layer box} {
     lassign $box x1 y1 x2 y2
     port_label $name $layer $x1 $y1 $x2 $y2
 }
+
+# Tie a part's Metal2 pin that leaves north or south across the part's own
+# ring to that ring, with a via1 cut where it crosses the ring, so that the
+# pin's net is the ring's (a resistor string's tap at the ring's net)
+proc pigtail::tie_pin_to_ring {part pin} {
+    lassign $pin net layer side x1 y1 x2 y2
+    set ring [dict get $part ring]
+    if {$layer ne "metal2" || $side ni {n s}} {
+        error "pigtail::tie_pin_to_ring: pin $net of [dict get $part instance] must leave north or south on Metal2"
+    }
+    lassign [dict get $ring outer] ox1 oy1 ox2 oy2
+    set width [dict get $ring width]
+    set y [expr {$side eq "n" ? $oy2 - $width / 2.0 : $oy1 + $width / 2.0}]
+    if {$y < $y1 || $y > $y2} {
+        error "pigtail::tie_pin_to_ring: pin $net of [dict get $part instance] does not cross its ring"
+    }
+    set xm [expr {($x1 + $x2) / 2.0}]
+    via via1 $xm $y
+}

@@ -170,10 +170,10 @@ refused balun_m7_11 {pigtail::quad units_b must be even 11} {
 
 # Rows of one device
 refused device_rows_per_row_3 {pigtail::device_rows per_row must divide units (8) 3} {
-    pigtail::device_rows [unit_of m8 name rows_8_3 per_row 3 nets {g nb d s s vss}]
+    pigtail::device_rows [unit_of m8 name rows_8_3 units 8 per_row 3 nets {g nb d s s vss}]
 }
 drawn device_rows_8_4 rows_8_4 drawn_units {A 8} {
-    pigtail::device_rows [unit_of m8 name rows_8_4 per_row 4 nets {g nb d s s vss}]
+    pigtail::device_rows [unit_of m8 name rows_8_4 units 8 per_row 4 nets {g nb d s s vss}]
 }
 refused device_rows_units_0 {pigtail::device_rows units must be a whole number} {
     pigtail::device_rows [unit_of m8 name rows_0 units 0 nets {g nb d s s vss}]
@@ -201,11 +201,41 @@ drawn mirror_ratio_8 mirror_16_2 drawn_units {R 2 O 16} {
 refused mirror_ratio_key {pigtail::mirror ratio} {
     pigtail::mirror [unit_of m8 name mirror_ratio ratio 8 ref_units 1 nets $mirror_nets]
 }
-refused mirror_tail_m8_3 {pigtail::mirror ref_units 1 out_units 3} {
+refused mirror_tail_m8_3 {pigtail::mirror out_units 3 not a whole multiple ref_units 2} {
     cell_with mirror_tail {m8 units 3}
+}
+refused mirror_tail_m8_18 {pigtail::mirror row_count 2 does not divide out_units 18} {
+    cell_with mirror_tail {m9 units 3 m8 units 18}
+}
+
+# Mirror rows and the replica's gate net
+drawn mirror_two_rows mirror_rows_2 drawn_units {R 2 O 16} {
+    pigtail::mirror [unit_of m8 name mirror_rows_2 ref_units 2 out_units 16 row_count 2 \
+        nets {ref y out s source vss gate nb}]
+}
+refused mirror_rows_3 {pigtail::mirror row_count 3 does not divide ref_units 2} {
+    pigtail::mirror [unit_of m8 name mirror_rows_3 ref_units 2 out_units 16 row_count 3 nets $mirror_nets]
+}
+refused mirror_rows_odd {pigtail::mirror ref_units 1 out_units 3 in a row both odd} {
+    pigtail::mirror [unit_of m8 name mirror_rows_odd ref_units 2 out_units 6 row_count 2 nets $mirror_nets]
+}
+refused mirror_rows_0 {pigtail::mirror row_count '0'} {
+    pigtail::mirror [unit_of m8 name mirror_rows_0 ref_units 2 out_units 16 row_count 0 nets $mirror_nets]
+}
+refused mirror_no_source {pigtail::mirror nets needs source} {
+    pigtail::mirror [unit_of m8 name mirror_no_source ref_units 1 out_units 8 nets {ref y out s gate nb}]
 }
 refused mirror_tail_m9_4_m8_6 {pigtail::mirror out_units 6 ref_units 4} {
     cell_with mirror_tail {m9 units 4 m8 units 6}
+}
+
+# A pin tied to its part's ring must leave across it on Metal2
+set tie_part {instance tie ring {kind sub net vss width 0.6 outer {0 0 10 10}}}
+refused tie_pin_metal3 {pigtail::tie_pin_to_ring t0 tie must leave north or south on Metal2} {
+    pigtail::tie_pin_to_ring $tie_part {t0 metal3 h 2 0 3 1}
+}
+refused tie_pin_inside {pigtail::tie_pin_to_ring t0 tie does not cross its ring} {
+    pigtail::tie_pin_to_ring $tie_part {t0 metal2 s 2 1 3 8}
 }
 
 # Unit width and length

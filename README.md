@@ -28,15 +28,15 @@ The library lives in `layout/lib/` as the Tcl package `pigtail`, which Magic loa
 | `pigtail::cc_pair` | devices A and B in ABBA order, one tied-off dummy at each row end, shared or separate sources, inside a substrate ring |
 | `pigtail::quad` | two devices, each split into halves on the diagonals (A B over B A), with dummies and a substrate ring. `units` gives both devices' counts, or `units_a` and `units_b` give them apart (M5 and M7 of the balun are 4 and 12). `pigtail::table_quad` takes both devices and their counts from the size table |
 | `pigtail::device_rows` | one device as rows of `per_row` units, a dummy at each row end, inside a substrate or n-well ring. `pigtail::table_device` takes the device from the size table |
-| `pigtail::mirror` | a reference of `ref_units` units and an output of `out_units`, 1 to 8 times as many, interleaved in one symmetric row about one centroid, dummies at both row ends; NMOS in a substrate ring, PMOS in an n-well ring. `pigtail::table_mirror` takes both devices and their unit counts from the size table |
+| `pigtail::mirror` | a reference of `ref_units` units and an output of `out_units`, 1 to 8 times as many, interleaved about one centroid in `row_count` symmetric rows (1 by default) that each hold an equal share of both, dummies at both row ends; NMOS in a substrate ring, PMOS in an n-well ring. The reference is diode-connected unless `nets` names a `gate`, as under a replica that sets the gate from the reference's drain. `pigtail::table_mirror` takes both devices and their unit counts from the size table |
 | `pigtail::rppd_string` | unit rppd bars in a row with a dummy bar at each end, as a plain string with taps or as the legs of an R-2R ladder, inside a substrate ring |
 | `pigtail::cmim_array` | unit cap_cmim in a grid with a ring of dummy units, the active units split into groups by a map of letters (D an extra dummy), top and bottom plates of each group routed to its ports, inside a substrate ring. Given the unit count of each group (the test cell takes them from the size table), it refuses a map that holds other counts |
 | `pigtail::ring` | a closed ptap ring (substrate) or ntap ring in n-well on Metal1 around a given box, contacted on every side, labelled `vss` or `vdd` |
 | `pigtail::guard_ring` | the ring of a cell drawn by the generators above, where the generator left room for it, tied to the cell's tracks of the same net |
 | `pigtail::switch_row` | one type's halves of an R-2R DAC's transmission gates with the two inverters of each bit, from one unit, in rows with a dummy at each row end; NMOS in a substrate ring, PMOS in an n-well ring. `pigtail::table_switch_row` takes the gate and inverter units from the size table |
-| `pigtail::stack_parts`, `bus`, `spine`, `bridge_rings`, `bridge_stack`, `parts_pins` | a cell built of drawn parts: the parts stacked on one axis, each in its own ring, nets joined by Metal4 buses beside the parts or Metal5 spines over them, neighbouring rings of one kind and net joined on Metal1 |
+| `pigtail::stack_parts`, `bus`, `spine`, `bridge_rings`, `bridge_stack`, `parts_pins`, `tie_pin_to_ring` | a cell built of drawn parts: the parts stacked on one axis, each in its own ring, nets joined by Metal4 buses beside the parts or Metal5 spines over them, neighbouring rings of one kind and net joined on Metal1, and a part's pin tied to its own ring where it crosses it |
 
-A generator refuses, with an error that names it, the parameter and the value, any size that it cannot draw exactly: a unit count that is not a whole number of 1 or more, an odd count in a quad or a pair, a pair row count that is odd or does not divide the pair's units, a mirror output that is not 1 to 8 whole times its reference or two odd counts, an odd finger count, a transistor, rppd or cap_cmim w or l below the kit's minimum or off the 0.005 um grid, and a cap_cmim map that is not a rectangle of letters or a net used twice. Transistor units also need w of 0.435 um or more. Below 0.3 um the kit's device generator dogbones the diffusion and moves the contacts off the columns that the routing uses, and below 0.435 um the drain pads under the via1 cuts break the Metal1 area rule (a quad at 0.43 um failed DRC; a quad, a pair and both mirror kinds at 0.435 um passed, on 2026-12-22 outside CI, before the track rule, the drain column's single via1 cut and the narrowed column Metal1 of 2026-12-23, and they were not drawn again since). A cap_cmim unit also needs w of 3.92 um or more and l of 2.04 um or more. Below 2.04 um the kit's top plate is narrower than the TopMetal1 minimum, and below 3.92 um a unit's top-plate tab comes closer than the TopMetal1 space to its left neighbour. `tests/test_refusals.sh` tries each limit with its drawable neighbour. Arrays of units at the corners of that range (3.92 x 2.04, 3.92 x 30, 30 x 2.04 and 30 x 30 um, map `bab bDb bab`) were drawn once on 2026-12-22 and passed the DRC and LVS checks of `signoff run` in a scratch configuration; CI does not repeat this.
+A generator refuses, with an error that names it, the parameter and the value, any size that it cannot draw exactly: a unit count that is not a whole number of 1 or more, an odd count in a quad or a pair, a pair row count that is odd or does not divide the pair's units, a mirror output that is not 1 to 8 whole times its reference, a mirror row count that does not divide both counts, or two odd counts in a row, an odd finger count, a transistor, rppd or cap_cmim w or l below the kit's minimum or off the 0.005 um grid, and a cap_cmim map that is not a rectangle of letters or a net used twice. Transistor units also need w of 0.435 um or more. Below 0.3 um the kit's device generator dogbones the diffusion and moves the contacts off the columns that the routing uses, and below 0.435 um the drain pads under the via1 cuts break the Metal1 area rule (a quad at 0.43 um failed DRC; a quad, a pair and both mirror kinds at 0.435 um passed, on 2026-12-22 outside CI, before the track rule, the drain column's single via1 cut and the narrowed column Metal1 of 2026-12-23, and they were not drawn again since). A cap_cmim unit also needs w of 3.92 um or more and l of 2.04 um or more. Below 2.04 um the kit's top plate is narrower than the TopMetal1 minimum, and below 3.92 um a unit's top-plate tab comes closer than the TopMetal1 space to its left neighbour. `tests/test_refusals.sh` tries each limit with its drawable neighbour. Arrays of units at the corners of that range (3.92 x 2.04, 3.92 x 30, 30 x 2.04 and 30 x 30 um, map `bab bDb bab`) were drawn once on 2026-12-22 and passed the DRC and LVS checks of `signoff run` in a scratch configuration; CI does not repeat this.
 
 Each row of units has its own source track group below it and its own drain and gate group above it, on Metal3. Seen from the row, the drain tracks come first and the gate tracks last, with a space of `shield_space` (1.2 um) between them, so that no gate track runs beside a drain track. A gate rises from its unit's gate bar only at the unit's two outer columns, and every riser stops at its own track. Odd rows take their tracks in the reverse order, so that in an array of an even row count both devices see the same riser lengths and crossings over their units; in an array of an odd row count (one-row pairs and mirrors) the drain, gate and source risers instead run to the far edge of their part of the group. `drain_space` sets the space between two drain tracks (1.2 um in the balun's main pair and loads, 0.3 um by default). Tracks of one net in different groups are joined by Metal4 straps at both ends, in blocks of source, gate and drain nets with `shield_space` between blocks, each block mirrored at the right end. The Metal1 of every contact column is narrowed to the contact width between its ends, since beside the next column it is the largest coupling between a drain and its source. Each drain column has one via1 cut, at its top. A mirror's source columns (and any array given `source_strips 1`, such as the balun's tail) also rise through a via1 cut every 0.42 um along the finger, and a mirror's source track is 2 um wide, since it carries the cell's whole supply current.
 
@@ -48,7 +48,7 @@ A cell is built by a script in `layout/cells/` that reads its sizes from `sizing
 
 ## Sizing
 
-The sizing study in `sizing/` sizes the balun and its bias cell from operating-point tables of sg13_lv_nmos and sg13_lv_pmos, settles M7, RD4, Cs and the coupling capacitor by simulating the schematics, takes the choices made on the extracted baluns over its own (M7, RD4 and the tail capacitor's unit), and writes the size table. `doc/sizing.md` gives the chosen sizes, each budget against its row at tt, ss and ff, and the budgets that do not close. The schematics of the tile's cells (`input_bias`, `balun`, `bias`, `trim_dac` and `vva_tile`) are built by `make schematics`. `balun`, `bias`, `trim_dac` and `input_bias` are laid out; `vva_tile` is not yet.
+The sizing study in `sizing/` sizes the balun and its bias cell from operating-point tables of sg13_lv_nmos and sg13_lv_pmos, settles M7, RD4, Cs and the coupling capacitor by simulating the schematics, takes the choices made on the extracted baluns over its own (M7, RD4, the V-to-I resistor RVI and the tail capacitor's unit), and writes the size table. `doc/sizing.md` gives the chosen sizes, each budget against its row at tt, ss and ff, and the budgets that do not close. The schematics of the tile's cells (`input_bias`, `balun`, `bias`, `trim_dac` and `vva_tile`) are built by `make schematics`. `balun`, `bias`, `trim_dac` and `input_bias` are laid out; `vva_tile` is not yet.
 
 ## Balun, bias, trim DAC and input network cells
 
@@ -56,18 +56,18 @@ The sizing study in `sizing/` sizes the balun and its bias cell from operating-p
 
 | Cell | Parts, bottom to top | Ports |
 |---|---|---|
-| `balun` | Cs (cap_cmim array, 6 units of 5 x 5.25 um, tail node to `vss`), M8 (`device_rows`, 2 rows of 4 units), M5 and M7 (`quad`, 4 and 12 units), M4 and M6 (`quad`), the loads M10 and M11 (`cc_pair`), the gate-source capacitor of each load (two cap_cmim arrays of one 5 x 4 um unit side by side, the p one mirrored), the two RD4 bars (`rppd_string`, `vdd` between them) | `in`, `vref`, `outp`, `outn`, `nb`, `vdd`, `vss` |
-| `bias` | M9 (`device_rows`), the replica MR, RVI (`rppd_string`), the V-to-I device MVI, the PMOS mirror M12 and M13 (`mirror`, in an n-well ring) | `ctrl`, `vcm`, `nb`, `vdd`, `vss` |
+| `balun` | the mirror gate's decoupling (cap_cmim array, 8 units of 5 x 5 um, `nb` to `vss`), Cs (cap_cmim array, 6 units of 5 x 4.65 um, tail node to `vss`), M9 and M8 (`mirror`, 2 to 16 units of 4 fingers of 5 um at L 1 um in two rows, M9's units in the middle of each row), M5 and M7 (`quad`, 4 and 12 units), the replica MR (`device_rows`, one unit of the main pair's 4 um finger at L 0.13 um, gate on `vref`, drain on `nb`, source on M9's drain), M4 and M6 (`quad`), the loads M10 and M11 (`cc_pair`), the gate-source capacitor of each load (two cap_cmim arrays of one 5 x 4 um unit side by side, the p one mirrored), the two RD4 bars (`rppd_string`, `vdd` between them) | `in`, `vref`, `outp`, `outn`, `nb` (the reference current in), `vdd`, `vss` |
+| `bias` | RVI (`rppd_string`, its low end tied to the ring), the V-to-I device MVI, the PMOS mirror M12 and M13 (`mirror`, in an n-well ring) | `ctrl`, `ib` (the reference current out), `vdd`, `vss` |
 | `trim_dac` | the VB5 filter (`cmim_array`, 2 units), the divider (`rppd_string`, 36 bars), the R-2R ladder (`rppd_string`), the NMOS and PMOS switch rows (`switch_row`) | `code0` to `code4`, `vb5`, `vdd`, `vss` |
-| `input_bias` | the coupling capacitor and the reference decoupling in one cap_cmim array (406 and 521 units, the decoupling's bottom plates on `vss`), the common-mode divider (`rppd_string`, 3 bars), the gates' bias resistor (`rppd_string`, 1 bar) | `in`, `g`, `vcm`, `vdd`, `vss` |
+| `input_bias` | the coupling capacitor and the reference decoupling in one cap_cmim array (403 and 521 units, the decoupling's bottom plates on `vss`), the common-mode divider (`rppd_string`, 3 bars), the gates' bias resistor (`rppd_string`, 1 bar) | `in`, `g`, `vcm`, `vdd`, `vss` |
 
-The two outputs of the balun run on Metal5 spines at 2.4 um on either side of the axis, from the main pair's drain tracks over the loads' source tracks to the bottom-plate tracks of the gate-source capacitors, so that both have the same length, the same crossings and each other as their neighbour. The tail node is a Metal5 plate over M8 and the auxiliary pair, risen to the main pair's lower source track. Every junction of the composed wiring is an array of via cuts, because each cut is 9 to 20 ohm in the kit's extraction and each output node is only about 100 ohm at 1 GHz. `doc/sizing.md` holds the extracted balun against the sizing study.
+The two outputs of the balun run on Metal5 spines at 2.4 um on either side of the axis, from the main pair's drain tracks over the loads' source tracks to the bottom-plate tracks of the gate-source capacitors, so that both have the same length, the same crossings and each other as their neighbour. The tail node is a Metal5 plate over the auxiliary pair and the replica, risen to the main pair's lower source track; M8's drain tracks and Cs join it on a Metal4 bus, since M8 is a current source and Cs is far larger than the bus's few ohms matter to. M9, M8 and the replica are drawn by one procedure, `draw_tail_mirror` in `layout/parts.tcl`, which the test cell `mirror_tail` calls too, and the array's source tracks reach `vss` through a Metal5 plate over the array, risen at 3 um steps (`tail_ground`), so that every unit's source current leaves its track within a few um. Every junction of the composed wiring is an array of via cuts, because each cut is 9 to 20 ohm in the kit's extraction and each output node is only about 100 ohm at 1 GHz. `doc/sizing.md` holds the extracted balun against the sizing study.
 
 `doc/trim_dac.md` is the trim DAC's guide, with its measured figures. `signoff/vva.toml` signs off the four cells in DRC, LVS and extraction, and holds the tile's rows. `input_bias` is extracted with capacitance only, since Magic's resistance extraction can fail on a cell with no MOS. `vva_tile` has no layout yet (`layout = ""`), so the rows that run on the tile are held to its schematic.
 
 | Bench | Runs on | Prints |
 |---|---|---|
-| `bench/balun.sp` | one extracted balun fed by one extracted bias cell, control at 0.7 V, 270 fF on each output, gates driven from 50 ohm at the common mode | `phase_error_deg` (row balun_phase_error), gains, imbalance, supply and tail currents |
+| `bench/balun.sp` | one extracted balun fed by one extracted bias cell on its own supply, control at 0.7 V, 270 fF on each output, gates driven from 50 ohm at the common mode | `phase_error_deg` (row balun_phase_error), gains, imbalance, supply current, and the tail's ratio against the reference current that the bias cell hands the balun (`tail_ratio_error_pct`) |
 | `bench/baluns.sp` | two extracted baluns with their extracted bias cells, wired as the tile with crossed outputs, behind the extracted input network, VB5 on an ideal 0.7 V source (ratiometric), `vctrl` at 0 V, 270 fF on each output | `gain_max_db`, `bw_ghz` and `phase_error_deg` at maximum gain (rows baluns_max_gain, baluns_bandwidth, baluns_phase_error and baluns_phase_error_mc), each taken as `bench/tile.sp` takes it, and `imbalance_db` |
 | `bench/dac.sp` | the extracted trim DAC over its 32 codes in one DC sweep | `dnl_lsb` (rows dac_dnl and dac_dnl_mc), `inl_lsb`, `vb5_mid_v`, `switch_ratio_pct` (row dac_switch_ratio) |
 | `bench/tile.sp` | the tile schematic over the 32 codes on its trim inputs, with VB5 from the trim DAC's schematic | `range_db`, `range_uncal_db`, `gain_max_db`, `bw_ghz`, `phase_error_deg`, `idd_min_gain_ma`, `trim_dnl_lsb` on the tile's VB5 node, and the best code (`best_code`, also printed as `trim_code`) |
@@ -85,34 +85,35 @@ You check the test cells with `signoff run signoff/primitives.toml`. It runs DRC
 
 | Cell | Contents | Figure | Worst | Limit |
 |---|---|---|---|---|
-| `mirror_tail` | tail mirror of a bias cell, M9 to M8 at 1:8, L 1 um | ratio error, output on the quad's tail node | 7.78 % (ss), not met | 1 % |
-| `mirror_bias_p` | PMOS mirror of a bias cell, 1:2, in an n-well ring | ratio error, output into M9's diode | 1.72 % (ff), not met | 1 % |
-| both mirrors | | largest source-terminal drop from the supply pin | 1.676 mV | 2 mV (own row) |
+| `mirror_tail` | the balun's tail mirror as the balun draws it: M9 and M8 at 1:8 (2 and 16 units of 4 fingers of 5 um, L 1 um, in two rows), the replica MR, and a ground plate over the array | ratio error, reference current into the replica's drain, output on the quad's tail node | 0.50 % (ss) | 1 % |
+| `mirror_bias_p` | PMOS mirror of a bias cell, 1:2, L 2 um, in an n-well ring | ratio error, output into the replica's drain | 0.36 % (ff) | 1 % |
+| both mirrors | | largest source-terminal drop from the supply pin | 0.41 mV | 2 mV (own row) |
+| `mirror_tail` | | ratio error at -40 and 85 C and 1.14 V | 1.22 % (ss, -40 C), not met | 1 % (own row) |
+| `mirror_tail` | | replica's VDS over its saturation voltage at -40 and 85 C and 1.14 V | -94 mV (ff, 85 C), not met | 0 mV (own row) |
 | `rppd_string` | the five R-2R legs of the trim DAC, one bar of 0.5 x 80 um a 2R leg | INL against the line through codes 0 and 31 | 0.00003 LSB | 0.25 LSB |
 | `rppd_string` | | the same on 40 mismatch samples at tt | 0.077 LSB | 0.25 LSB (own row) |
-| `cmim_array` | the input coupling capacitor (406 units of 5 x 5 um, 16.0 pF extracted at tt) around a 1:4 ratioed section, in a ring of dummy units | ratio error of the 4-unit section against the 1-unit section | 0.12 % (ff) | 1 % |
+| `cmim_array` | the input coupling capacitor (403 units of 5 x 5 um, 15.9 pF extracted at tt) around a 1:4 ratioed section, in a ring of dummy units | ratio error of the 4-unit section against the 1-unit section | 0.12 % (ff) | 1 % |
 | `cmim_array` | | the same on 40 mismatch samples at tt | 0.56 % | 1 % (own row) |
-| `tail_device` | M8 of one balun, 8 units of 8 fingers of 5 um at L 1 um in two rows of four, drawn by `pigtail::device_rows` | none, checked for DRC, LVS and extraction only | | |
 
 The figures are the worst of tt, ss and ff, on netlists extracted with R and C. The pair's offset of 37 uV is what is left after its drain ports were balanced, with each load carrying 0.97 mA at tt (read from an earlier run's tt deck with a current print added). For the 40 um loads of the earlier size table the balance took it from 70 uV (both ports on the centre line) to 3 uV. It was not measured on the centre line at the present sizes.
 
-`switch_row` is the trim DAC's PMOS switch row, drawn as the DAC draws it. Like `tail_device` it has no bench: the run passes it through DRC, LVS and extraction (1,126 fF of wiring) and reports its area of 5,657 um2. The DAC's own bench measures its gates.
+`switch_row` is the trim DAC's PMOS switch row, drawn as the DAC draws it. It has no bench: the run passes it through DRC, LVS and extraction (1,126 fF of wiring) and reports its area of 5,657 um2. The DAC's own bench measures its gates.
 
-`tail_device` has no bench yet. The run passes it through DRC, LVS (one device, three ports) and extraction (112.5 fF of wiring), and reports its area of 1,748 um2. `quad_core`, `pair_load` and `tail_device` are drawn with the track widths of the balun's parts, which `layout/parts.tcl` gives to both, so that each test cell is the part that the tile uses (for the main pair, 0.8 um signal tracks and 2 um source tracks).
+`quad_core`, `pair_load` and `mirror_tail` are drawn with the track widths of the balun's parts, which `layout/parts.tcl` gives to both, so that each test cell is the part that the tile uses (for the main pair, 0.8 um signal tracks and 2 um source tracks).
 
-The mirror bench measures each mirror where the tile uses it. The bias mirror feeds M9's diode, and the tail mirror's output is the tail node of `quad_core`, whose gates sit at the input common mode and drains at the output common mode, with a stand-in for the auxiliary pair taking its share of the current. The bench runs at the sizing study's operating point at tt. The input common mode is 0.667 of `vdd` and the output 0.545, 142 uA goes into the bias mirror, and the auxiliary pair takes 0.136 of the tail.
+The mirror bench measures each mirror where the tile uses it. The bias mirror's output enters the replica's drain `nb`, as the bias cell hands its current to the balun, and the tail mirror's output is the tail node of `quad_core`, whose gates sit at the input common mode and drains at the output common mode, with a stand-in for the auxiliary pair taking its share of the current. The replica's gate sits at the input common mode too. The bench runs at the sizing study's operating point at tt: the input common mode is 0.667 of `vdd` and the output 0.545, 142 uA goes into the bias mirror, and the auxiliary pair takes 0.136 of the tail. It reads the replica's saturation voltage from a probe device of the replica's size held at the replica's terminal voltages, which stands in the bench only (signoff notes it as a kit device in no layout).
 
-| Corner | Tail mirror over its ratio | Bias mirror over its ratio | Tail node |
-|---|---|---|---|
-| tt | -6.38 % | +1.00 % | 0.294 V |
-| ss | -7.78 % | +0.50 % | 0.277 V |
-| ff | -5.43 % | +1.72 % | 0.306 V |
+| Corner | Tail mirror over its ratio | Bias mirror over its ratio | Tail node | M9's drain | Replica over its saturation voltage |
+|---|---|---|---|---|---|
+| tt | -0.23 % | +0.02 % | 0.291 V | 0.292 V | 13.6 mV |
+| ss | -0.50 % | -0.25 % | 0.273 V | 0.279 V | 62.3 mV |
+| ff | -0.13 % | +0.36 % | 0.304 V | 0.302 V | -19.1 mV |
 
-The tail mirror delivers less than its drawn ratio because its reference M9 is diode-connected at 0.41 to 0.48 V, while M8's drain sits on the tail node. The bias mirror runs high, since M13's drain sits at M9's gate and M12's at its own diode. In the tile's bias cell M9 sits under a replica of the main device instead (design review T2), which brings the tail within 0.79 % at tt on the schematic (`make sizing`). The row `mirror_ratio_error` stays in `signoff/pending` until the bias cell is drawn with the replica. The same bench prints the source-terminal drop through `check/source_drop.tcl`, and the fault `ring_port_label` in `signoff/primitives.toml` moves the supply port back onto the ring, which the drop row must catch.
+M9 sits under the replica, so its drain follows the tail node, and the tail's ratio rests on matching, not on M8's gds. What is left is mostly M8's drain wiring, which carries the whole tail current and puts M8's drains about 5 mV below M9's; `tests/test_mirror_figures.tcl` holds the error against a hand calculation from those drops (doc/sizing.md, Tail mirror). The PMOS mirror has L 2 um, and M12 runs at the VSG that gives its diode the VSD of M13's output. At ff the replica is out of saturation by 19 mV with the ratio still within 0.13 %; at the crossings the ratio misses at ss, -40 C and the replica's margin at 85 C, both rows listed in `signoff/pending`. The same bench prints the source-terminal drop through `check/source_drop.tcl`, and the fault `ring_port_label` in `signoff/primitives.toml` moves the tail mirror's ground port from its plate onto the array's ring, which the drop row must catch.
 
 The cap_cmim bench drives one section's top plate at a time at 10 MHz and reads the current into its own bottom plate, with every other net held at 0 V, so that only plate-to-plate capacitance counts. The array is extracted with capacitance only (`parasitics = "c"` for that cell), because Magic's resistance extraction can fail on a cell with no MOS. The bench prints the extracted unit, 38.95 fF at tt. `tests/test_cmim_figures.tcl` holds the unit against the kit's area and edge capacitance (38.30 fF), and the ratio against known capacitors added across either section.
 
-The array spends much of its area on the dummy ring and the channels. It takes 46,768 um2 for the 406 units of the coupling capacitor that the sizing study chose and the 5 of the ratioed section. The cell script lays them out in the squarest grid of odd sides that holds them, here 17 rows of 25, and fills the 14 spare places with extra dummies at the start of the first row and the end of the last, so that the grid stays point-symmetric about the section. This one array is already larger than the tile's area row (20,000 um2, a stretch row).
+The array spends much of its area on the dummy ring and the channels. It holds the 403 units of the coupling capacitor that the sizing study chose and the 5 of the ratioed section. The cell script lays them out in the squarest grid of odd sides that holds them, here 17 rows of 25, and fills the 17 spare places with extra dummies, 8 at the start of the first row and 9 at the end of the last, so that the grid is point-symmetric about the section but for one unit. This one array is already larger than the tile's area row (20,000 um2, a stretch row).
 
 ## Ring and dummy check
 

@@ -1,8 +1,8 @@
 # Sizing study
 
-The sizing study picks every size of the balun and its bias cell, writes them to `sizing/sizes.tcl`, and holds the design's budgets against simulations of the schematic. Both the schematics in `schematic/` and the layout build scripts read that table, so a size is typed once. The study starts from operating-point tables of the kit's devices (the gm/ID method), then settles four choices by simulation, because each of them depends on capacitances that the tables do not hold. Three choices (M7, RD4 and the tail capacitor's unit) were then made again on the extracted baluns, and the study takes them over its own from `sizing/targets.tcl`; it prints both.
+The sizing study picks every size of the balun and its bias cell, writes them to `sizing/sizes.tcl`, and holds the design's budgets against simulations of the schematic. Both the schematics in `schematic/` and the layout build scripts read that table, so a size is typed once. The study starts from operating-point tables of the kit's devices (the gm/ID method), then settles its choices by simulation (the tail current, the coupling capacitor, the mirror gate's decoupling, M7, Cs and RD4), because each of them depends on capacitances or currents that the tables do not hold. Four choices (M7, RD4, the V-to-I resistor RVI and the tail capacitor's unit) were then made again on the extracted baluns, and the study takes them over its own from `sizing/targets.tcl`; it prints both.
 
-You run it with `make sizing`. It takes about 80 s on one core and writes `build/sizing/report.md`. Every figure below comes from the run of `make sizing` on 2026-12-23, unless a row names another run.
+You run it with `make sizing`. It takes about 100 s (99 s on 2026-12-23) and writes `build/sizing/report.md`. Every figure below comes from the run of `make sizing` on 2026-12-23, unless a row names another run.
 
 ## Running it
 
@@ -21,7 +21,7 @@ The study's inputs are in `sizing/targets.tcl`: the tail current, mirror ratios,
 
 ## How the sizes are picked
 
-The tables hold gm/ID, ID/W, fT, gds/ID, Cgd/W, Cgg/W, Cdb/W, gmb/gm, Vth and the saturation voltage against VGS, VDS and VSB, for sg13_lv_nmos at L 0.13, 0.5 and 1 um and sg13_lv_pmos at L 1 um, at tt (27 C), ss (85 C) and ff (-40 C). The swept device is one finger of 5 um with `pre_layout=0`, the form in which Magic writes every finger of a drawn device, so the tables' capacitances are those that an extracted netlist carries before its wiring (design review U3). The study's simulations still run the schematics, in which each device is one multi-finger instance.
+The tables hold gm/ID, ID/W, fT, gds/ID, Cgd/W, Cgg/W, Cdb/W, gmb/gm, Vth and the saturation voltage against VGS, VDS and VSB, for sg13_lv_nmos at L 0.13, 0.5 and 1 um and sg13_lv_pmos at L 2 um, at tt (27 C), ss (85 C) and ff (-40 C). The swept device is one finger of 5 um with `pre_layout=0`, the form in which Magic writes every finger of a drawn device, so the tables' capacitances are those that an extracted netlist carries before its wiring (design review U3). The study's simulations still run the schematics, in which each device is one multi-finger instance.
 
 | Entry | Rule |
 |---|---|
@@ -31,13 +31,14 @@ The tables hold gm/ID, ID/W, fT, gds/ID, Cgd/W, Cgg/W, Cdb/W, gmb/gm, Vth and th
 | M10, M11 | gm/ID 14.3 at M4's current, VDS 0.54 V, VSB 0.6 V |
 | RD4 | first for the load zero at 0.2 GHz, then the length (2 to 8 um) with the most gain at tt that keeps 1.05 times the ss bandwidth budget; 2.5 um on the extracted baluns |
 | gate-source capacitor of each load | one cap_cmim of 5 x 4 um, set on the extracted baluns (see Extracted baluns) |
-| M8, M9 | gm/ID 8.5 at the tail node, L 1 um, ratio 8 |
-| replica MR | M4's current density at M9's current |
-| V-to-I MVI, RVI | gm/ID 11 at L 0.5 um; RVI set, from the measured tail current, for 2.3 mA |
-| M12, M13 | gm/ID 8 at L 1 um, ratio 2 |
+| M8, M9 | gm/ID 8.5 at the tail node, L 1 um, ratio 8; 16 and 2 units of 4 fingers, so that the mirror draws them in two rows with one M9 unit in the middle of each |
+| replica MR | at M9's current, the density that gives M4's VGS at the replica's own VDS (M9's VGS less the tail node), so that M9's drain meets the tail node |
+| mirror gate decoupling | the fewest units (8 to 128) at which the wiring's coupling from `s` to `nb` (28 fF on the extracted balun) moves the imbalance by at most a third of the budget at tt, ss and ff |
+| V-to-I MVI, RVI | gm/ID 11 at L 0.5 um; RVI set, from the measured tail current, for 2.3 mA; 6.2 um on the extracted balun, which its wiring leaves 3 % short at the schematic's 6.5 um |
+| M12, M13 | L 2 um, ratio 2, at the VSG that gives M12's diode the VSD of M13's output, whose drain is the mirror gate at M9's VGS |
 | coupling capacitor | 0.3 dB of loss on the largest input capacitance that .ac shows at tt, ss and ff |
 | reference decoupling | gate capacitance on `vcm` at 0.03 of the decoupling |
-| Cs | the count (0 to 10 units) with the least worst phase error of the balun alone and of the tile at maximum gain, over tt, ss and ff; on the extracted baluns 6 units of 5 x 5.25 um |
+| Cs | the count (0 to 10 units) with the least worst phase error of the balun alone and of the tile at maximum gain, over tt, ss and ff; on the extracted baluns 6 units of 5 x 4.65 um |
 | trim DAC taps | the smallest LSB at or above 1.2 times six sigma of the null over 13 codes, with code 16 exactly at 0.7 V and an even count of middle bars, since the divider's taps leave its serpentine string at the top only for odd taps |
 
 The reason for the high gm/ID of M4 and M6 is worth knowing. M5 and M7 share M4's VGS, but their drains sit at `vdd`, and at L 0.13 um the extra VDS raises their current density, so their gm/ID is about 2.6 lower than M4's. Holding M5 and M7 above 14 therefore puts M4 and M6 at about 16.9.
@@ -46,52 +47,55 @@ The reason for the high gm/ID of M4 and M6 is worth knowing. M5 and M7 share M4'
 
 | Device | Size | Current at tt |
 |---|---|---|
-| M4, M6 | 256 um / 0.13 um (2 units of 32 fingers of 4 um) | 979 uA |
-| M5 | 16 um / 0.13 um (4 units of 2 fingers of 2 um) | 88 uA |
-| M7 | 48 um / 0.13 um (12 units of 2 fingers of 2 um) | 264 uA |
-| M10, M11 | 160 um / 0.13 um (2 units of 16 fingers of 5 um) | 979 uA alone, 490 uA at maximum gain |
+| M4, M6 | 256 um / 0.13 um (2 units of 32 fingers of 4 um) | 1006 uA |
+| M5 | 16 um / 0.13 um (4 units of 2 fingers of 2 um) | 90 uA |
+| M7 | 48 um / 0.13 um (12 units of 2 fingers of 2 um) | 271 uA |
+| M10, M11 | 160 um / 0.13 um (2 units of 16 fingers of 5 um) | 1006 uA alone, 503 uA at maximum gain |
 | RD4 | one rppd bar 0.5 x 2.5 um, 1.41 kohm | |
 | gate-source capacitor of each load | one cap_cmim of 5 x 4 um, 30.7 fF, top plate on the gate | |
-| M8 | 320 um / 1 um (8 units of 8 fingers of 5 um) | 2.31 mA |
-| M9 | 40 um / 1 um | 286 uA |
-| MR (replica) | 72 um / 0.13 um | 286 uA |
-| MVI | 20 um / 0.5 um, source resistor one rppd bar 1 x 6.8 um | 142 uA |
-| M12, M13 | 64 um and 128 um / 1 um (PMOS) | 142 and 286 uA |
-| Cs | 6 units of 5 x 5.25 um cap_cmim, 241 fF | |
-| coupling capacitor | 406 units of 5 x 5 um, 15.5 pF | |
+| M8 | 320 um / 1 um (16 units of 4 fingers of 5 um) | 2.29 mA |
+| M9 | 40 um / 1 um (2 units) | 288 uA |
+| MR (replica) | 104 um / 0.13 um (26 fingers of 4 um) | 288 uA |
+| MVI | 20 um / 0.5 um, source resistor one rppd bar 1 x 6.2 um | 144 uA |
+| M12, M13 | 48 um and 96 um / 2 um (PMOS) | 144 and 288 uA |
+| mirror gate decoupling | 8 units of 5 x 5 um cap_cmim, 0.31 pF | |
+| Cs | 6 units of 5 x 4.65 um cap_cmim, 214 fF | |
+| coupling capacitor | 403 units of 5 x 5 um, 15.4 pF | |
 | reference decoupling | 521 units of 5 x 5 um, 20.0 pF | |
 | common-mode divider | three rppd bars 0.5 x 20 um, 0.8 V | 38 uA |
 
-The currents of M4 to M7, and of M10 and M11 alone, come from the operating point that `tclsh sizing/gmid_check.tcl` wrote to `build/sizing/gmid/run.log` on 2026-12-23. The capacitances and RD4 are the kit's models at tt, from one ngspice operating point and one .ac point of each device on 2026-12-23. The auxiliary pair's unit is narrow, two fingers of 2 um, so that M5 and M7 both come in even unit counts, because the quad draws each of them as two diagonal halves.
+The currents of M4 to M7, and of M10 and M11 alone, come from the operating point that `tclsh sizing/gmid_check.tcl` wrote to `build/sizing/gmid/run.log` on 2026-12-23, on this size table, whose RVI sets the schematic's tail at 2.37 mA. Those of M8 to M13 are the extracted balun's at tt (`signoff sim signoff/vva.toml balun --corner tt` on 2026-12-23), half the reference current taken as MVI's. The capacitances and RD4 are the kit's models at tt, from one ngspice operating point and one .ac point of each device on 2026-12-23. The auxiliary pair's unit is narrow, two fingers of 2 um, so that M5 and M7 both come in even unit counts, because the quad draws each of them as two diagonal halves.
 
 ## Budgets
 
-The balun alone is one balun with its bias cell and the input network, control at 0.7 V. The tile is two baluns with crossed outputs and VB5 from an ideal source. Each output carries the specification's 200 fF and 70 fF for the detector input and the tile's own wiring. These are schematic figures; the extracted baluns are in their own section below, and M7, RD4 and Cs were chosen there.
+The balun alone is one balun with its bias cell and the input network, control at 0.7 V. The tile is two baluns with crossed outputs and VB5 from an ideal source. Each output carries the specification's 200 fF and 70 fF for the detector input and the tile's own wiring. These are schematic figures; the extracted baluns are in their own section below, and M7, RD4, RVI and Cs were chosen there.
 
 | Budget | Value | tt | ss | ff | Closes |
 |---|---|---|---|---|---|
-| single-ended maximum gain, dB | -4 or more at tt | -5.12 | -5.08 | -4.67 | no |
+| single-ended maximum gain, dB | -4 or more at tt | -5.13 | -5.09 | -4.67 | no |
 | coupling loss, dB | 0.5 or less | 0.27 | 0.24 | 0.32 | yes |
-| bandwidth at maximum gain, GHz | 2.5 or more at ss | 3.34 | 2.90 | 3.77 | yes |
-| balun alone, phase error, deg | 2.5 or less | -3.02 | -4.66 | -1.91 | no |
-| tile at maximum gain, phase error, deg | 2.5 or less | 1.97 | 1.02 | 2.38 | yes |
-| balun amplitude imbalance, dB | 0.3 or less | 0.38 | 0.32 | 0.27 | no |
-| balun current, mA | 2.8 or less at tt | 2.78 | 2.37 | 3.27 | yes |
-| tail node over M8's saturation voltage, V | 0.1 or more at ss | 0.087 | 0.051 | 0.122 | no |
+| bandwidth at maximum gain, GHz | 2.5 or more at ss | 3.40 | 2.95 | 3.84 | yes |
+| balun alone, phase error, deg | 2.5 or less | -2.56 | -4.14 | -1.53 | no |
+| tile at maximum gain, phase error, deg | 2.5 or less | 2.30 | 1.42 | 2.65 | no |
+| balun amplitude imbalance, dB | 0.3 or less | 0.43 | 0.38 | 0.32 | no |
+| balun current, mA | 2.8 or less at tt | 2.86 | 2.42 | 3.38 | no |
+| tail mirror over its ratio, % | | +0.08 | -0.01 | +0.07 | |
+| tail node over M8's saturation voltage, V | 0.1 or more at ss | 0.084 | 0.048 | 0.118 | no |
 | output over M4's drain need, V | 0.15 or more at ss | 0.22 | 0.22 | 0.23 | yes |
-| gds/ID of M8, 1/V | 0.2 or less (superseded) | 0.42 | 0.45 | 0.43 | no |
-| supply current at minimum gain, mA, baluns with bias and divider | 7 or less at ff | 5.51 | 4.70 | 6.49 | yes |
-| tuning range at the best code and its neighbours, dB | specification 20 | 26.5 | 24.5 | 29.8 | yes |
+| gds/ID of M8, 1/V | 0.2 or less (superseded) | 0.42 | 0.46 | 0.43 | no |
+| supply current at minimum gain, mA, baluns with bias and divider | 7 or less at ff | 5.68 | 4.81 | 6.71 | yes |
+| tuning range at the best code and its neighbours, dB | specification 20 | 26.5 | 24.8 | 29.7 | yes |
 | best code | specification 2 to 29 | 16 | 16 | 16 | yes |
 
 The bandwidth is taken against the passband's peak, not against the gain at 1 GHz. The supply current here lacks the trim DAC and the detector, which must fit in the 0.5 mA left under the ff budget. The trim DAC's divider takes about 0.11 mA of it (doc/trim_dac.md).
 
 ### Budgets that do not close
 
-- **Phase error, 2.5 deg.** Balun B's M4 is off at maximum gain, but its Cgd still feeds `in` into `outp`. Against balun A's signal current this term is 5.0 deg at tt on the schematic (5.3 deg predicted from the tables), not the 3.4 deg that the plan took at gm/ID 14, because M4 sits at gm/ID 16.9 (see above). The tile at maximum gain therefore reads about 5 deg above the balun alone, and no Cs puts both within 2.5 deg. On the extracted cells the gap is 8.3 deg at tt, and Cs is set there (see Extracted baluns), which leaves the schematic balun alone at -4.66 deg at ss.
-- **Maximum gain, -4 dB.** -5.12 dB at tt on the schematic, against the specification's -6 dB. RD4 is short and each load has a gate-source capacitor, a pair chosen for the extracted baluns' gain and bandwidth together; on the schematic a longer RD4 would give more gain (-3.50 dB at 8 um), but the extracted baluns then lose their ss bandwidth.
-- **Amplitude imbalance, 0.3 dB.** 0.38 dB at tt on the schematic, because M7 has the 12 units that balance the extracted baluns (0.07 dB at tt there); the schematic's own pick, 10 units, gives 0.09 dB.
-- **Tail margin, 0.1 V at ss.** 0.050 V. A higher common mode or a wider M8 raises it, but both take the replica out of saturation at ff and 85 C, which raises the mirror's error there. Those trials were made while the study was written and are not repeated by `make sizing`. The tail's gds is balanced by M7 instead (see the design review's third finding).
+- **Phase error, 2.5 deg.** Balun B's M4 is off at maximum gain, but its Cgd still feeds `in` into `outp`. Against balun A's signal current this term is 5.0 deg at tt on the schematic (5.3 deg predicted from the tables), not the 3.4 deg that the plan took at gm/ID 14, because M4 sits at gm/ID 16.9 (see above). The tile at maximum gain therefore reads about 5 deg above the balun alone, and no Cs puts both within 2.5 deg. On the extracted cells the gap is 8.2 deg at tt, and Cs is set there (see Extracted baluns), which leaves the schematic balun alone at -4.14 deg at ss and the schematic tile at 2.65 deg at ff.
+- **Maximum gain, -4 dB.** -5.13 dB at tt on the schematic, against the specification's -6 dB. RD4 is short and each load has a gate-source capacitor, a pair chosen for the extracted baluns' gain and bandwidth together; on the schematic a longer RD4 would give more gain (-3.50 dB at 8 um), but the extracted baluns then lose their ss bandwidth.
+- **Amplitude imbalance, 0.3 dB.** 0.43 dB at tt on the schematic, because M7 has the 12 units that balance the extracted baluns (0.12 dB at tt there); the schematic's own pick, 10 units, gives 0.14 dB.
+- **Balun current, 2.8 mA at tt.** 2.86 mA on the schematic, because RVI is the 6.2 um that gives the extracted balun its 2.3 mA tail; the extracted balun with its bias cell draws 2.72 mA at tt (`signoff sim signoff/vva.toml balun --corner tt`, 2026-12-23).
+- **Tail margin, 0.1 V at ss.** 0.048 V. A higher common mode or a wider M8 raises it, but both take the replica out of saturation at ff and 85 C, which raises the mirror's error there. Those trials were made while the study was written and are not repeated by `make sizing`. The tail's gds is balanced by M7 instead (see the design review's third finding).
 - **gds/ID of M8, 0.2 per volt.** 0.42 to 0.46. The third review found this budget out of reach at the tail node's voltage and replaced it with the balance by M7. The row is printed for the record.
 
 ## Predictions against simulation
@@ -100,17 +104,17 @@ The study predicts each budget from the tables before it simulates. The gain mod
 
 | Figure at tt | Predicted | Simulated |
 |---|---|---|
-| tail node, V | 0.301 | 0.297 |
-| output common mode, V | 0.655 | 0.656 |
-| tail node over M8's saturation voltage, V | 0.087 | 0.087 |
-| maximum gain, dB | -5.95 | -5.12 |
-| bandwidth, GHz | 2.82 | 3.34 |
-| coupling loss, dB | 0.375 | 0.272 |
-| off balun's phase term, deg | 5.29 | 4.99 |
-| supply current at minimum gain at ff, mA | 6.36 | 6.49 |
-| trim sensitivity, change of balun A's gm4, %/mV | 0.206 | 0.184 |
+| tail node, V | 0.301 | 0.295 |
+| output common mode, V | 0.655 | 0.654 |
+| tail node over M8's saturation voltage, V | 0.087 | 0.084 |
+| maximum gain, dB | -5.95 | -5.13 |
+| bandwidth, GHz | 2.82 | 3.40 |
+| coupling loss, dB | 0.377 | 0.273 |
+| off balun's phase term, deg | 5.29 | 4.86 |
+| supply current at minimum gain at ff, mA | 6.82 | 6.71 |
+| trim sensitivity, change of balun A's gm4, %/mV | 0.220 | 0.183 |
 
-The table-based input capacitance (685 fF) overstates the simulated one (546 fF), mostly through the off balun's gate capacitance, so the coupling capacitor is sized from the simulation. The gain model leaves out the loads' gate-source capacitors and the loads' gate resistance at high frequency, so it reads 0.8 dB low and its bandwidth a sixth low.
+The table-based input capacitance (685 fF) overstates the simulated one (542 fF), mostly through the off balun's gate capacitance, so the coupling capacitor is sized from the simulation. The gain model leaves out the loads' gate-source capacitors and the loads' gate resistance at high frequency, so it reads 0.8 dB low and its bandwidth a sixth low.
 
 ## Extracted baluns
 
@@ -118,28 +122,53 @@ Two benches hold the extracted cells against the study. `bench/balun.sp` runs on
 
 | Figure | Corner | Study | balun, schematic | balun, extracted | baluns, schematic | baluns, extracted |
 |---|---|---|---|---|---|---|
-| balun alone, phase error, deg | tt | -3.02 | -2.99 | -3.42 | | |
-| | ss | -4.66 | -4.62 | -4.92 | | |
-| | ff | -1.91 | -1.88 | -2.45 | | |
-| balun alone, imbalance, dB | tt | 0.38 | 0.40 | 0.15 | | |
-| | ss | 0.32 | 0.34 | 0.00 | | |
-| | ff | 0.27 | 0.29 | 0.10 | | |
-| tile at maximum gain, phase error, deg | tt | 1.97 | | | 1.97 | 4.92 |
-| | ss | 1.02 | | | 1.02 | 4.44 |
-| | ff | 2.38 | | | 2.38 | 4.83 |
-| maximum gain, dB | tt | -5.12 | | | -5.12 | -5.74 |
-| | ss | -5.08 | | | -5.08 | -5.89 |
-| | ff | -4.67 | | | -4.67 | -5.27 |
-| bandwidth, GHz | tt | 3.34 | | | 3.34 | 2.38 |
-| | ss | 2.90 | | | 2.90 | 2.07 |
-| | ff | 3.77 | | | 3.77 | 2.70 |
-| tail over eight times two thirds of the bias cell's current, % | tt | | +1.19 | -0.99 | | |
+| balun alone, phase error, deg | tt | -2.56 | -2.54 | -3.32 | | |
+| | ss | -4.14 | -4.11 | -4.87 | | |
+| | ff | -1.53 | -1.50 | -2.30 | | |
+| balun alone, imbalance, dB | tt | 0.43 | 0.45 | 0.12 | | |
+| | ss | 0.38 | 0.40 | -0.05 | | |
+| | ff | 0.32 | 0.34 | 0.07 | | |
+| tile at maximum gain, phase error, deg | tt | 2.30 | | | 2.31 | 4.87 |
+| | ss | 1.42 | | | 1.42 | 4.37 |
+| | ff | 2.65 | | | 2.65 | 4.81 |
+| maximum gain, dB | tt | -5.13 | | | -5.13 | -5.70 |
+| | ss | -5.09 | | | -5.09 | -5.89 |
+| | ff | -4.67 | | | -4.67 | -5.22 |
+| bandwidth, GHz | tt | 3.40 | | | 3.40 | 2.42 |
+| | ss | 2.95 | | | 2.95 | 2.10 |
+| | ff | 3.84 | | | 3.84 | 2.76 |
+| tail over eight times the reference current, % | tt | +0.08 | +0.08 | -0.55 | | |
+| | ss | -0.01 | -0.01 | -0.60 | | |
+| | ff | +0.07 | +0.07 | -0.69 | | |
 
-Extraction moves the tile by about +3 deg and the balun alone by -0.3 to -0.6 deg, and takes 0.6 to 0.8 dB of gain and about a third of the bandwidth. The rows baluns_max_gain, baluns_bandwidth, baluns_phase_error and balun_phase_error hold at every corner, with little margin (see Phase window). The tail's ratio column takes M9's current as two thirds of the bias cell's, which holds only as far as the 1:2 PMOS mirror does.
+Extraction moves the tile by about +2.5 to +3 deg and the balun alone by -0.8 deg, and takes 0.5 to 0.8 dB of gain and about a third of the bandwidth. The rows baluns_max_gain, baluns_bandwidth, baluns_phase_error and balun_phase_error hold at every corner, with little margin (see Phase window). The balun bench reads the tail's ratio against the reference current that the bias cell hands the balun, through a meter in the `nb` connection, with the bias cell on its own supply, so that all the balun draws from `vdd` is M8's current. The extracted tail is 0.6 % short: the drain wiring of M8 carries the whole tail current and leaves M8's drains about 5 mV below M9's (see Tail mirror).
+
+### Tail mirror
+
+M9 and M8 are one ratioed mirror array inside the balun, two rows of one M9 unit between eight M8 units each, and the replica MR of the main device sits beside the main quad. The reference current enters the replica's drain `nb`, which is the gate of M9 and M8; the replica's gate is on `vref`, the input common mode, and its source carries M9's drain, so that M9 works at the tail node's voltage. The test cell `mirror_tail` is the same array and replica from the same procedure, and `bench/mirror.sp` feeds it from the bias cell's PMOS mirror (`mirror_bias_p`) with M8's drain on the tail node of `quad_core`. Figures from `signoff run signoff/primitives.toml` on 2026-12-23:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| tail mirror over its ratio, % | -0.23 | -0.50 | -0.13 |
+| bias mirror over its ratio, % | +0.02 | -0.25 | +0.36 |
+| tail node, V | 0.291 | 0.273 | 0.304 |
+| M9's drain, V | 0.292 | 0.279 | 0.302 |
+| replica over its saturation voltage, mV | 13.6 | 62.3 | -19.1 |
+| largest source drop from the ground pin, mV | 0.41 | 0.41 | 0.41 |
+
+`tests/test_mirror_figures.tcl` holds the tail's error at tt against a hand calculation: gds/ID (0.426 per volt) and gm/ID (8.82) of M8 at the measured bias, times the mean drain and source voltages of M8's fingers less M9's in the extracted netlist (-4.98 mV and +0.014 mV), give -0.225 % against the bench's -0.230 %; with M8's drain held 20 mV above and below M9's, the bench moves by +0.865 % against the hand +0.852 %.
+
+The replica reads its saturation margin from a probe device of its size held at its terminal voltages, in the bench only. At ff and -40 C it is 19 mV out of saturation, and the ratio is still -0.13 %. The margin is M9's VGS less the tail node less the replica's own saturation voltage, and the tail margin (tail node less M8's saturation voltage) adds to it to about M9's threshold less the replica's saturation voltage, which is small at ff. Raising one takes from the other, and the tail margin is already short at ss (see Budgets that do not close).
+
+At the crossings (rows `mirror_ratio_error_crossing` and `mirror_replica_margin_crossing` of `signoff/primitives.toml`, at -40 and 85 C and 1.14 V at each locked corner) the tail is within 0.98 % except at ss, -40 C, where the tail node falls to 0.176 V, near M8's knee, and the error is -1.22 %; the replica is out of saturation by 94 mV at ff, 85 C and by 6.6 mV at tt, 85 C. Both rows stay open in `signoff/pending` with these figures.
+
+Over 300 mismatch samples at tt the tail's error has a sigma of 0.60 % in `bench/mirror.sp` and 0.58 % in `bench/balun.sp` (`signoff sim ... --samples 300`, 2026-12-23, 130 s each on this host); M9's 40 um x 1 um sets most of it.
+
+The mirror gate `nb` carries the tail node's ripple through M8's Cgd and the wiring, and its ripple moves M8's current like a tail conductance. The study sizes its cap_cmim decoupling on the schematic with the wiring's coupling added (28 fF from `s` to `nb`, read from the extracted balun): 8 units keep the wiring's share of the imbalance within 0.086 dB at every corner, against 0.040 dB with 128 units. M7 balances what is left, as it balances the tail's gds.
 
 ### Output node capacitance
 
-The first drawing ordered each row's tracks gate A, drain A, drain B, gate B, and ran every gate riser beside a drain riser across the whole group (design review U1). The library now puts a row's drain tracks nearest the row and its gate tracks beyond a 1.2 um space, lets a gate rise only at its unit's two outer columns, stops every riser at its own track, narrows each contact column's Metal1 to the contact, and keeps via1 strips along the finger only where a supply current flows (mirrors and the tail). Couplings of the extracted cells, summed over each net pair, before (build of 62d327e) and after (this build), from `signoff extract` on 2026-12-23:
+The first drawing ordered each row's tracks gate A, drain A, drain B, gate B, and ran every gate riser beside a drain riser across the whole group (design review U1). The library now puts a row's drain tracks nearest the row and its gate tracks beyond a 1.2 um space, lets a gate rise only at its unit's two outer columns, stops every riser at its own track, narrows each contact column's Metal1 to the contact, and keeps via1 strips along the finger only where a supply current flows (mirrors and the tail). Couplings of the extracted cells, summed over each net pair, before (build of 62d327e; for the balun, build of 34a5902) and after (this build), from `signoff extract` on 2026-12-23 and, for the balun, the netlist that `make parasitics` ran on 2026-12-23:
 
 | Cell | Pair | Before, fF | After, fF |
 |---|---|---|---|
@@ -149,33 +178,33 @@ The first drawing ordered each row's tracks gate A, drain A, drain B, gate B, an
 | | `outn`-`outp` | 18.5 | 8.2 |
 | pair_load | `gp`-`outp`, `gn`-`outn` | 35.9, 35.7 | 5.1, 4.9 |
 | | `vdd`-`outp` | 48.0 | 18.4 |
-| balun | `nb`-`s` | 53.2 | 24.7 |
+| balun | `nb`-`s` | 24.7 | 28.2 |
 
-Each output of one extracted balun, to every net but the load:
+Each output of one extracted balun, to every net but the load, summed over the net pairs of the balun netlist that `make parasitics` ran on 2026-12-23:
 
-| Output | Before, fF | After, fF | Largest parts after |
+| Output | Earlier build 34a5902, fF | This build, fF | Largest parts, this build, fF |
 |---|---|---|---|
-| `outp` | 275.1 | 93.7 | `s` 31.0, `vdd` 18.7, `outn` 13.8, `vss` 13.7, `vref` 7.1, `gp` 5.8 |
-| `outn` | 275.8 | 94.4 | `s` 31.0, `vdd` 18.2, `outp` 13.8, `vss` 13.7, `in` 7.1, `gn` 5.7 |
+| `outp` | 93.7 | 93.7 | `s` 31.0, `vdd` 18.7, `outn` 13.8, `vss` 13.7, `vref` 7.1, `gp` 5.8 |
+| `outn` | 94.4 | 94.4 | `s` 31.0, `vdd` 18.2, `outp` 13.8, `vss` 13.7, `in` 7.1, `gn` 5.7 |
 
-Each tile output carries two baluns, so their wiring alone is about 188 fF against the 120 fF that the architecture's budget allows for both baluns, the detector input and the tile's wiring. The budget does not close. What is left is mostly the contact columns of the main pair (`s`) and of the loads (`vdd`), about 0.12 fF for each um of device width, and the bottom plate and dummy ring of each gate-source capacitor (`vss`). The detector is not built, so its input capacitance is not known; the benches' 70 fF allowance stands for it and for the tile's own wiring. With 270 fF on each output the extracted baluns keep 2.07 GHz at ss.
+Each tile output carries two baluns, one's `outp` and the other's `outn`, so their wiring alone is 188.1 fF on this build against the 120 fF that the architecture's budget allows for both baluns, the detector input and the tile's wiring. The budget does not close. What is left is mostly the contact columns of the main pair (`s`) and of the loads (`vdd`), about 0.12 fF for each um of device width, and the bottom plate and dummy ring of each gate-source capacitor (`vss`). The detector is not built, so its input capacitance is not known; the benches' 70 fF allowance stands for it and for the tile's own wiring. With 270 fF on each output the extracted baluns keep 2.10 GHz at ss (see Extracted baluns).
 
 ### Net contribution study
 
-`make parasitics` (`sizing/parasitics.tcl`) takes the `baluns` bench at tt, reruns it with each net's parasitic resistors shorted, each net's capacitors deleted, and each net pair over 5 fF deleted, in both baluns at once, and writes the changes as a sorted table to `build/parasitics/baluns_balun_tt/`. `tests/test_parasitics.tcl` holds it against a planted coupling and a hand calculation, two couplings in both orders, and missing or garbled netlists and failed runs. The run on this build (2026-12-23, 49 variants, 139 s of wall time) gave, largest phase changes first:
+`make parasitics` (`sizing/parasitics.tcl`) takes the `baluns` bench at tt, reruns it with each net's parasitic resistors shorted, each net's capacitors deleted, and each net pair over 5 fF deleted, in both baluns at once, and writes the changes as a sorted table to `build/parasitics/baluns_balun_tt/`. `tests/test_parasitics.tcl` holds it against a planted coupling and a hand calculation, two couplings in both orders, and missing or garbled netlists and failed runs. The run on this build (2026-12-23, 54 variants, 165 s of wall time for `make parasitics`) gave, largest phase changes first:
 
 | Change | C, fF | Phase, deg | Gain, dB | Bandwidth, GHz |
 |---|---|---|---|---|
-| `vss` capacitance deleted | 277.2 | +1.59 | +0.29 | +0.11 |
-| `s`-`vss` deleted | 80.0 | +1.49 | -0.02 | +0.05 |
-| `in` capacitance deleted | 74.1 | -1.47 | +0.09 | +0.00 |
-| `outp` capacitance deleted | 93.7 | -1.45 | +0.06 | +0.22 |
-| `outp`-`s` deleted | 31.0 | -1.09 | +0.03 | +0.02 |
-| `s` capacitance deleted | 196.3 | +0.86 | -0.03 | +0.18 |
-| `in`-`outn` deleted | 7.1 | -0.79 | +0.01 | +0.00 |
-| `outn` capacitance deleted | 94.4 | -0.68 | +0.06 | +0.30 |
+| `vss` capacitance deleted | 374.0 | +1.70 | +0.31 | +0.12 |
+| `s`-`vss` deleted | 86.0 | +1.58 | -0.02 | +0.05 |
+| `in` capacitance deleted | 77.0 | -1.50 | +0.09 | +0.00 |
+| `outp` capacitance deleted | 93.7 | -1.42 | +0.05 | +0.22 |
+| `s` capacitance deleted | 234.8 | +1.26 | -0.07 | +0.19 |
+| `outp`-`s` deleted | 31.0 | -1.07 | +0.03 | +0.02 |
+| `in`-`outn` deleted | 7.1 | -0.78 | +0.01 | +0.00 |
+| `outn` capacitance deleted | 94.4 | -0.65 | +0.05 | +0.30 |
 
-The `in`-`outn` pair moves the phase by about -0.11 deg per fF, because in the off balun B it feeds `in` into the tile's `outp`. The tail node's capacitance to `vss` acts with Cs. The loads' gate nets hold about 23 fF each, and deleting one gains 0.37 dB: every femtofarad from a load's gate to ground lowers the active inductor's impedance at 1 GHz.
+The `in`-`outn` pair moves the phase by about -0.11 deg per fF, because in the off balun B it feeds `in` into the tile's `outp`. The tail node's capacitance to `vss` acts with Cs. The loads' gate nets hold about 32 fF each (`gn` 32.4, `gp` 32.7), and deleting one gains 0.24 to 0.26 dB: every femtofarad from a load's gate to ground lowers the active inductor's impedance at 1 GHz.
 
 ### Trials
 
@@ -198,11 +227,15 @@ Each trial below was run on 2026-12-23, either on the extracted cells with `sign
 | input network laid out (capacitance only) | 0.18 dB less gain than its schematic at ss: the coupling capacitor's top plates and tracks put 358 fF on the gate node | yes |
 | Cs 6 units of 5 x 5 um | baluns 5.13 deg at tt | no |
 | Cs 6 units of 5 x 5.27 um, gate-source capacitor 5 x 3.5 um | baluns 4.90 deg at tt, balun alone -4.89 deg at ss, -5.98 dB at ss | no |
-| Cs 6 units of 5 x 5.25 um, gate-source capacitor 5 x 4 um | the figures above | yes |
+| Cs 6 units of 5 x 5.25 um, gate-source capacitor 5 x 4 um | baluns 4.92 deg at tt, balun alone -4.92 deg at ss, on the build of 34a5902 | until the tail mirror's repair |
+| tail mirror's repair (this build), RVI 6.5 um, Cs 5 x 5.25 um | balun alone -5.51 deg at ss, baluns 4.53 deg at tt; tail 2.22 mA at tt | no |
+| Cs 5 x 4.75 and 5 x 4.7 um, RVI 6.5 um | balun alone -5.00 and -4.97 deg at ss, baluns 4.94 and 4.96 deg at tt | no |
+| RVI 6.2 um, Cs 5 x 4.7 um | tail 2.29 mA at tt; balun alone -4.93 deg at ss, baluns 4.83 deg at tt | no |
+| RVI 6.2 um, Cs 5 x 4.65 um | the figures above | yes |
 
 ### Phase window
 
-The tile at maximum gain and the balun alone differ by the off balun's feedthrough, 8.3 deg at tt and 9.4 deg at ss on the extracted cells, and Cs moves both alike (about 0.75 deg for each 5 x 5 um unit at tt, 1.23 times that at ss). Both rows hold at 5 deg only when the tile at tt and the balun alone at ss are pulled to within about 0.1 deg of the limit, which is where Cs now puts them (4.92 and -4.92 deg). The 40 mismatch samples spread the tile's phase by 0.4 deg sigma, so `baluns_phase_error_mc` reaches 5.83 deg and stays open. The remaining levers are the off balun's own Cgd, which the gm/ID of M4 sets (the trial at L 0.5 um above), and a cascode on the main pair, which the architecture does not have (design review P5).
+The tile at maximum gain and the balun alone differ by the off balun's feedthrough, 8.2 deg at tt and 9.2 deg at ss on the extracted cells, and Cs moves both alike (about 0.75 deg for each 5 x 5 um unit at tt, 1.23 times that at ss). Both rows hold at 5 deg only when the tile at tt and the balun alone at ss are pulled to within about 0.13 deg of the limit, which is where Cs now puts them (4.87 and -4.87 deg). The tail mirror's repair first left the balun alone at -5.51 deg at ss with Cs at 5 x 5.25 um; RVI at 6.2 um restored the 2.3 mA tail and with it 0.1 deg of the window (see Trials). The 40 mismatch samples spread the tile's phase by about 0.4 deg sigma, so `baluns_phase_error_mc` reaches 5.63 deg and stays open. The remaining levers are the off balun's own Cgd, which the gm/ID of M4 sets (the trial at L 0.5 um above), and a cascode on the main pair, which the architecture does not have (design review P5).
 
 ## Trim DAC
 
@@ -210,17 +243,17 @@ VB5 comes from an R-2R ladder between two taps of a divider of equal rppd bars f
 
 | Figure | Value |
 |---|---|
-| null offset, mean | -0.18 mV |
-| null offset, sigma | 6.54 mV |
-| null offset, worst of 40 | -14.1 mV |
+| null offset, mean | +1.52 mV |
+| null offset, sigma | 6.14 mV |
+| null offset, worst of 40 | +14.6 mV |
 | divider bars, top, middle, bottom | 13, 4, 19 |
 | taps at 1.2 V | 0.633 and 0.767 V |
 | LSB | 4.167 mV |
-| six sigma | 9.4 codes, so the best code stays within codes 7 to 25 |
+| six sigma | 8.8 codes, so the best code stays within codes 8 to 24 |
 | null at ss, -40 C, 1.14 V, ratiometric controls | code 16.00 |
 | null at ff, 85 C, 1.14 V, ratiometric controls | code 16.00 |
 
-Both taps and `vctrl` follow `vdd`, so the null stays at code 16 at 1.14 V. The trim moves balun A's gm4 by 0.184 % per mV, so one LSB is 0.77 % of gm4. The null spreads more than on the earlier size table (4.98 mV sigma), because M7 now has the 12 units that balance the extracted baluns, which leaves the schematic's amplitudes 0.38 dB apart. The cell that draws this divider and its ladder, with its measured steps, is described in doc/trim_dac.md.
+Both taps and `vctrl` follow `vdd`, so the null stays at code 16 at 1.14 V. The trim moves balun A's gm4 by 0.183 % per mV, so one LSB is 0.76 % of gm4. The null spreads more than on the size table before M7 was chosen on the extracted baluns (4.98 mV sigma), because M7's 12 units leave the schematic's amplitudes 0.43 dB apart. The cell that draws this divider and its ladder, with its measured steps, is described in doc/trim_dac.md.
 
 ## gm/ID of the balun devices
 
@@ -228,11 +261,11 @@ Both taps and `vctrl` follow `vdd`, so the null stays at code 16 at 1.14 V. The 
 
 | Device | gm/ID at tt |
 |---|---|
-| M4, M6 | 16.95 |
-| M5, M7 | 15.14 |
-| M10, M11 | 14.46 |
+| M4, M6 | 16.82 |
+| M5, M7 | 14.99 |
+| M10, M11 | 14.34 |
 
-These come from `tclsh sizing/gmid_check.tcl` on 2026-12-23. M10 and M11 hold the least margin, 0.46. The check covers tt only. At ff, 85 C and 1.14 V, a crossing of the specification's ranges, M5 and M7 fall to 13.6 and the loads to 13.0 (see Crossings).
+These come from `tclsh sizing/gmid_check.tcl` on 2026-12-23, on this size table. M10 and M11 hold the least margin, 0.34. The check covers tt only. At ff, 85 C and 1.14 V, a crossing of the specification's ranges, M5 and M7 fall to 13.5 and the loads to 13.0 (see Crossings).
 
 ## Balance equations
 
@@ -240,12 +273,12 @@ These come from `tclsh sizing/gmid_check.tcl` on 2026-12-23. M10 and M11 hold th
 
 | Prediction at tt | Ratio, dB | Phase, deg | Error, dB | Error, deg |
 |---|---|---|---|---|
-| equations (6) and (7) as printed | +0.507 | -10.15 | +0.125 | -7.13 |
-| nodal, two-terminal capacitances | +0.377 | -3.60 | -0.005 | -0.58 |
-| extended | +0.377 | -2.98 | -0.005 | +0.04 |
-| .ac | +0.382 | -3.02 | | |
+| equations (6) and (7) as printed | +0.525 | -9.50 | +0.090 | -6.94 |
+| nodal, two-terminal capacitances | +0.428 | -3.07 | -0.006 | -0.51 |
+| extended | +0.429 | -2.53 | -0.005 | +0.03 |
+| .ac | +0.434 | -2.56 | | |
 
-These come from `tclsh sizing/balance.tcl` on 2026-12-23. The printed equations miss by 7 deg, because they leave out the feedthrough of M4's Cgd, which the paper neglects. That case is a listed miss (`misses:balance:printed_vs_ac`). Two-terminal capacitances alone still miss by 0.58 deg, since the drain charge of each device also answers its gate, so the extended form uses the charge matrix. RD4 is read from the kit's DC resistance, which includes the bar's heads.
+These come from `tclsh sizing/balance.tcl` on 2026-12-23. The printed equations miss by 6.9 deg, because they leave out the feedthrough of M4's Cgd, which the paper neglects. That case is a listed miss (`misses:balance:printed_vs_ac`). Two-terminal capacitances alone still miss by 0.51 deg, since the drain charge of each device also answers its gate, so the extended form uses the charge matrix. RD4 is read from the kit's DC resistance, which includes the bar's heads.
 
 ## Crossings
 
@@ -253,18 +286,18 @@ The locked corners pair ss with 85 C and ff with -40 C. The study also runs the 
 
 | Figure | ss_cold | ff_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|
-| balun current, mA | 1.85 | 3.23 | 2.13 | 3.05 |
-| tail node over M8's saturation voltage, V | 0.039 | 0.080 | 0.026 | 0.127 |
+| balun current, mA | 1.91 | 3.26 | 2.19 | 3.13 |
+| tail node over M8's saturation voltage, V | 0.036 | 0.078 | 0.023 | 0.123 |
 | output over M4's drain need, V | 0.24 | 0.17 | 0.24 | 0.19 |
-| replica over its saturation voltage, V | 0.175 | -0.061 | 0.190 | -0.101 |
-| gm/ID of M5 and M7 | 19.4 | 13.6 | 18.4 | 13.9 |
-| gm/ID of M10 and M11 | 18.3 | 13.0 | 17.5 | 13.2 |
-| balun alone, phase error, deg | -4.52 | -2.13 | -3.46 | -2.99 |
-| maximum gain, dB | -4.11 | -5.86 | -4.71 | -5.26 |
-| bandwidth, GHz | 2.69 | 3.68 | 3.09 | 3.34 |
-| tile at maximum gain, phase error, deg | 1.35 | 2.73 | 1.84 | 2.08 |
+| replica over its saturation voltage, V | 0.169 | -0.072 | 0.184 | -0.108 |
+| gm/ID of M5 and M7 | 19.1 | 13.5 | 18.2 | 13.7 |
+| gm/ID of M10 and M11 | 18.1 | 13.0 | 17.3 | 13.1 |
+| balun alone, phase error, deg | -3.98 | -1.76 | -3.07 | -2.49 |
+| maximum gain, dB | -4.08 | -5.87 | -4.65 | -5.27 |
+| bandwidth, GHz | 2.74 | 3.72 | 3.14 | 3.40 |
+| tile at maximum gain, phase error, deg | 1.74 | 3.04 | 2.11 | 2.47 |
 
-These are schematic figures; the extracted cells have not been run at the crossings.
+These are schematic figures. Of the extracted cells only the tail mirror has been run at the crossings (see Tail mirror); the extracted baluns have not.
 
 Every specification row that the schematic can show still holds at the crossings, but two budgets do not. At ff and 85 C the replica leaves saturation, and M5, M7 and the loads fall below gm/ID 14. The tail margin is smallest at ss_bcs. These cases stay with the crossing run (`plan:run:crossings`), which runs each block's bench there once the blocks are drawn.
 
@@ -274,8 +307,8 @@ The planted fault halves the finger width of M5 and M7. The study runs the tile 
 
 | Corner | Range, full width | Range, half width |
 |---|---|---|
-| tt | 26.5 dB | 26.0 dB |
-| ss | 24.5 dB | 23.1 dB |
-| ff | 29.8 dB | 27.5 dB |
+| tt | 26.5 dB | 27.3 dB |
+| ss | 24.8 dB | 24.1 dB |
+| ff | 29.7 dB | 28.7 dB |
 
-The halved pair leaves the range above the specification's 20 dB at every corner. Halving it removes half of M7's surplus over M5, which balances the tail's conductance (about 1 mS at tt, from the tables), but on this size table the schematic's range is set less by that balance than by the balun's own phase error (-3.0 deg at tt) and the coarser LSB, so the halved pair moves it by only 0.4 to 2.3 dB. The fault entry `crossed_pair_half` therefore cannot fail `spec:tuning_range`, and it is kept in `signoff/pending` as a miss with this analysis. The design is not weakened to catch it.
+The halved pair leaves the range above the specification's 20 dB at every corner. Halving it removes half of M7's surplus over M5, which balances the tail's conductance (about 1 mS at tt, from the tables), but on this size table the schematic's range is set less by that balance than by the balun's own phase error (-2.6 deg at tt) and the coarser LSB, so the halved pair moves it by only -0.8 to +1.0 dB (at tt the halved pair gives more range). The fault entry `crossed_pair_half` therefore cannot fail `spec:tuning_range`, and it is kept in `signoff/pending` as a miss with this analysis. The design is not weakened to catch it.
