@@ -6,8 +6,11 @@
 * the tail node of quad_core, whose gates sit at the input common mode and
 * drains at the output common mode. Baux stands in for the auxiliary pair
 * M5 and M7, which shares the tail node and takes aux_share of the tail
-* current. The figures are the sizing study's balun at tt: 142 uA into the
-* bias mirror, M5 and M7 0.314 mA of 2.309 mA.
+* current. The current into the bias mirror is the extracted balun's V-to-I
+* current at tt, 144 uA, which gives its 2.3 mA tail (signoff sim
+* signoff/vva.toml balun, 2026-12-23); the auxiliary share is the sizing
+* study's balun at tt, M5 and M7 0.361 mA of 2.374 mA (tclsh
+* sizing/gmid_check.tcl, 2026-12-23).
 * The replica's saturation voltage is read from a probe device of the
 * replica's size, held at the replica's terminal voltages; the probe
 * stands in the bench only and carries no current of the cells.
@@ -16,10 +19,10 @@
 
 .param tail_ratio = 8
 .param bias_ratio = 2
-.param bias_ref = 142u
+.param bias_ref = 144u
 .param vcm_in = {0.667 * vdd}
 .param vcm_out = {0.545 * vdd}
-.param aux_share = 0.136
+.param aux_share = 0.152
 
 Xbias bias_ref bias_out vdd mirror_bias_p
 Vbias_meter bias_out nb 0

@@ -312,12 +312,12 @@ sweeps of sg13_lv_nmos at 2 mA, changed two parts of the plan. No limit moved.
      - Met at the locked corners. The replica (104 um at L 0.13 um) now
        sits in the balun with M9 and M8 (U5), at the density that gives M4's
        VGS at its own lower VDS. On the extracted test cell ``mirror_tail``
-       the tail is -0.23, -0.50 and -0.13 % from its ratio at tt, ss and ff,
+       the tail is -0.20, -0.46 and -0.10 % from its ratio at tt, ss and ff,
        and ``bench/balun.sp`` reads the extracted balun's tail -0.55, -0.60
        and -0.69 % from eight times the reference current that it measures
        (``signoff run`` and ``signoff sim`` on 2026-12-23). At the crossings
-       the tail is -1.22 % at ss, -40 C and 1.14 V, and the replica leaves
-       saturation at 85 C and 1.14 V (94 mV at ff), both listed as rows of
+       the tail is -1.18 % at ss, -40 C and 1.14 V, and the replica leaves
+       saturation at 85 C and 1.14 V (92 mV at ff), both listed as rows of
        the project's own configuration.
 
 Sizing study
@@ -506,9 +506,9 @@ still to come.
      - Fixed. One procedure draws the mirror array (two rows of one M9
        unit between eight M8 units) and the replica for both the balun and
        ``mirror_tail``, and a ground plate over the array holds every unit's
-       source within 0.41 mV of the pin. The bias cell now holds only the
+       source within 0.42 mV of the pin. The bias cell now holds only the
        V-to-I cell and the PMOS mirror, whose L is 2 um and whose diode VSD
-       matches the output's (its error is within 0.36 % at tt, ss and ff).
+       matches the output's (its error is within 0.35 % at tt, ss and ff).
 
 Review of the library
 ---------------------
@@ -543,8 +543,8 @@ signoff/primitives.toml`` on 2026-12-22 unless the row names another run.
        ``tail_ratio_at_tail_node`` and ``tail_node_range``.
      - Met. With the replica in the test cell (T2, U5) the tail node sits
        at 0.291, 0.273 and 0.304 V at tt, ss and ff, where the tail mirror is
-       off by -0.23, -0.50 and -0.13 % and the bias mirror by +0.02, -0.25
-       and +0.36 % (``signoff run signoff/primitives.toml`` on 2026-12-23).
+       off by -0.20, -0.46 and -0.10 % and the bias mirror by +0.01, -0.27
+       and +0.35 % (``signoff run signoff/primitives.toml`` on 2026-12-23).
    * - L2
      - In ``mirror_tail`` the whole 2.25 mA left through the source track and
        reached the ``vss`` port on the guard ring through one via1 and one
@@ -563,7 +563,7 @@ signoff/primitives.toml`` on 2026-12-22 unless the row names another run.
        against a hand calculation and bad inputs. The fault
        ``ring_port_label`` puts the port back on the ring and must fail that
        row.
-     - Fixed. The largest drop is 0.41 mV in ``mirror_tail`` (ff) and
+     - Fixed. The largest drop is 0.42 mV in ``mirror_tail`` (ff) and
        0.31 mV in ``mirror_bias_p`` (``signoff run`` on 2026-12-23). Since
        the tail mirror has a ground plate, the fault ``ring_port_label`` now
        puts ``mirror_tail``'s ground port on its array's ring, and

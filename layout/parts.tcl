@@ -1,4 +1,4 @@
-# Track widths of the tile's parts
+# Track widths and shared drawings of the tile's parts
 # The tile's cells and the test cells of the same parts read these, so
 # that a test cell is drawn as the tile draws it. Widths in um.
 

@@ -85,11 +85,11 @@ You check the test cells with `signoff run signoff/primitives.toml`. It runs DRC
 
 | Cell | Contents | Figure | Worst | Limit |
 |---|---|---|---|---|
-| `mirror_tail` | the balun's tail mirror as the balun draws it: M9 and M8 at 1:8 (2 and 16 units of 4 fingers of 5 um, L 1 um, in two rows), the replica MR, and a ground plate over the array | ratio error, reference current into the replica's drain, output on the quad's tail node | 0.50 % (ss) | 1 % |
-| `mirror_bias_p` | PMOS mirror of a bias cell, 1:2, L 2 um, in an n-well ring | ratio error, output into the replica's drain | 0.36 % (ff) | 1 % |
-| both mirrors | | largest source-terminal drop from the supply pin | 0.41 mV | 2 mV (own row) |
-| `mirror_tail` | | ratio error at -40 and 85 C and 1.14 V | 1.22 % (ss, -40 C), not met | 1 % (own row) |
-| `mirror_tail` | | replica's VDS over its saturation voltage at -40 and 85 C and 1.14 V | -94 mV (ff, 85 C), not met | 0 mV (own row) |
+| `mirror_tail` | the balun's tail mirror as the balun draws it: M9 and M8 at 1:8 (2 and 16 units of 4 fingers of 5 um, L 1 um, in two rows), the replica MR, and a ground plate over the array | ratio error, reference current into the replica's drain, output on the quad's tail node | 0.46 % (ss) | 1 % |
+| `mirror_bias_p` | PMOS mirror of a bias cell, 1:2, L 2 um, in an n-well ring | ratio error, output into the replica's drain | 0.35 % (ff) | 1 % |
+| both mirrors | | largest source-terminal drop from the supply pin | 0.42 mV | 2 mV (own row) |
+| `mirror_tail` | | ratio error at -40 and 85 C and 1.14 V | 1.18 % (ss, -40 C), not met | 1 % (own row) |
+| `mirror_tail` | | replica's VDS over its saturation voltage at -40 and 85 C and 1.14 V | -92 mV (ff, 85 C), not met | 0 mV (own row) |
 | `rppd_string` | the five R-2R legs of the trim DAC, one bar of 0.5 x 80 um a 2R leg | INL against the line through codes 0 and 31 | 0.00003 LSB | 0.25 LSB |
 | `rppd_string` | | the same on 40 mismatch samples at tt | 0.077 LSB | 0.25 LSB (own row) |
 | `cmim_array` | the input coupling capacitor (403 units of 5 x 5 um, 15.9 pF extracted at tt) around a 1:4 ratioed section, in a ring of dummy units | ratio error of the 4-unit section against the 1-unit section | 0.12 % (ff) | 1 % |
@@ -101,15 +101,15 @@ The figures are the worst of tt, ss and ff, on netlists extracted with R and C. 
 
 `quad_core`, `pair_load` and `mirror_tail` are drawn with the track widths of the balun's parts, which `layout/parts.tcl` gives to both, so that each test cell is the part that the tile uses (for the main pair, 0.8 um signal tracks and 2 um source tracks).
 
-The mirror bench measures each mirror where the tile uses it. The bias mirror's output enters the replica's drain `nb`, as the bias cell hands its current to the balun, and the tail mirror's output is the tail node of `quad_core`, whose gates sit at the input common mode and drains at the output common mode, with a stand-in for the auxiliary pair taking its share of the current. The replica's gate sits at the input common mode too. The bench runs at the sizing study's operating point at tt: the input common mode is 0.667 of `vdd` and the output 0.545, 142 uA goes into the bias mirror, and the auxiliary pair takes 0.136 of the tail. It reads the replica's saturation voltage from a probe device of the replica's size held at the replica's terminal voltages, which stands in the bench only (signoff notes it as a kit device in no layout).
+The mirror bench measures each mirror where the tile uses it. The bias mirror's output enters the replica's drain `nb`, as the bias cell hands its current to the balun, and the tail mirror's output is the tail node of `quad_core`, whose gates sit at the input common mode and drains at the output common mode, with a stand-in for the auxiliary pair taking its share of the current. The replica's gate sits at the input common mode too. The bench runs at the balun's operating point at tt: the input common mode is 0.667 of `vdd` and the output 0.545, 144 uA goes into the bias mirror (the extracted balun's V-to-I current), and the auxiliary pair takes 0.152 of the tail (the sizing study's balun). It reads the replica's saturation voltage from a probe device of the replica's size held at the replica's terminal voltages, which stands in the bench only (signoff notes it as a kit device in no layout).
 
 | Corner | Tail mirror over its ratio | Bias mirror over its ratio | Tail node | M9's drain | Replica over its saturation voltage |
 |---|---|---|---|---|---|
-| tt | -0.23 % | +0.02 % | 0.291 V | 0.292 V | 13.6 mV |
-| ss | -0.50 % | -0.25 % | 0.273 V | 0.279 V | 62.3 mV |
-| ff | -0.13 % | +0.36 % | 0.304 V | 0.302 V | -19.1 mV |
+| tt | -0.20 % | +0.01 % | 0.291 V | 0.292 V | 15.6 mV |
+| ss | -0.46 % | -0.27 % | 0.273 V | 0.278 V | 64.6 mV |
+| ff | -0.10 % | +0.35 % | 0.304 V | 0.302 V | -17.6 mV |
 
-M9 sits under the replica, so its drain follows the tail node, and the tail's ratio rests on matching, not on M8's gds. What is left is mostly M8's drain wiring, which carries the whole tail current and puts M8's drains about 5 mV below M9's; `tests/test_mirror_figures.tcl` holds the error against a hand calculation from those drops (doc/sizing.md, Tail mirror). The PMOS mirror has L 2 um, and M12 runs at the VSG that gives its diode the VSD of M13's output. At ff the replica is out of saturation by 19 mV with the ratio still within 0.13 %; at the crossings the ratio misses at ss, -40 C and the replica's margin at 85 C, both rows listed in `signoff/pending`. The same bench prints the source-terminal drop through `check/source_drop.tcl`, and the fault `ring_port_label` in `signoff/primitives.toml` moves the tail mirror's ground port from its plate onto the array's ring, which the drop row must catch.
+M9 sits under the replica, so its drain follows the tail node, and the tail's ratio rests on matching, not on M8's gds. What is left is mostly M8's drain wiring, which carries the whole tail current and puts M8's drains about 4 mV below M9's at tt; `tests/test_mirror_figures.tcl` holds the error against a hand calculation from those drops (doc/sizing.md, Tail mirror). The PMOS mirror has L 2 um, and M12 runs at the VSG that gives its diode the VSD of M13's output. At ff the replica is out of saturation by 18 mV with the ratio still within 0.10 %; at the crossings the ratio misses at ss, -40 C and the replica's margin at 85 C, both rows listed in `signoff/pending`. The same bench prints the source-terminal drop through `check/source_drop.tcl`, and the fault `ring_port_label` in `signoff/primitives.toml` moves the tail mirror's ground port from its plate onto the array's ring, which the drop row must catch.
 
 The cap_cmim bench drives one section's top plate at a time at 10 MHz and reads the current into its own bottom plate, with every other net held at 0 V, so that only plate-to-plate capacitance counts. The array is extracted with capacitance only (`parasitics = "c"` for that cell), because Magic's resistance extraction can fail on a cell with no MOS. The bench prints the extracted unit, 38.95 fF at tt. `tests/test_cmim_figures.tcl` holds the unit against the kit's area and edge capacitance (38.30 fF), and the ratio against known capacitors added across either section.
 

@@ -141,7 +141,7 @@ Two benches hold the extracted cells against the study. `bench/balun.sp` runs on
 | | ss | -0.01 | -0.01 | -0.60 | | |
 | | ff | +0.07 | +0.07 | -0.69 | | |
 
-Extraction moves the tile by about +2.5 to +3 deg and the balun alone by -0.8 deg, and takes 0.5 to 0.8 dB of gain and about a third of the bandwidth. The rows baluns_max_gain, baluns_bandwidth, baluns_phase_error and balun_phase_error hold at every corner, with little margin (see Phase window). The balun bench reads the tail's ratio against the reference current that the bias cell hands the balun, through a meter in the `nb` connection, with the bias cell on its own supply, so that all the balun draws from `vdd` is M8's current. The extracted tail is 0.6 % short: the drain wiring of M8 carries the whole tail current and leaves M8's drains about 5 mV below M9's (see Tail mirror).
+Extraction moves the tile by about +2.5 to +3 deg and the balun alone by -0.8 deg, and takes 0.5 to 0.8 dB of gain and about a third of the bandwidth. The rows baluns_max_gain, baluns_bandwidth, baluns_phase_error and balun_phase_error hold at every corner, with little margin (see Phase window). The balun bench reads the tail's ratio against the reference current that the bias cell hands the balun, through a meter in the `nb` connection, with the bias cell on its own supply, so that all the balun draws from `vdd` is M8's current. The extracted tail is 0.6 % short: the drain wiring of M8 carries the whole tail current and leaves M8's drains about 4 to 5 mV below M9's (see Tail mirror).
 
 ### Tail mirror
 
@@ -149,18 +149,18 @@ M9 and M8 are one ratioed mirror array inside the balun, two rows of one M9 unit
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| tail mirror over its ratio, % | -0.23 | -0.50 | -0.13 |
-| bias mirror over its ratio, % | +0.02 | -0.25 | +0.36 |
+| tail mirror over its ratio, % | -0.20 | -0.46 | -0.10 |
+| bias mirror over its ratio, % | +0.01 | -0.27 | +0.35 |
 | tail node, V | 0.291 | 0.273 | 0.304 |
-| M9's drain, V | 0.292 | 0.279 | 0.302 |
-| replica over its saturation voltage, mV | 13.6 | 62.3 | -19.1 |
-| largest source drop from the ground pin, mV | 0.41 | 0.41 | 0.41 |
+| M9's drain, V | 0.292 | 0.278 | 0.302 |
+| replica over its saturation voltage, mV | 15.6 | 64.6 | -17.6 |
+| largest source drop from the ground pin, mV | 0.42 | 0.41 | 0.42 |
 
-`tests/test_mirror_figures.tcl` holds the tail's error at tt against a hand calculation: gds/ID (0.426 per volt) and gm/ID (8.82) of M8 at the measured bias, times the mean drain and source voltages of M8's fingers less M9's in the extracted netlist (-4.98 mV and +0.014 mV), give -0.225 % against the bench's -0.230 %; with M8's drain held 20 mV above and below M9's, the bench moves by +0.865 % against the hand +0.852 %.
+`tests/test_mirror_figures.tcl` holds the tail's error at tt against a hand calculation: gds/ID (0.426 per volt) and gm/ID (8.77) of M8 at the measured bias, times the mean drain and source voltages of M8's fingers less M9's in the extracted netlist (-4.31 mV and +0.015 mV), give -0.196 % against the bench's -0.201 %; with M8's drain held 20 mV above and below M9's, the bench moves by +0.865 % against the hand +0.851 %. A second case reads the probe's saturation voltage against the replica's own on the schematic test cell, where the replica is one named device: both give 140.12 mV.
 
-The replica reads its saturation margin from a probe device of its size held at its terminal voltages, in the bench only. At ff and -40 C it is 19 mV out of saturation, and the ratio is still -0.13 %. The margin is M9's VGS less the tail node less the replica's own saturation voltage, and the tail margin (tail node less M8's saturation voltage) adds to it to about M9's threshold less the replica's saturation voltage, which is small at ff. Raising one takes from the other, and the tail margin is already short at ss (see Budgets that do not close).
+The replica reads its saturation margin from a probe device of its size held at its terminal voltages, in the bench only. At ff and -40 C it is 18 mV out of saturation, and the ratio is still -0.10 %. The margin is M9's VGS less the tail node less the replica's own saturation voltage, and the tail margin (tail node less M8's saturation voltage) adds to it to about M9's threshold less the replica's saturation voltage, which is small at ff. Raising one takes from the other, and the tail margin is already short at ss (see Budgets that do not close).
 
-At the crossings (rows `mirror_ratio_error_crossing` and `mirror_replica_margin_crossing` of `signoff/primitives.toml`, at -40 and 85 C and 1.14 V at each locked corner) the tail is within 0.98 % except at ss, -40 C, where the tail node falls to 0.176 V, near M8's knee, and the error is -1.22 %; the replica is out of saturation by 94 mV at ff, 85 C and by 6.6 mV at tt, 85 C. Both rows stay open in `signoff/pending` with these figures.
+At the crossings (rows `mirror_ratio_error_crossing` and `mirror_replica_margin_crossing` of `signoff/primitives.toml`, at -40 and 85 C and 1.14 V at each locked corner) the tail is within 0.93 % except at ss, -40 C, where the tail node falls to 0.176 V, near M8's knee, and the error is -1.18 %; the replica is out of saturation by 92 mV at ff, 85 C and by 4.4 mV at tt, 85 C. Both rows stay open in `signoff/pending` with these figures.
 
 Over 300 mismatch samples at tt the tail's error has a sigma of 0.60 % in `bench/mirror.sp` and 0.58 % in `bench/balun.sp` (`signoff sim ... --samples 300`, 2026-12-23, 130 s each on this host); M9's 40 um x 1 um sets most of it.
 
