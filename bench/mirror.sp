@@ -42,7 +42,7 @@ Baux vdd tail_node I = {aux_share / (1 - aux_share)} * (-i(vouta) - i(voutb))
 Eprobe_d probe_d 0 nb 0 1
 Eprobe_g probe_g 0 vcm 0 1
 Eprobe_s probe_s 0 y 0 1
-Xprobe probe_d probe_g probe_s 0 sg13_lv_nmos w=104u l=0.13u ng=26 m=1
+Xprobe probe_d probe_g probe_s 0 sg13_lv_nmos w=104u l=0.13u ng=26
 
 * Carry the drawn ratios into the control block
 Vtail_ratio tail_ratio 0 {tail_ratio}

@@ -41,12 +41,7 @@ proc draw_tail_mirror {sizes parts prefix} {
 # leaves its track within a few um; returns the port box in the plate's
 # middle
 proc tail_ground {array route} {
-    lassign [dict get $array span] left right
-    set half [expr {min(-$left, $right) - 1.0}]
-    set xs {}
-    for {set x [expr {-$half}]} {$x <= $half + 1e-6} {set x [expr {$x + 3.0}]} {
-        lappend xs [pigtail::snap $x]
-    }
+    set xs [pigtail::plate_xs $array 1.0]
     lassign [pigtail::spine $xs [pigtail::part_pins $array vss] $route] low high
     set middle [expr {($low + $high) / 2.0}]
     return [list -0.3 [expr {$middle - 0.3}] 0.3 [expr {$middle + 0.3}]]

@@ -39,7 +39,7 @@ foreach {name output reference} {tail m8 m9 bias m13 m12} {
 # Probe device of the replica's size, as the size table gives it
 set mrep [dict get $sizes mrep]
 set fingers [expr {[dict get $mrep nf] * [dict get $mrep units]}]
-set probe [format "Xprobe probe_d probe_g probe_s 0 sg13_lv_nmos w=%gu l=%gu ng=%d m=1" \
+set probe [format "Xprobe probe_d probe_g probe_s 0 sg13_lv_nmos w=%gu l=%gu ng=%d" \
     [expr {[dict get $mrep w] * $fingers}] [dict get $mrep l] $fingers]
 verdict [expr {[string first $probe $bench_text] >= 0}] probe_size_in_bench "(size table: $probe)"
 

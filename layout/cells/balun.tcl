@@ -108,11 +108,7 @@ set load $part_of(load)
 # between the pairs' sources upsets their balance at 1 GHz. M8, a current
 # source, and Cs join it on a bus.
 set main_s [lindex [lsort -real -index 4 [pigtail::part_pins $main s]] 0]
-set aux_half [expr {min(-[lindex [dict get $aux span] 0], [lindex [dict get $aux span] 1]) - 1.2}]
-set plate {}
-for {set x [expr {-$aux_half}]} {$x <= $aux_half + 1e-6} {set x [expr {$x + 3.0}]} {
-    lappend plate [pigtail::snap $x]
-}
+set plate [pigtail::plate_xs $aux 1.2]
 pigtail::spine $plate [concat [pigtail::part_pins $aux s] [list $main_s]] $route
 
 # Ground: a Metal5 plate over the tail mirror's array, as in mirror_tail

@@ -287,6 +287,19 @@ proc pigtail::spine {xs pins params {low ""} {high ""}} {
     return [list $low $high]
 }
 
+# x positions of a plate's rises over a part's devices: every step um
+# across the part's device span, inset from its nearer end, about x = 0
+proc pigtail::plate_xs {part inset {step 3.0}} {
+    lassign [dict get $part span] left right
+    set half [expr {min(-$left, $right) - $inset}]
+    if {$half < 0} {error "pigtail::plate_xs: part [dict get $part instance] is narrower than twice the inset $inset"}
+    set xs {}
+    for {set x [expr {-$half}]} {$x <= $half + 1e-6} {set x [expr {$x + $step}]} {
+        lappend xs [snap $x]
+    }
+    return $xs
+}
+
 # Join the substrate rings of neighbouring parts on Metal1 at each x
 proc pigtail::bridge_rings {lower upper xs params} {
     set params [compose_params $params]

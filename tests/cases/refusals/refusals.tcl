@@ -238,6 +238,11 @@ refused tie_pin_inside {pigtail::tie_pin_to_ring t0 tie does not cross its ring}
     pigtail::tie_pin_to_ring $tie_part {t0 metal2 s 2 1 3 8}
 }
 
+# A plate's rises need room inside the part's device span
+refused plate_xs_narrow {pigtail::plate_xs part narrow narrower than twice the inset 2.0} {
+    pigtail::plate_xs {instance narrow span {-1.5 1.5}} 2.0
+}
+
 # Unit width and length
 refused w_below_kit_minimum {pigtail::quad w 0.145 kit's minimum} {
     pigtail::quad [unit_of m4 name quad_w_0145 w 0.145 nets $pair_nets]

@@ -34,7 +34,7 @@ The library lives in `layout/lib/` as the Tcl package `pigtail`, which Magic loa
 | `pigtail::ring` | a closed ptap ring (substrate) or ntap ring in n-well on Metal1 around a given box, contacted on every side, labelled `vss` or `vdd` |
 | `pigtail::guard_ring` | the ring of a cell drawn by the generators above, where the generator left room for it, tied to the cell's tracks of the same net |
 | `pigtail::switch_row` | one type's halves of an R-2R DAC's transmission gates with the two inverters of each bit, from one unit, in rows with a dummy at each row end; NMOS in a substrate ring, PMOS in an n-well ring. `pigtail::table_switch_row` takes the gate and inverter units from the size table |
-| `pigtail::stack_parts`, `bus`, `spine`, `bridge_rings`, `bridge_stack`, `parts_pins`, `tie_pin_to_ring` | a cell built of drawn parts: the parts stacked on one axis, each in its own ring, nets joined by Metal4 buses beside the parts or Metal5 spines over them, neighbouring rings of one kind and net joined on Metal1, and a part's pin tied to its own ring where it crosses it |
+| `pigtail::stack_parts`, `bus`, `spine`, `plate_xs`, `bridge_rings`, `bridge_stack`, `parts_pins`, `tie_pin_to_ring` | a cell built of drawn parts: the parts stacked on one axis, each in its own ring, nets joined by Metal4 buses beside the parts or Metal5 spines over them (a plate's rises spaced across a part's devices by `plate_xs`), neighbouring rings of one kind and net joined on Metal1, and a part's pin tied to its own ring where it crosses it |
 
 A generator refuses, with an error that names it, the parameter and the value, any size that it cannot draw exactly: a unit count that is not a whole number of 1 or more, an odd count in a quad or a pair, a pair row count that is odd or does not divide the pair's units, a mirror output that is not 1 to 8 whole times its reference, a mirror row count that does not divide both counts, or two odd counts in a row, an odd finger count, a transistor, rppd or cap_cmim w or l below the kit's minimum or off the 0.005 um grid, and a cap_cmim map that is not a rectangle of letters or a net used twice. Transistor units also need w of 0.435 um or more. Below 0.3 um the kit's device generator dogbones the diffusion and moves the contacts off the columns that the routing uses, and below 0.435 um the drain pads under the via1 cuts break the Metal1 area rule (a quad at 0.43 um failed DRC; a quad, a pair and both mirror kinds at 0.435 um passed, on 2026-12-22 outside CI, before the track rule, the drain column's single via1 cut and the narrowed column Metal1 of 2026-12-23, and they were not drawn again since). A cap_cmim unit also needs w of 3.92 um or more and l of 2.04 um or more. Below 2.04 um the kit's top plate is narrower than the TopMetal1 minimum, and below 3.92 um a unit's top-plate tab comes closer than the TopMetal1 space to its left neighbour. `tests/test_refusals.sh` tries each limit with its drawable neighbour. Arrays of units at the corners of that range (3.92 x 2.04, 3.92 x 30, 30 x 2.04 and 30 x 30 um, map `bab bDb bab`) were drawn once on 2026-12-22 and passed the DRC and LVS checks of `signoff run` in a scratch configuration; CI does not repeat this.
 
