@@ -8,8 +8,8 @@ KIT_MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(KIT_MAGICRC)
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-PRIMITIVE_CELLS := quad_core pair_load mirror_tail mirror_bias_p rppd_string cmim_array switch_row
-TILE_CELLS := bias balun trim_dac input_bias
+PRIMITIVE_CELLS := quad_core pair_load mirror_tail mirror_bias_p rppd_string cmim_array switch_row hold_switch
+TILE_CELLS := bias balun trim_dac input_bias detector track_hold
 CELLS := $(PRIMITIVE_CELLS) $(TILE_CELLS)
 
 # Tile cells that have a schematic and no layout yet

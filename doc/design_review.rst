@@ -89,10 +89,15 @@ change goes through the same review before you build on it.
        and adc_bridge, and the hold capacitor is sized from the real step.
      - The detector bench's step figure at the corners and on the worst
        sample, and the rows ``calibrated_code`` and ``calibrated_code_mc``.
-     - Not built yet. The detector is open as ``plan:cell:detector``, the
-       track-and-hold as ``plan:cell:track_hold``, the comparator in the
-       calibration bench as ``plan:bench:cosim``, and the rows as
-       ``vva:spec:calibrated_code`` and ``vva:spec:calibrated_code_mc``.
+     - Partly met. The extracted detector's two-unit step is 2.64 to
+       2.92 mV at tt, ss and ff (``det_step2``), and the hold's pedestal
+       and droop are at most 0.38 and 0.01 mV on a 1 pF capacitor
+       (``signoff sim signoff/vva.toml det``, 2026-12-23). On 40 mismatch
+       samples two steps fall under 2 mV, the least 1.90 mV
+       (``vva:spec:det_step2_mc``, open; doc/detector.md, Sizing). The
+       comparator (``plan:bench:cosim``) and the rows
+       ``vva:spec:calibrated_code`` and ``vva:spec:calibrated_code_mc`` are
+       not built.
    * - R4
      - Once every finger is its own device the extracted tile holds some
        hundreds of devices, and a transient at 1 GHz costs about 250 ms of CPU
@@ -243,8 +248,12 @@ the part's pending row until the part lands with a bench that shows it.
      - ``det_out`` falls by at least four times the comparator hysteresis on
        every step from code 18 down to a best code of 2, and from 16 up to 29,
        at the highest detector gain, shown by a bench that shifts ``vctrl``.
-     - None, the detector is not drawn.
-     - Not built yet, ``plan:cell:detector``.
+     - The detector bench steps the residual from 16.5 down to 0.5 LSB
+       units, with the null half a code beyond the best code, so that
+       the sweeps from 18 to 2 and from 16 to 29 share its levels; the
+       least fall is printed as ``range_fall_mv``.
+     - Met at tt, ss and ff: 2.98 to 3.12 mV (``det_range_fall``). At ss,
+       -40 C and 1.14 V it falls short (``det_range_fall_crossing``, open).
    * - S3
      - With the null midway between codes b and b+1 the step from b+1 to b+2
        is 1.5² - 0.5² = 2 square-law units, not three, so a detector sized on
@@ -253,8 +262,10 @@ the part's pending row until the part lands with a bench that shows it.
      - The detector is sized so that two square-law units are at least four
        times the hysteresis, with the null midway between codes, at every
        corner and on the worst mismatch sample.
-     - The arithmetic above.
-     - Not built yet, ``plan:cell:detector`` and ``plan:cell:track_hold``.
+     - The arithmetic above, and the detector bench with the null midway
+       between codes (``step2_mv``).
+     - Met at tt, ss and ff; on 40 mismatch samples two steps fall short
+       (``vva:spec:det_step2_mc``, open).
    * - S4
      - The FSM pulses ``sample`` only after a step, so the first comparison
        reads a hold capacitor that was never sampled. With a dead detector

@@ -147,3 +147,47 @@ proc measure::null_of {points} {
     }
     error "measure: the residual does not change sign between [lindex $points 0 0] and [lindex $points end 0]"
 }
+
+# The tile at the detector's calibration point, vctrl at full scale and
+# VB5 at code 16: output common mode, differential residual per LSB for a
+# tone of tone_v at in (from the residual two LSB either side of code 16),
+# and the differential-mode output impedance at 1 GHz (a current into outp
+# with in quiet, less what it couples to outn)
+proc measure::detector_drive {work condition lsb_v tone_v {sizes_file ""}} {
+    set scale [decks::control $condition 1.0]
+    set vdd [dict get [decks::condition $condition] vdd]
+    set delta [expr {$lsb_v * $vdd / 1.2 / $scale}]
+    set control [join [list \
+        "op" \
+        "let cm_v = (v(outp) + v(outn)) / 2" \
+        "print cm_v" \
+        "foreach fraction [expr {1 - 2 * $delta}] [expr {1 + 2 * $delta}]" \
+        "  alter vvb5 dc = \$fraction * $scale" \
+        "  ac lin 1 1e9 1e9" \
+        "  let residual = (v(outp) - v(outn)) / v(in)" \
+        "  let re = real(residual)" \
+        "  let im = imag(residual)" \
+        "  echo point \$&re \$&im" \
+        "end" \
+        "alter vvb5 dc = $scale" \
+        "alter vsrc ac = 0" \
+        "alter iprobe ac = 1" \
+        "ac lin 1 1e9 1e9" \
+        "let zdm = v(outp) - v(outn)" \
+        "let zout_re = real(zdm)" \
+        "let zout_im = imag(zdm)" \
+        "print zout_re zout_im"] \n]
+    set deck [decks::tile $condition 1.0 1.0 $control $sizes_file]
+    set deck [string map [list "\nX1 in outp" "\nIprobe 0 outp dc 0 ac 0\nX1 in outp"] $deck]
+    set folder [file join $work drive_$condition]
+    set figures [spice::run $folder $deck {cm_v zout_re zout_im}]
+    set points {}
+    foreach line [split [spice::read_file [file join $folder run.log]] \n] {
+        if {[regexp {^point (\S+) (\S+)\s*$} $line -> re im]} {lappend points [list $re $im]}
+    }
+    if {[llength $points] != 2} {error "measure: $folder gave [llength $points] of 2 residual points"}
+    lassign $points low high
+    set span [expr {hypot([lindex $high 0] - [lindex $low 0], [lindex $high 1] - [lindex $low 1])}]
+    dict set figures lsb_mv [expr {$span / 4 * $tone_v * 1000}]
+    return $figures
+}

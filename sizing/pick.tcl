@@ -243,5 +243,11 @@ proc pick::sizes {targets tables passives} {
         w [dict get $targets cunit w] l [dict get $targets cunit l]]
     dict set sizes cg [dict get $targets load_gate_cap]
     dict set sizes cratio [dict get $targets cratio]
+
+    # Detector and track-and-hold sizes as the targets give them
+    foreach group {detector track_hold} {
+        if {![dict exists $targets $group]} continue
+        dict for {device entry} [dict get $targets $group] {dict set sizes $device $entry}
+    }
     return [list $sizes $design]
 }

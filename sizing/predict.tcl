@@ -437,3 +437,36 @@ proc predict::report {targets report predicted spread dac sensitivity low_supply
     }
     return [join $lines \n]
 }
+
+# Condition with the least residual per LSB among those given, from a dict
+# of condition -> detector_drive figures; the detector's bench takes it, so
+# that its two-unit step is judged at the weakest drive
+proc predict::least_drive {drives conditions} {
+    set least ""
+    foreach condition $conditions {
+        if {![dict exists $drives $condition lsb_mv]} {
+            error "predict: no residual per LSB for $condition"
+        }
+        set value [dict get $drives $condition lsb_mv]
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value] || $value <= 0} {
+            error "predict: residual per LSB for $condition is not a positive number: '$value'"
+        }
+        if {$least eq "" || $value < [dict get $drives $least lsb_mv]} {set least $condition}
+    }
+    if {$least eq ""} {error "predict: no condition to pick the least residual from"}
+    return $least
+}
+
+# Report lines of the detector's drive at each condition
+proc predict::drive_lines {drives least} {
+    set lines [list "## Residual at the detector" "" \
+        "| Condition | Output common mode, V | Residual per LSB, mV | Output impedance at 1 GHz, ohm |" \
+        "|---|---|---|---|"]
+    dict for {condition figures} $drives {
+        lappend lines [format "| %s | %.3f | %.3f | %.1f %+.1fj |" $condition \
+            [dict get $figures cm_v] [dict get $figures lsb_mv] \
+            [dict get $figures zout_re] [dict get $figures zout_im]]
+    }
+    lappend lines "" "The detector's bench takes the least residual per LSB of the locked corners ($least)." ""
+    return $lines
+}

@@ -305,6 +305,16 @@ foreach corner {ss_cold ff_hot} {
     dict set low_supply $corner [predict::code_of $dac [measure::null_of $points]]
 }
 
+# The tile's drive of the detector: common mode, residual per LSB for the
+# 100 mV calibration tone, and output impedance
+say "residual at the detector"
+set drives [dict create]
+foreach condition {tt ss ff ss_cold ff_hot} {
+    dict set drives $condition [measure::detector_drive [file join $work drive] $condition \
+        [expr {[dict get $dac lsb_mv] / 1000.0}] 0.1 sizing/sizes.tcl]
+}
+set least_drive [predict::least_drive $drives $corners]
+
 # Crossed pair at half width
 say "crossed pair at half width"
 set halved [dict create]
@@ -318,6 +328,7 @@ foreach corner $corners {
 
 # Report
 set text [predict::report $targets $report $predicted $spread $dac $sensitivity $low_supply $halved $sizes $crossings]
+append text \n [join [predict::drive_lines $drives $least_drive] \n]
 set handle [open build/sizing/report.md w]
 puts $handle $text
 close $handle

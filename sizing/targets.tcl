@@ -136,3 +136,67 @@ dict set targets dac_lsb_margin 1.2
 
 # Mismatch samples and seeds of the study
 dict set targets samples 40
+
+# Residual detector: a beta-multiplier bias (dma, dmk, dpa, dpb, drs) with
+# its start-up (dsp, dsn, dsu) and enable (den), tails mirrored from it
+# (dt1, dt2, dt3 for each half of a stage, dts, dto, dt6), a three-stage
+# preamplifier (dm1, dm2, dm3 over drl1, drl2, drl3, each stage's sources
+# split by drd and joined at the tone by dcd, with drcm to the last
+# stage's common mode), the rectifier and its replica (dq, dqr over drr,
+# filter dcf) and the DC gain stage (do1, dpo, dp5, Miller dcm in cunit
+# units with drz, feedback dr2 and level dr3). Chosen on the detector's
+# bench (doc/detector.md, Sizing).
+dict set targets detector {
+    dma {type nmos w 2.0 l 1.0 nf 1 units 2}
+    dmk {type nmos w 2.0 l 1.0 nf 1 units 16}
+    dpa {type pmos w 2.0 l 1.0 nf 2 units 2}
+    dpb {type pmos w 2.0 l 1.0 nf 2 units 2}
+    dsp {type pmos w 0.5 l 20.0 nf 1 units 1}
+    dsn {type nmos w 2.0 l 1.0 nf 1 units 2}
+    dsu {type nmos w 0.5 l 2.0 nf 1 units 1}
+    den {type pmos w 1.0 l 0.13 nf 1 units 1}
+    dt1 {type nmos w 2.0 l 1.0 nf 1 units 16}
+    dt2 {type nmos w 2.0 l 1.0 nf 1 units 24}
+    dt3 {type nmos w 2.0 l 1.0 nf 1 units 24}
+    dts {type nmos w 2.0 l 1.0 nf 1 units 8}
+    dto {type nmos w 2.0 l 1.0 nf 1 units 4}
+    dt6 {type nmos w 2.0 l 1.0 nf 1 units 8}
+    dm1 {type nmos w 2.0 l 0.13 nf 2 units 2}
+    dm2 {type nmos w 2.0 l 0.13 nf 2 units 2}
+    dm3 {type nmos w 2.0 l 0.13 nf 2 units 2}
+    dq {type nmos w 2.0 l 0.13 nf 1 units 8}
+    dqr {type nmos w 2.0 l 0.13 nf 1 units 16}
+    do1 {type nmos w 2.0 l 0.5 nf 2 units 2}
+    dpo {type pmos w 2.0 l 0.5 nf 1 units 2}
+    dp5 {type pmos w 2.0 l 0.5 nf 1 units 8}
+    drs {w 0.5 l 38.0 bars 1}
+    drl1 {w 0.5 l 18.0 bars 1}
+    drl2 {w 0.5 l 10.0 bars 1}
+    drl3 {w 0.5 l 10.0 bars 1}
+    drd {w 0.5 l 38.0 bars 1}
+    drcm {w 0.5 l 77.0 bars 2}
+    drr {w 0.5 l 45.0 bars 1}
+    dr2 {w 0.5 l 77.0 bars 6}
+    dr3 {w 0.5 l 77.0 bars 5}
+    drz {w 0.5 l 9.5 bars 1}
+    dcf {units 2 w 4.0 l 4.0}
+    dcm {units 1}
+    dcd {units 6 w 5.0 l 5.0}
+}
+
+# Track-and-hold: the transmission gate (hsn, hsp), its half-size dummies
+# on the held node (hdn, hdp), the clock inverter (hin, hip) and the buffer
+# after it that drives the PMOS dummy (hbn, hbp), and the hold capacitor
+# hch. The capacitor is well under the 1 pF allowed: at this switch size a
+# larger one gave no smaller pedestal and lost the tracking margin at ss.
+dict set targets track_hold {
+    hsn {type nmos w 0.5 l 0.13 nf 2 units 2}
+    hdn {type nmos w 0.5 l 0.13 nf 2 units 1}
+    hin {type nmos w 0.5 l 0.13 nf 2 units 4}
+    hbn {type nmos w 0.5 l 0.13 nf 2 units 4}
+    hsp {type pmos w 0.5 l 0.13 nf 2 units 2}
+    hdp {type pmos w 0.5 l 0.13 nf 2 units 1}
+    hip {type pmos w 0.5 l 0.13 nf 2 units 8}
+    hbp {type pmos w 0.5 l 0.13 nf 2 units 8}
+    hch {units 16 w 6.5 l 6.5}
+}

@@ -107,6 +107,17 @@ verdict [near $gain [expr {5e-3 / 14e-3}] 1e-6] gain_model_hand "($gain)"
 dict set model cin 1e-12
 verdict [near [predict::gain_model $model 1.0] [expr {0.5 * 5e-3 / 14e-3}] 1e-6] gain_model_divider
 
+# Least residual per LSB among the locked corners, in both orders, and
+# bad inputs
+set drives {tt {lsb_mv 0.550} ss {lsb_mv 0.551} ff {lsb_mv 0.566}}
+verdict [expr {[predict::least_drive $drives {tt ss ff}] eq "tt"}] least_drive_first
+verdict [expr {[predict::least_drive $drives {ff ss tt}] eq "tt"}] least_drive_last
+verdict [expr {[predict::least_drive {tt {lsb_mv 0.5501} ss {lsb_mv 0.5500}} {tt ss}] eq "ss"}] least_drive_close
+verdict [fails {predict::least_drive $drives {tt nokit}}] least_drive_missing
+verdict [fails {predict::least_drive {tt {lsb_mv nan}} {tt}}] least_drive_garbled
+verdict [fails {predict::least_drive {tt {lsb_mv 0}} {tt}}] least_drive_zero
+verdict [fails {predict::least_drive $drives {}}] least_drive_none
+
 # rppd bar length from its sheet and head terms, and back
 set passives {rppd {0.5 {per_um 520.0 head 70.0}}}
 verdict [near [pick::bar_length $passives 0.5 4230] 8.0] bar_length_hand

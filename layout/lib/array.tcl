@@ -16,7 +16,10 @@
 # each group's tracks in the reverse order, so that in an array of an even
 # row count every device sees the same riser lengths over its units. With
 # an odd row count every riser instead runs to the far edge of its part of
-# the group, which keeps that balance.
+# the group, which keeps that balance; riser_span 0 stops every riser at
+# its own track all the same, for a row whose nearest tracks must not run
+# beside long risers of the other nets. With tied_down, a device whose
+# drain and source are one net takes its drain down to its source track.
 proc pigtail::matched_array {params} {
     set params [with_defaults $params]
     set name [dict get $params name]
@@ -40,10 +43,12 @@ proc pigtail::matched_array {params} {
     # has its groups below it, so its outward order is drawn downwards
     set nrows [llength $rows]
     set span_parts [expr {$nrows % 2}]
+    if {[dict exists $params riser_span]} {set span_parts [dict get $params riser_span]}
+    set tied_down [expr {[dict exists $params tied_down] && [dict get $params tied_down]}]
     set stack {}
     for {set r 0} {$r < $nrows} {incr r} {
         set row [list [lindex $rows $r]]
-        lassign [signal_nets $row $devices] drains gates
+        lassign [signal_nets $row $devices $tied_down] drains gates
         set sources [source_nets $row $devices]
         if {$r % 2} {
             set drains [lreverse $drains]
@@ -217,7 +222,7 @@ proc pigtail::matched_array {params} {
                 continue
             }
             route_unit $active $xc $origin $flip [dict get $devices $letter] \
-                $own(signal) $own(source) $span_parts [dict get $params source_strips]
+                $own(signal) $own(source) $span_parts [dict get $params source_strips] $tied_down
         }
     }
 
@@ -255,7 +260,7 @@ proc pigtail::balanced_ports {params placed_rows groups row_y} {
     }
     set devices [dict get $params devices]
     variable drain_riser_w
-    set risers [expr {[dict get $params nf] / 2 * $drain_riser_w}]
+    set risers [expr {([dict get $params nf] + 1) / 2 * $drain_riser_w}]
     set drops [dict create]
     set riser_drop [dict create]
     foreach net [dict get $params balance] {
@@ -310,9 +315,10 @@ proc pigtail::to_global {origin flip y} {
 # the signal group. The gate rises only at the unit's two outer columns, so
 # that no gate riser runs beside the drain risers in the middle. Each riser
 # ends at its own track, or with span at the far edge of its track's part
-# of the group. With strips, each source column also carries Metal2 along
+# of the group; with tied_down the drain of a unit whose drain and source
+# are one net runs down to the source track instead. With strips, each source column also carries Metal2 along
 # the finger, for arrays that carry a supply current.
-proc pigtail::route_unit {geo xc origin flip nets signal source span strips} {
+proc pigtail::route_unit {geo xc origin flip nets signal source span strips {tied_down 0}} {
     variable drain_riser_w
     set columns [dict get $geo columns]
     lassign [dict get $geo gate_bar] gb1 gb2
@@ -322,10 +328,11 @@ proc pigtail::route_unit {geo xc origin flip nets signal source span strips} {
     set drain_net [dict get $nets d]
     set source_net [dict get $nets s]
     set gate_centre [group_centre $signal $gate_net]
-    set drain_centre [group_centre $signal $drain_net]
+    set down [expr {$tied_down && $drain_net eq $source_net}]
+    if {!$down} {set drain_centre [group_centre $signal $drain_net]}
     set source_centre [group_centre $source $source_net]
     set gate_end [riser_end $signal $gate_net $span]
-    set drain_end [riser_end $signal $drain_net $span]
+    if {!$down} {set drain_end [riser_end $signal $drain_net $span]}
     set source_end [riser_end $source $source_net $span]
     set left [expr {$xc + [lindex $columns 0] - 0.15}]
     set right [expr {$xc + [lindex $columns end] + 0.15}]
@@ -371,6 +378,11 @@ proc pigtail::route_unit {geo xc origin flip nets signal source span strips} {
                     [expr {$x + 0.145}] $gate_end
                 via via2 $x $gate_centre
             }
+        } elseif {$down} {
+            # odd column of a tied unit: drain down to its source track
+            rect metal2 [expr {$x - $drain_riser_w / 2.0}] [to_global $origin $flip [expr {$c2 + 0.15}]] \
+                [expr {$x + $drain_riser_w / 2.0}] $source_end
+            via_column via2 $x $source_centre [dict get $source width]
         } else {
             # odd column: drain up through the gate bar
             rect metal2 [expr {$x - $drain_riser_w / 2.0}] [to_global $origin $flip [expr {$c2 - 0.35}]] \
@@ -455,12 +467,14 @@ proc pigtail::row_letters {rows} {
 }
 
 # Drain nets and gate nets of a row, each in device order; a net that is
-# both a drain and a gate (a diode) is a drain
-proc pigtail::signal_nets {rows devices} {
+# both a drain and a gate (a diode) is a drain. With tied_down, a device
+# whose drain and source are one net takes its drain to the source group.
+proc pigtail::signal_nets {rows devices {tied_down 0}} {
     set drains {}
     set gates {}
     foreach letter [row_letters $rows] {
         set net [dict get $devices $letter d]
+        if {$tied_down && $net eq [dict get $devices $letter s]} continue
         if {$net ni $drains} {lappend drains $net}
     }
     foreach letter [row_letters $rows] {

@@ -80,6 +80,25 @@ proc pigtail::ladder_bars {bits} {
     return [list $bars $ports]
 }
 
+# Bars given one by one, each {top NET bottom NET}, so that bars of
+# separate resistors share one row and one ring
+proc pigtail::listed_bars {listed} {
+    if {[llength $listed] == 0} {error "pigtail::rppd_string: mode list needs at least one bar"}
+    set bars {}
+    set ports {}
+    foreach bar $listed {
+        if {[llength $bar] % 2 || ![dict exists $bar top] || ![dict exists $bar bottom]} {
+            error "pigtail::rppd_string: a listed bar needs top and bottom nets, got '$bar'"
+        }
+        lappend bars [dict create top [dict get $bar top] bottom [dict get $bar bottom]]
+        foreach side {bottom top} {
+            set net [dict get $bar $side]
+            if {$net ni $ports} {lappend ports $net}
+        }
+    }
+    return [list $bars $ports]
+}
+
 # Runs of neighbouring bars with one net on one side: {net first last}
 proc pigtail::end_groups {bars side} {
     set groups {}
@@ -104,8 +123,9 @@ proc pigtail::end_groups {bars side} {
 # String of unit rppd bars in a row, with a dummy at each end.
 #
 # params: name, w, l (um), mode string (with units, the bars in series,
-# taps t0 .. tN) or ladder (with bits: ports term, b0 .. b(bits-1), out),
-# and optional routing keys. Each unit end has its own Metal1 pad and vias;
+# taps t0 .. tN), ladder (with bits: ports term, b0 .. b(bits-1), out) or
+# list (with bar_nets, a {top NET bottom NET} for each bar), optional ports (the taps that leave the string, all by default) and
+# optional routing keys. Each unit end has its own Metal1 pad and vias;
 # neighbouring ends of one net are joined by a Metal2 bus over them, and
 # every port leaves its bus on Metal2 across the ring. With stub_stagger,
 # each port on a side reaches that much farther than the one on its left,
@@ -138,7 +158,21 @@ proc pigtail::rppd_string {params} {
             if {![dict exists $params bits]} {error "pigtail::rppd_string: mode ladder needs bits"}
             lassign [ladder_bars [dict get $params bits]] bars ports
         }
-        default {error "pigtail: rppd_string mode is string or ladder, got '[dict get $params mode]'"}
+        list {
+            if {![dict exists $params bar_nets]} {error "pigtail::rppd_string: mode list needs bar_nets"}
+            lassign [listed_bars [dict get $params bar_nets]] bars ports
+        }
+        default {error "pigtail: rppd_string mode is string, ladder or list, got '[dict get $params mode]'"}
+    }
+
+    # Bring out only the taps asked for. A long string needs this: Magic
+    # refuses a command over 2048 characters, and the pins of every tap of
+    # some 50 bars pass that in one property.
+    if {[dict exists $params ports]} {
+        foreach port [dict get $params ports] {
+            if {$port ni $ports} {error "pigtail::rppd_string: the string has no tap $port"}
+        }
+        set ports [dict get $params ports]
     }
     set top_groups [end_groups $bars top]
     set bottom_groups [end_groups $bars bottom]

@@ -103,3 +103,99 @@ proc pigtail::table_switch_row {sizes switch inverter params} {
     dict set unit inverter_units [dict get $sizes $inverter units]
     return [switch_row [dict merge $unit $params]]
 }
+
+namespace eval pigtail {
+    # Net names of a hold switch: the switch joins input to held while
+    # clock is high; the clock's inverters give inverted and delayed
+    variable hold_defaults {
+        input det_out
+        held det_held
+        clock sample
+        inverted sample_n
+        delayed sample_d
+    }
+}
+
+# Devices of one type's half of a hold switch: {name units {g NET d NET s
+# NET}} each. The dummy on held turns on only after this type's switch has
+# turned off: the NMOS dummy from the inverted clock, the PMOS dummy from
+# the delayed clock, since the PMOS switch turns off one inverter late.
+proc pigtail::hold_devices {params} {
+    set nmos [expr {[dict get $params type] eq "nmos"}]
+    set rail [expr {$nmos ? "vss" : "vdd"}]
+    set input [dict get $params input]
+    set held [dict get $params held]
+    set clock [dict get $params clock]
+    set inverted [dict get $params inverted]
+    set delayed [dict get $params delayed]
+    set switch_units [dict get $params switch_units]
+    set inverter_units [dict get $params inverter_units]
+    return [list \
+        [list invert $inverter_units [list g $clock d $inverted s $rail]] \
+        [list buffer $inverter_units [list g $inverted d $delayed s $rail]] \
+        [list switch [expr {$switch_units / 2}] [list g [expr {$nmos ? $clock : $inverted}] d $input s $held]] \
+        [list dummy [expr {$switch_units / 2}] [list g [expr {$nmos ? $inverted : $delayed}] d $held s $held]] \
+        [list switch [expr {$switch_units / 2}] [list g [expr {$nmos ? $clock : $inverted}] d $input s $held]]]
+}
+
+# One type's half of a track-and-hold switch, drawn from one unit in one
+# row with a dummy at each end: the switch from input to held, a dummy
+# switch of half its units with both ends on held, and this type's halves
+# of the clock's inverter and of the buffer after it.
+#
+# params: name type w l nf switch_units (even) inverter_units, optional net
+# names and routing keys. The switch's halves sit on either side of the
+# dummy. The ring is a substrate ring for nmos and an n-well ring for pmos.
+proc pigtail::hold_switch {params} {
+    variable hold_defaults
+    set params [dict merge $hold_defaults $params]
+    foreach key {name type w l nf switch_units inverter_units} {
+        if {![dict exists $params $key]} {error "pigtail::hold_switch: needs $key"}
+    }
+    check_count hold_switch switch_units [dict get $params switch_units]
+    check_count hold_switch inverter_units [dict get $params inverter_units]
+    if {[dict get $params switch_units] % 2 != 0} {
+        error "pigtail::hold_switch: switch_units must be even for a dummy of half the switch, got [dict get $params switch_units]"
+    }
+    check_array hold_switch [dict merge $params {nets {}}]
+
+    # Give each device a letter, the switch's two halves one. Letters set
+    # the track order, so held takes the source track nearest the row and
+    # the rail's track lies beyond it.
+    set letters {dummy A switch B invert E buffer F}
+    set devices [dict create]
+    set units ""
+    foreach device [hold_devices $params] {
+        lassign $device device_name count nets
+        set letter [dict get $letters $device_name]
+        dict set devices $letter $nets
+        append units [string repeat $letter $count]
+    }
+    dict set params rows [list "D${units}D"]
+    dict set params devices $devices
+
+    # Keep held off the clocks' side of the row: the switch takes held at
+    # its source, the dummy takes its drain down to the source track, and
+    # every riser stops at its own track, so that no clock riser runs
+    # beside or across a held riser or track
+    dict set params riser_span 0
+    dict set params tied_down 1
+    return [matched_array $params]
+}
+
+# Hold switch of size-table devices: the switch, its dummy and both
+# inverters must share one unit, and the dummy must be half the switch
+proc pigtail::table_hold_switch {sizes switch dummy inverter buffer params} {
+    set unit [common_unit $sizes [list $switch $dummy $inverter $buffer]]
+    set switch_units [dict get $sizes $switch units]
+    if {2 * [dict get $sizes $dummy units] != $switch_units} {
+        error "pigtail::table_hold_switch: $dummy has [dict get $sizes $dummy units] units, not half of the $switch_units of $switch"
+    }
+    if {[dict get $sizes $buffer units] != [dict get $sizes $inverter units]} {
+        error "pigtail::table_hold_switch: $buffer and $inverter differ in units"
+    }
+    dict unset unit units
+    dict set unit switch_units $switch_units
+    dict set unit inverter_units [dict get $sizes $inverter units]
+    return [hold_switch [dict merge $unit $params]]
+}

@@ -24,10 +24,12 @@ proc pigtail::check_length {generator key value minimum reason} {
     }
 }
 
-# Refuse a finger count that is not even
+# Refuse a finger count that is neither 1 nor even. A single finger has
+# its source on the left column and its drain on the right, so its gate
+# rises at the left column only.
 proc pigtail::check_fingers {generator key value} {
-    if {![regexp {^[1-9][0-9]*$} $value] || $value % 2 != 0} {
-        error "pigtail::$generator: $key must be an even finger count, got '$value'"
+    if {![regexp {^[1-9][0-9]*$} $value] || ($value % 2 != 0 && $value != 1)} {
+        error "pigtail::$generator: $key must be 1 or an even finger count, got '$value'"
     }
 }
 

@@ -322,6 +322,20 @@ refused rppd_bits_1 {pigtail::rppd_string bits '1'} {
 drawn rppd_ladder_5_bits rppd_bits_5 drawn_bars {bar 14} {
     pigtail::rppd_string {name rppd_bits_5 w 1.0 l 10.0 mode ladder bits 5}
 }
+refused rppd_list_empty {pigtail::rppd_string mode list needs at least one bar} {
+    pigtail::rppd_string {name rppd_list_empty w 1.0 l 10.0 mode list bar_nets {}}
+}
+refused rppd_list_no_bottom {pigtail::rppd_string listed bar needs top and bottom} {
+    pigtail::rppd_string {name rppd_list_top w 1.0 l 10.0 mode list bar_nets {{top a}}}
+}
+refused rppd_list_apart {pigtail: net a has ends on the top side that are not neighbours} {
+    pigtail::rppd_string {name rppd_list_apart w 1.0 l 10.0 mode list
+        bar_nets {{top a bottom b} {top c bottom d} {top a bottom e}}}
+}
+drawn rppd_list_3_bars rppd_list_3 drawn_bars {bar 3} {
+    pigtail::rppd_string {name rppd_list_3 w 1.0 l 10.0 mode list
+        bar_nets {{top a bottom b} {top c bottom d} {top e bottom f}}}
+}
 
 # Cap_cmim arrays
 set cunit [dict get $table cunit]
@@ -396,6 +410,18 @@ refused switch_empty_row {pigtail::switch_row a row has no legs} {
 }
 refused switch_mixed_units {pigtail: msn and mip differ in type} {
     pigtail::table_switch_row $table msn mip {name switch_mixed rows {{t 0}}}
+}
+
+# Hold switches
+set hold_unit [dict merge [dict remove [dict get $table hsn] units] {switch_units 8 inverter_units 2}]
+refused hold_switch_units_odd {pigtail::hold_switch switch_units must be even 7} {
+    pigtail::hold_switch [dict merge $hold_unit {name hold_odd switch_units 7}]
+}
+refused hold_switch_inverter_zero {pigtail::hold_switch inverter_units must be a whole number} {
+    pigtail::hold_switch [dict merge $hold_unit {name hold_zero inverter_units 0}]
+}
+refused hold_switch_dummy_not_half {pigtail::table_hold_switch hdn has 3 units, not half} {
+    cell_with track_hold {hdn units 3}
 }
 
 puts "refusals: finished $cases cases"

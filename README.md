@@ -29,14 +29,15 @@ The library lives in `layout/lib/` as the Tcl package `pigtail`, which Magic loa
 | `pigtail::quad` | two devices, each split into halves on the diagonals (A B over B A), with dummies and a substrate ring. `units` gives both devices' counts, or `units_a` and `units_b` give them apart (M5 and M7 of the balun are 4 and 12). `pigtail::table_quad` takes both devices and their counts from the size table |
 | `pigtail::device_rows` | one device as rows of `per_row` units, a dummy at each row end, inside a substrate or n-well ring. `pigtail::table_device` takes the device from the size table |
 | `pigtail::mirror` | a reference of `ref_units` units and an output of `out_units`, 1 to 8 times as many, interleaved about one centroid in `row_count` symmetric rows (1 by default) that each hold an equal share of both, dummies at both row ends; NMOS in a substrate ring, PMOS in an n-well ring. The reference is diode-connected unless `nets` names a `gate`, as under a replica that sets the gate from the reference's drain. `pigtail::table_mirror` takes both devices and their unit counts from the size table |
-| `pigtail::rppd_string` | unit rppd bars in a row with a dummy bar at each end, as a plain string with taps or as the legs of an R-2R ladder, inside a substrate ring |
+| `pigtail::rppd_string` | unit rppd bars in a row with a dummy bar at each end, as a plain string with taps, as the legs of an R-2R ladder, or as bars listed with their own end nets (separate resistors in one row), inside a substrate ring |
 | `pigtail::cmim_array` | unit cap_cmim in a grid with a ring of dummy units, the active units split into groups by a map of letters (D an extra dummy), top and bottom plates of each group routed to its ports, inside a substrate ring. Given the unit count of each group (the test cell takes them from the size table), it refuses a map that holds other counts |
 | `pigtail::ring` | a closed ptap ring (substrate) or ntap ring in n-well on Metal1 around a given box, contacted on every side, labelled `vss` or `vdd` |
 | `pigtail::guard_ring` | the ring of a cell drawn by the generators above, where the generator left room for it, tied to the cell's tracks of the same net |
 | `pigtail::switch_row` | one type's halves of an R-2R DAC's transmission gates with the two inverters of each bit, from one unit, in rows with a dummy at each row end; NMOS in a substrate ring, PMOS in an n-well ring. `pigtail::table_switch_row` takes the gate and inverter units from the size table |
+| `pigtail::hold_switch` | one type's half of a track-and-hold's transmission gate in one row: the switch in two halves around a half-size dummy whose two ends sit on the held net, with this type's halves of the clock inverter and of a buffer after it, the held net only on the source side of the row and every riser stopped at its own track; NMOS in a substrate ring, PMOS in an n-well ring. `pigtail::table_hold_switch` takes the units from the size table and refuses a dummy that is not half the switch |
 | `pigtail::stack_parts`, `bus`, `spine`, `plate_xs`, `bridge_rings`, `bridge_stack`, `parts_pins`, `tie_pin_to_ring` | a cell built of drawn parts: the parts stacked on one axis, each in its own ring, nets joined by Metal4 buses beside the parts or Metal5 spines over them (a plate's rises spaced across a part's devices by `plate_xs`), neighbouring rings of one kind and net joined on Metal1, and a part's pin tied to its own ring where it crosses it |
 
-A generator refuses, with an error that names it, the parameter and the value, any size that it cannot draw exactly: a unit count that is not a whole number of 1 or more, an odd count in a quad or a pair, a pair row count that is odd or does not divide the pair's units, a mirror output that is not 1 to 8 whole times its reference, a mirror row count that does not divide both counts, or two odd counts in a row, an odd finger count, a transistor, rppd or cap_cmim w or l below the kit's minimum or off the 0.005 um grid, and a cap_cmim map that is not a rectangle of letters or a net used twice. Transistor units also need w of 0.435 um or more. Below 0.3 um the kit's device generator dogbones the diffusion and moves the contacts off the columns that the routing uses, and below 0.435 um the drain pads under the via1 cuts break the Metal1 area rule (a quad at 0.43 um failed DRC; a quad, a pair and both mirror kinds at 0.435 um passed, on 2026-12-22 outside CI, before the track rule, the drain column's single via1 cut and the narrowed column Metal1 of 2026-12-23, and they were not drawn again since). A cap_cmim unit also needs w of 3.92 um or more and l of 2.04 um or more. Below 2.04 um the kit's top plate is narrower than the TopMetal1 minimum, and below 3.92 um a unit's top-plate tab comes closer than the TopMetal1 space to its left neighbour. `tests/test_refusals.sh` tries each limit with its drawable neighbour. Arrays of units at the corners of that range (3.92 x 2.04, 3.92 x 30, 30 x 2.04 and 30 x 30 um, map `bab bDb bab`) were drawn once on 2026-12-22 and passed the DRC and LVS checks of `signoff run` in a scratch configuration; CI does not repeat this.
+A generator refuses, with an error that names it, the parameter and the value, any size that it cannot draw exactly: a unit count that is not a whole number of 1 or more, an odd count in a quad or a pair, a pair row count that is odd or does not divide the pair's units, a mirror output that is not 1 to 8 whole times its reference, a mirror row count that does not divide both counts, or two odd counts in a row, an odd finger count other than 1, an odd hold switch count, a transistor, rppd or cap_cmim w or l below the kit's minimum or off the 0.005 um grid, a cap_cmim map that is not a rectangle of letters or a net used twice, and a listed rppd bar without both end nets. Transistor units also need w of 0.435 um or more. Below 0.3 um the kit's device generator dogbones the diffusion and moves the contacts off the columns that the routing uses, and below 0.435 um the drain pads under the via1 cuts break the Metal1 area rule (a quad at 0.43 um failed DRC; a quad, a pair and both mirror kinds at 0.435 um passed, on 2026-12-22 outside CI, before the track rule, the drain column's single via1 cut and the narrowed column Metal1 of 2026-12-23, and they were not drawn again since). A cap_cmim unit also needs w of 3.92 um or more and l of 2.04 um or more. Below 2.04 um the kit's top plate is narrower than the TopMetal1 minimum, and below 3.92 um a unit's top-plate tab comes closer than the TopMetal1 space to its left neighbour. `tests/test_refusals.sh` tries each limit with its drawable neighbour. Arrays of units at the corners of that range (3.92 x 2.04, 3.92 x 30, 30 x 2.04 and 30 x 30 um, map `bab bDb bab`) were drawn once on 2026-12-22 and passed the DRC and LVS checks of `signoff run` in a scratch configuration; CI does not repeat this.
 
 Each row of units has its own source track group below it and its own drain and gate group above it, on Metal3. Seen from the row, the drain tracks come first and the gate tracks last, with a space of `shield_space` (1.2 um) between them, so that no gate track runs beside a drain track. A gate rises from its unit's gate bar only at the unit's two outer columns, and every riser stops at its own track. Odd rows take their tracks in the reverse order, so that in an array of an even row count both devices see the same riser lengths and crossings over their units; in an array of an odd row count (one-row pairs and mirrors, such as the bias cell's PMOS mirror) the drain, gate and source risers instead run to the far edge of their part of the group. `drain_space` sets the space between two drain tracks (1.2 um in the balun's main pair and loads, 0.3 um by default). Tracks of one net in different groups are joined by Metal4 straps at both ends, in blocks of source, gate and drain nets with `shield_space` between blocks, each block mirrored at the right end. The Metal1 of every contact column is narrowed to the contact width between its ends, since beside the next column it is the largest coupling between a drain and its source. Each drain column has one via1 cut, at its top. A mirror's source columns (and any array given `source_strips 1`) also rise through a via1 cut every 0.42 um along the finger, and a mirror's source track is 2 um wide, since it carries the cell's whole supply current.
 
@@ -48,11 +49,11 @@ A cell is built by a script in `layout/cells/` that reads its sizes from `sizing
 
 ## Sizing
 
-The sizing study in `sizing/` sizes the balun and its bias cell from operating-point tables of sg13_lv_nmos and sg13_lv_pmos, settles M7, RD4, Cs and the coupling capacitor by simulating the schematics, takes the choices made on the extracted baluns over its own (M7, RD4, the V-to-I resistor RVI and the tail capacitor's unit), and writes the size table. `doc/sizing.md` gives the chosen sizes, each budget against its row at tt, ss and ff, and the budgets that do not close. The schematics of the tile's cells (`input_bias`, `balun`, `bias`, `trim_dac` and `vva_tile`) are built by `make schematics`. `balun`, `bias`, `trim_dac` and `input_bias` are laid out; `vva_tile` is not yet.
+The sizing study in `sizing/` sizes the balun and its bias cell from operating-point tables of sg13_lv_nmos and sg13_lv_pmos, settles M7, RD4, Cs and the coupling capacitor by simulating the schematics, takes the choices made on the extracted baluns over its own (M7, RD4, the V-to-I resistor RVI and the tail capacitor's unit), and writes the size table. `doc/sizing.md` gives the chosen sizes, each budget against its row at tt, ss and ff, and the budgets that do not close. The schematics of the tile's cells (`input_bias`, `balun`, `bias`, `trim_dac`, `detector`, `track_hold` and `vva_tile`) are built by `make schematics`. All but `vva_tile` are laid out. The detector's and the hold's sizes are chosen on their own bench and written to the targets, from which the study copies them into the size table (`doc/detector.md`).
 
-## Balun, bias, trim DAC and input network cells
+## Balun, bias, trim DAC, input network, detector and hold cells
 
-`layout/cells/balun.tcl`, `layout/cells/bias.tcl`, `layout/cells/trim_dac.tcl` and `layout/cells/input_bias.tcl` build the tile's first four cells from parts that the generators draw, each part in its own ring. The parts are stacked on the cell's vertical axis and joined by the composition procedures.
+`layout/cells/balun.tcl`, `layout/cells/bias.tcl`, `layout/cells/trim_dac.tcl`, `layout/cells/input_bias.tcl`, `layout/cells/detector.tcl` and `layout/cells/track_hold.tcl` build the tile's cells from parts that the generators draw, each part in its own ring. The parts are stacked on the cell's vertical axis and joined by the composition procedures.
 
 | Cell | Parts, bottom to top | Ports |
 |---|---|---|
@@ -60,19 +61,22 @@ The sizing study in `sizing/` sizes the balun and its bias cell from operating-p
 | `bias` | RVI (`rppd_string`, its low end tied to the ring), the V-to-I device MVI, the PMOS mirror M12 and M13 (`mirror`, in an n-well ring) | `ctrl`, `ib` (the reference current out), `vdd`, `vss` |
 | `trim_dac` | the VB5 filter (`cmim_array`, 2 units), the divider (`rppd_string`, 36 bars), the R-2R ladder (`rppd_string`), the NMOS and PMOS switch rows (`switch_row`) | `code0` to `code4`, `vb5`, `vdd`, `vss` |
 | `input_bias` | the coupling capacitor and the reference decoupling in one cap_cmim array (403 and 521 units, the decoupling's bottom plates on `vss`), the common-mode divider (`rppd_string`, 3 bars), the gates' bias resistor (`rppd_string`, 1 bar) | `in`, `g`, `vcm`, `vdd`, `vss` |
+| `detector` | the preamplifier's tails, source resistors and capacitors, the three input pairs (`cc_pair`) with a load string on either side of the next pair, the rectifier pair and its replica (`cc_pair`), the common-mode, load and feedback strings, the filter and Miller capacitors, the gain stage's pair and mirror, the bias core (`quad` and PMOS `mirror`), start-up and enable devices (`device_rows`), each in its own ring; 91 x 594 um | `outp`, `outn`, `det_en`, `det_out`, `vdd`, `vss` |
+| `track_hold` | the hold capacitor (`cmim_array`, 16 units of 6.5 x 6.5 um), the NMOS and PMOS halves of the switch (`hold_switch`) | `det_out`, `sample`, `det_held`, `vdd`, `vss` |
 
 The two outputs of the balun run on Metal5 spines at 2.4 um on either side of the axis, from the main pair's drain tracks over the loads' source tracks to the bottom-plate tracks of the gate-source capacitors, so that both have the same length, the same crossings and each other as their neighbour. The tail node is a Metal5 plate over the auxiliary pair and the replica, risen to the main pair's lower source track; M8's drain tracks and Cs join it on a Metal4 bus, since M8 is a current source and Cs is far larger than the bus's few ohms matter to. M9, M8 and the replica are drawn by one procedure, `draw_tail_mirror` in `layout/parts.tcl`, which the test cell `mirror_tail` calls too, and the array's source tracks reach `vss` through a Metal5 plate over the array, risen at 3 um steps (`tail_ground`), so that every unit's source current leaves its track within a few um. Every junction of the composed wiring is an array of via cuts, because each cut is 9 to 20 ohm in the kit's extraction and each output node is only about 100 ohm at 1 GHz. `doc/sizing.md` holds the extracted balun against the sizing study.
 
-`doc/trim_dac.md` is the trim DAC's guide, with its measured figures. `signoff/vva.toml` signs off the four cells in DRC, LVS and extraction, and holds the tile's rows. `input_bias` is extracted with capacitance only, since Magic's resistance extraction can fail on a cell with no MOS. `vva_tile` has no layout yet (`layout = ""`), so the rows that run on the tile are held to its schematic.
+`doc/trim_dac.md` is the trim DAC's guide and `doc/detector.md` the detector's and the hold's, each with its measured figures. `signoff/vva.toml` signs off the six cells in DRC, LVS and extraction, and holds the tile's rows. `input_bias` is extracted with capacitance only, since Magic's resistance extraction can fail on a cell with no MOS, and so are `detector` and `track_hold`, whose nodes sit behind kilohms and whose 10,000 extracted resistors made one transient of their bench run for over 12 minutes. `vva_tile` has no layout yet (`layout = ""`), so the rows that run on the tile are held to its schematic.
 
 | Bench | Runs on | Prints |
 |---|---|---|
 | `bench/balun.sp` | one extracted balun fed by one extracted bias cell on its own supply, control at 0.7 V, 270 fF on each output, gates driven from 50 ohm at the common mode | `phase_error_deg` (row balun_phase_error), gains, imbalance, supply current, and the tail's ratio against the reference current that the bias cell hands the balun (`tail_ratio_error_pct`) |
 | `bench/baluns.sp` | two extracted baluns with their extracted bias cells, wired as the tile with crossed outputs, behind the extracted input network, VB5 on an ideal 0.7 V source (ratiometric), `vctrl` at 0 V, 270 fF on each output | `gain_max_db`, `bw_ghz` and `phase_error_deg` at maximum gain (rows baluns_max_gain, baluns_bandwidth, baluns_phase_error and baluns_phase_error_mc), each taken as `bench/tile.sp` takes it, and `imbalance_db` |
 | `bench/dac.sp` | the extracted trim DAC over its 32 codes in one DC sweep | `dnl_lsb` (rows dac_dnl and dac_dnl_mc), `inl_lsb`, `vb5_mid_v`, `switch_ratio_pct` (row dac_switch_ratio) |
+| `bench/det.sp` | the extracted detector and hold, the tile's outputs stood in for by a source at the tile's output common mode behind its output impedance, a 1 GHz residual of the study's residual per LSB times the distance to the null | `step2_mv` (rows det_step2, det_step2_mc, det_step2_crossing), `range_fall_mv` (det_range_fall, det_range_fall_crossing), `pedestal_mv` and `droop_mv` (det_pedestal, det_droop), `settle_ns`, `idd_ua` |
 | `bench/tile.sp` | the tile schematic over the 32 codes on its trim inputs, with VB5 from the trim DAC's schematic | `range_db`, `range_uncal_db`, `gain_max_db`, `bw_ghz`, `phase_error_deg`, `idd_min_gain_ma`, `trim_dnl_lsb` on the tile's VB5 node, and the best code (`best_code`, also printed as `trim_code`) |
 
-`tests/test_tile_bench.tcl` runs `bench/tile.sp` on a stand-in tile whose gains follow a formula and holds every printed figure against the same formula, with the outputs in both orders, the best code at either end, a range set by a neighbour, and a missing or undriven tile. Two of its cases give the stand-in's DAC one uneven step, larger and smaller, and hold `trim_dnl_lsb` against the hand value. It also checks that `bench/tile.sp` types no divider fraction, since the taps now live only in the trim DAC, and holds the common-mode fraction typed in the balun bench against the size table. `tests/test_dac_bench.tcl` does the same for `bench/dac.sp` against a nodal solution of an ideal ladder in Tcl, and `tests/test_baluns_bench.tcl` for `bench/baluns.sp` against stand-in baluns whose outputs have a pole and a gain each, with either output the worse, gain and bandwidth worse on different outputs, and a missing bias cell or an undriven output, which must void the run. The three share the stand-in runner in `tests/common.tcl`. The ring check reads one rule file for each part (`check/rules/CELL_PART.toml`), since each part has its own ring. It does not check that the composed cell holds no device outside its parts.
+`tests/test_tile_bench.tcl` runs `bench/tile.sp` on a stand-in tile whose gains follow a formula and holds every printed figure against the same formula, with the outputs in both orders, the best code at either end, a range set by a neighbour, and a missing or undriven tile. Two of its cases give the stand-in's DAC one uneven step, larger and smaller, and hold `trim_dnl_lsb` against the hand value. It also checks that `bench/tile.sp` types no divider fraction, since the taps now live only in the trim DAC, and holds the common-mode fraction typed in the balun bench against the size table. `tests/test_dac_bench.tcl` does the same for `bench/dac.sp` against a nodal solution of an ideal ladder in Tcl, and `tests/test_baluns_bench.tcl` for `bench/baluns.sp` against stand-in baluns whose outputs have a pole and a gain each, with either output the worse, gain and bandwidth worse on different outputs, and a missing bias cell or an undriven output, which must void the run. `tests/test_det_bench.tcl` runs `bench/det.sp` on a square-law stand-in detector and an ideal hold with a known leak and offset, and holds each figure against its hand value, with twice the gain, a falling output, the least fall at the top and at the bottom of the staircase, and a hold without its held port, which must void the run; it also holds the deck's drive against the study's table in `doc/sizing.md`. `tests/test_det_hand.tcl` holds the bench's two-unit step on the schematic cells at tt against the hand calculation of `sizing/det_hand.tcl`. The four share the stand-in runner in `tests/common.tcl`. The ring check reads one rule file for each part (`check/rules/CELL_PART.toml`), since each part has its own ring. It does not check that the composed cell holds no device outside its parts.
 
 ## Test cells and their figures
 
@@ -96,6 +100,8 @@ You check the test cells with `signoff run signoff/primitives.toml`. It runs DRC
 | `cmim_array` | | the same on 40 mismatch samples at tt | 0.56 % | 1 % (own row) |
 
 The figures are the worst of tt, ss and ff, on netlists extracted with R and C. The pair's offset of 37 uV is what is left after its drain ports were balanced, with each load carrying 0.97 mA at tt (read from an earlier run's tt deck with a current print added). For the 40 um loads of the earlier size table the balance took it from 70 uV (both ports on the centre line) to 3 uV. It was not measured on the centre line at the present sizes.
+
+`hold_switch` is the hold's NMOS half, drawn as `track_hold` draws it; like `switch_row` it has no bench and is judged in DRC, LVS and extraction.
 
 `switch_row` is the trim DAC's PMOS switch row, drawn as the DAC draws it. It has no bench: the run passes it through DRC, LVS and extraction (1,126 fF of wiring) and reports its area of 5,657 um2. The DAC's own bench measures its gates.
 

@@ -87,7 +87,7 @@ The balun alone is one balun with its bias cell and the input network, control a
 | tuning range at the best code and its neighbours, dB | specification 20 | 26.5 | 24.8 | 29.7 | yes |
 | best code | specification 2 to 29 | 16 | 16 | 16 | yes |
 
-The bandwidth is taken against the passband's peak, not against the gain at 1 GHz. The supply current here lacks the trim DAC and the detector, which must fit in the 0.5 mA left under the ff budget. The trim DAC's divider takes about 0.11 mA of it (doc/trim_dac.md).
+The bandwidth is taken against the passband's peak, not against the gain at 1 GHz. The supply current here lacks the trim DAC and the detector, which must fit in the 0.29 mA left under the ff budget. The trim DAC's divider takes about 0.11 mA (doc/trim_dac.md) and the extracted detector with its hold 0.37 mA at ff (doc/detector.md), so the three reach about 7.19 mA at ff, 0.19 mA over the budget and under the specification's 10 mA. The budget does not close with the detector enabled; at tt the detector draws 0.39 mA.
 
 ### Budgets that do not close
 
@@ -187,7 +187,18 @@ Each output of one extracted balun, to every net but the load, summed over the n
 | `outp` | 93.7 | 93.7 | `s` 31.0, `vdd` 18.7, `outn` 13.8, `vss` 13.7, `vref` 7.1, `gp` 5.8 |
 | `outn` | 94.4 | 94.4 | `s` 31.0, `vdd` 18.2, `outp` 13.8, `vss` 13.7, `in` 7.1, `gn` 5.7 |
 
-Each tile output carries two baluns, one's `outp` and the other's `outn`, so their wiring alone is 188.1 fF on this build against the 120 fF that the architecture's budget allows for both baluns, the detector input and the tile's wiring. The budget does not close. What is left is mostly the contact columns of the main pair (`s`) and of the loads (`vdd`), about 0.12 fF for each um of device width, and the bottom plate and dummy ring of each gate-source capacitor (`vss`). The detector is not built, so its input capacitance is not known; the benches' 70 fF allowance stands for it and for the tile's own wiring. With 270 fF on each output the extracted baluns keep 2.10 GHz at ss (see Extracted baluns).
+Each tile output carries two baluns, one's `outp` and the other's `outn`, so their wiring alone is 188.1 fF on this build against the 120 fF that the architecture's budget allows for both baluns, the detector input and the tile's wiring. The budget does not close. What is left is mostly the contact columns of the main pair (`s`) and of the loads (`vdd`), about 0.12 fF for each um of device width, and the bottom plate and dummy ring of each gate-source capacitor (`vss`). The benches' 70 fF allowance stands for the detector input and the tile's own wiring. With 270 fF on each output the extracted baluns keep 2.10 GHz at ss (see Extracted baluns).
+
+The detector puts about 21 fF on each output, which the table below adds to the budget. Its gate capacitance is the imaginary part of its input admittance at 1 GHz on its schematic at tt, with the other input held (an AC run of a scratch deck, not kept in the project, 2026-12-23). Its wiring is the extracted `detector`'s coupling from `outp` to every other net (`signoff run signoff/vva.toml`, 2026-12-23).
+
+| Part of each output node | fF |
+|---|---|
+| two extracted baluns' wiring | 188.1 |
+| detector, preamplifier gates | 12.1 |
+| detector, input wiring | 9.2 |
+| sum, against the budget of 120 | 209.4 |
+
+The tile schematic's bandwidth with the detector's 12.1 fF added to the 70 fF allowance moves from 3.40 to 3.36 GHz at tt, 2.95 to 2.92 GHz at ss and 3.84 to 3.80 GHz at ff, and the maximum gain by under 0.01 dB (`measure::tile_max` with the allowance raised, 2026-12-23). The detector's wiring costs about as much again, so the whole detector lowers the predicted bandwidth by about 0.07 GHz at every corner. The benches' 70 fF allowance already holds it.
 
 ### Net contribution study
 
@@ -236,6 +247,20 @@ Each trial below was run on 2026-12-23, either on the extracted cells with `sign
 ### Phase window
 
 The tile at maximum gain and the balun alone differ by the off balun's feedthrough, 8.2 deg at tt and 9.2 deg at ss on the extracted cells, and Cs moves both alike (about 0.75 deg for each 5 x 5 um unit at tt, 1.23 times that at ss). Both rows hold at 5 deg only when the tile at tt and the balun alone at ss are pulled to within about 0.13 deg of the limit, which is where Cs now puts them (4.87 and -4.87 deg). The tail mirror's repair first left the balun alone at -5.51 deg at ss with Cs at 5 x 5.25 um; RVI at 6.2 um restored the 2.3 mA tail and with it 0.1 deg of the window (see Trials). The 40 mismatch samples spread the tile's phase by about 0.4 deg sigma, so `baluns_phase_error_mc` reaches 5.63 deg and stays open. The remaining levers are the off balun's own Cgd, which the gm/ID of M4 sets (the trial at L 0.5 um above), and a cascode on the main pair, which the architecture does not have (design review P5).
+
+## Residual at the detector
+
+The detector's bench drives `outp` and `outn` as the tile does at calibration, with `vctrl` at full scale and VB5 at code 16. `make sizing` runs the tile schematic there (`measure::detector_drive`): the output common mode from the operating point, the differential residual two LSB either side of code 16 scaled to the 100 mV calibration tone at `in`, and the differential-mode output impedance from a current into `outp` less what reaches `outn`. The figures come from `make sizing` on 2026-12-23.
+
+| Condition | Output common mode, V | Residual per LSB, mV | Output impedance at 1 GHz, ohm |
+|---|---|---|---|
+| tt | 0.654 | 0.550 | 43.6 + 6.0j |
+| ss | 0.646 | 0.551 | 51.5 + 4.8j |
+| ff | 0.656 | 0.566 | 37.0 + 7.1j |
+| ss, -40 C, 1.14 V | 0.539 | 0.821 | 58.1 + 5.4j |
+| ff, 85 C, 1.14 V | 0.668 | 0.378 | 38.8 + 5.6j |
+
+The bench takes the least residual per LSB of the locked corners (tt, 0.550 mV), the common mode at tt, and the impedance at tt as 43.6 ohm in series with 0.96 nH. At the ff, 85 C, 1.14 V crossing one LSB moves the residual by only 0.378 mV, so two square-law units there are 0.47 times those of the bench.
 
 ## Trim DAC
 
