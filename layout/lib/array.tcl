@@ -316,8 +316,9 @@ proc pigtail::to_global {origin flip y} {
 # that no gate riser runs beside the drain risers in the middle. Each riser
 # ends at its own track, or with span at the far edge of its track's part
 # of the group; with tied_down the drain of a unit whose drain and source
-# are one net runs down to the source track instead. With strips, each source column also carries Metal2 along
-# the finger, for arrays that carry a supply current.
+# are one net runs down to the source track instead. With strips, each
+# source column also carries Metal2 along the finger, for arrays that
+# carry a supply current.
 proc pigtail::route_unit {geo xc origin flip nets signal source span strips {tied_down 0}} {
     variable drain_riser_w
     set columns [dict get $geo columns]

@@ -124,8 +124,9 @@ proc pigtail::end_groups {bars side} {
 #
 # params: name, w, l (um), mode string (with units, the bars in series,
 # taps t0 .. tN), ladder (with bits: ports term, b0 .. b(bits-1), out) or
-# list (with bar_nets, a {top NET bottom NET} for each bar), optional ports (the taps that leave the string, all by default) and
-# optional routing keys. Each unit end has its own Metal1 pad and vias;
+# list (with bar_nets, a {top NET bottom NET} for each bar), optional ports
+# (the taps that leave the string, all by default) and optional routing
+# keys. Each unit end has its own Metal1 pad and vias;
 # neighbouring ends of one net are joined by a Metal2 bus over them, and
 # every port leaves its bus on Metal2 across the ring. With stub_stagger,
 # each port on a side reaches that much farther than the one on its left,

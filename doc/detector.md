@@ -61,7 +61,7 @@ On 40 fixed-seed mismatch samples at tt (`signoff run signoff/vva.toml`, row det
 
 ## Wait after a code change
 
-The FSM must wait at least 25 ns after each code change before it reads the comparator: the longest `settle_ns` measured is 21 ns, on a mismatch sample at tt, and 18 ns at ss. The hold tracks through 2 um switches into 1 pF behind the detector's output, so keep `sample` high for at least 40 ns. From a hold capacitor at 0 V, 40 ns of tracking left 0.23 mV and 20 ns left 18 mV (the bench on the schematic cells at tt, a scratch variant of its `sample` source). The calibration's budget of one 10 ns FSM clock for the detector's settling is therefore not met, and the calibration bench must allow three clocks a step at 100 MHz.
+The FSM must wait at least 25 ns after each code change before it reads the comparator: the longest `settle_ns` measured is 21 ns, on a mismatch sample at tt, and 18 ns at ss. The hold tracks through 2 um switches into 1 pF behind the detector's output, so keep `sample` high for at least 40 ns. From a hold capacitor at 0 V, 40 ns of tracking left 0.23 mV and 20 ns left 18 mV (the bench on the schematic cells at tt, a scratch variant of its `sample` source). The calibration's budget of one 10 ns FSM clock for the detector's settling is therefore not met. A step takes at least 65 ns, so the calibration transient of at most 350 ns that the architecture plans holds about five steps, and the calibration bench must be planned on these times.
 
 ## Crossings
 
@@ -80,7 +80,6 @@ At ss and -40 C the bias current falls to 61 % of tt and the first stage's tail 
 
 `tests/test_det_hand.tcl` holds `step2_mv` of the bench, run on the schematic cells at tt, against a hand calculation from the operating point. The rectifier's conversion gain is the second derivative of one rectifier device's current, taken over 5 mV either side of its gate bias on a lone device at the device's own terminal voltages (I'' = 3.63 mA/V2). Each device sees half the differential amplitude, so the pair on a fixed source gains I'' A^2 / 8. The DC gain is the gain stage's transimpedance from the pair's current to `det_out`, half the difference of the transimpedances from a current drawn out of `rect` and out of `rref` (240 kohm), since the shared sink hands the pair half of the rise and takes as much from the replica. A is the residual per LSB times the preamplifier's differential gain at 1 GHz (15.2 on the schematic), and two square-law units are 1.5^2 - 0.5^2. The hand value is 15.15 mV and the bench reads 14.93 mV. The test fails a bench value outside 15 % of the hand value, so a factor of 2 either way or a falling output is caught, and it fails on a garbled bench value or a missing second derivative.
 
-
 ## Sizing
 
 The budgets are the architecture's: two square-law units must be four times the comparator's 0.5 mV hysteresis at every corner and on every mismatch sample, and no step from code 18 down to a best code of 2 may fall by less. With a null half a code beyond the best code the last step of that sweep is two units too, so both rows ask for about 1 mV a unit while the first step from 18 asks for 16.5^2, about 270 units, of output range.
@@ -93,16 +92,16 @@ The gain from the tile's outputs to the rectifier sets both the step and the off
 | three preamplifier stages, each with its sources split by RD and joined by CD at the tone | two stages with shared tails amplified their own offsets about 30 times at DC, which moved `det_out` by 316 mV (sigma over 40 samples of the schematic, clipped at the rails) |
 | rectifier pair against a replica on one sink | the sink holds the two branches' sum, so the replica's branch moves opposite to the pair's and the gain stage reads both |
 | R2 from `det_out` to `rect`, R3 from `vdd` to `rect` | R2 sets the transimpedance and R3 the output level at no residual; both are bars of one rppd unit |
-| 2 um hold switches into 1 pF | the detector's output impedance at the switching edge is kilohms, so larger switches kicked `det_out` and left a pedestal of 1.6 to 3.7 mV on the schematic |
+| 2 um hold switches into 1 pF | the detector's output impedance at the switching edge is kilohms, so 8 um switches kicked `det_out` and left a pedestal of 0.4 to 3.7 mV on the schematic; on the extracted cell 2 um switches left 0.3 to 1.1 mV into 0.27 pF, and 1 pF brings it under 0.4 mV |
 
-The extracted preamplifier gives 6.5 at 1 GHz against 15.2 on its schematic, because each of the six stage outputs carries 13 to 21 fF of wiring (the rectifier pair alone puts about 8 fF on its gates). R2 and R3 were chosen on the extracted cell, on 40 mismatch samples at tt with `signoff sim signoff/vva.toml det --samples 40 --corner tt --at range=0` (2026-12-23):
+The extracted preamplifier gives 6.5 at 1 GHz against 15.2 on its schematic, because each of the six stage outputs carries 13 to 21 fF of wiring (the rectifier pair alone puts about 8 fF on its gates). R2 and R3 were chosen on the extracted cell, with the hold's earlier 8 um switches and 0.27 pF, on 40 mismatch samples at tt with `signoff sim signoff/vva.toml det --samples 40 --corner tt --at range=0` (2026-12-23):
 
 | R2, R3 (bars of 40 kohm) | sigma of `det_out` | `step2_mv`, least of 40 | samples under 2 mV | the failing samples |
 |---|---|---|---|---|
 | 8, 6 | 288 mV | 1.09 | 2 | clipped at the bottom |
 | 7, 7 | 205 mV | 0.32 | 2 | clipped at the top |
 | 7, 6 | 185 mV | 0.99 | 2 | clipped at the top |
-| 6, 6 | 155 mV | 1.59 | 5 | gain falls at the output's upper level |
-| 6, 5 (chosen) | 202 mV | 1.90 | 2 | gain falls at the output's lower level |
+| 6, 6 | 155 mV | 1.59 | 5 | not clipped; the step varies with the output's level |
+| 6, 5 (chosen) | 202 mV | 1.90 | 2 | not clipped; the step varies with the output's level |
 
 No choice of R2 and R3 puts every sample's level inside the output's linear range. What would close the row is a smaller offset against a larger unit: less wiring on the stage outputs (the schematic's gain of 15 would cut the offset five times against the unit), or an auto-zero of the gain stage at each sample, which needs `sample` in the detector.
