@@ -76,7 +76,7 @@ The two outputs of the balun run on Metal5 spines at 2.4 um on either side of th
 | `bench/det.sp` | the extracted detector and hold, the tile's outputs stood in for by a source at the tile's output common mode behind its output impedance, a 1 GHz residual of the study's residual per LSB times the distance to the null | `step2_mv` (rows det_step2, det_step2_mc, det_step2_crossing), `range_fall_mv` (det_range_fall, det_range_fall_crossing), `pedestal_mv` and `droop_mv` (det_pedestal, det_droop), `settle_ns`, `idd_ua` |
 | `bench/tile.sp` | the tile schematic over the 32 codes on its trim inputs, with VB5 from the trim DAC's schematic | `range_db`, `range_uncal_db`, `gain_max_db`, `bw_ghz`, `phase_error_deg`, `idd_min_gain_ma`, `trim_dnl_lsb` on the tile's VB5 node, and the best code (`best_code`, also printed as `trim_code`) |
 
-`tests/test_tile_bench.tcl` runs `bench/tile.sp` on a stand-in tile whose gains follow a formula and holds every printed figure against the same formula, with the outputs in both orders, the best code at either end, a range set by a neighbour, and a missing or undriven tile. Two of its cases give the stand-in's DAC one uneven step, larger and smaller, and hold `trim_dnl_lsb` against the hand value. It also checks that `bench/tile.sp` types no divider fraction, since the taps now live only in the trim DAC, and holds the common-mode fraction typed in the balun bench against the size table. `tests/test_dac_bench.tcl` does the same for `bench/dac.sp` against a nodal solution of an ideal ladder in Tcl, and `tests/test_baluns_bench.tcl` for `bench/baluns.sp` against stand-in baluns whose outputs have a pole and a gain each, with either output the worse, gain and bandwidth worse on different outputs, and a missing bias cell or an undriven output, which must void the run. `tests/test_det_bench.tcl` runs `bench/det.sp` on a square-law stand-in detector and an ideal hold with a known leak and offset, and holds each figure against its hand value, with twice the gain, a falling output, the least fall at the top and at the bottom of the staircase, and a hold without its held port, which must void the run; it also holds the deck's drive against the study's table in `doc/sizing.md`. `tests/test_det_hand.tcl` holds the bench's two-unit step on the schematic cells at tt against the hand calculation of `sizing/det_hand.tcl`. The four share the stand-in runner in `tests/common.tcl`. The ring check reads one rule file for each part (`check/rules/CELL_PART.toml`), since each part has its own ring. It does not check that the composed cell holds no device outside its parts.
+`tests/test_tile_bench.tcl` runs `bench/tile.sp` on a stand-in tile whose gains follow a formula and holds every printed figure against the same formula, with the outputs in both orders, the best code at either end, a range set by a neighbour, and a missing or undriven tile. Two of its cases give the stand-in's DAC one uneven step, larger and smaller, and hold `trim_dnl_lsb` against the hand value. It also checks that `bench/tile.sp` types no divider fraction, since the taps now live only in the trim DAC, and holds the common-mode fraction typed in the balun bench against the size table. `tests/test_dac_bench.tcl` does the same for `bench/dac.sp` against a nodal solution of an ideal ladder in Tcl, and `tests/test_baluns_bench.tcl` for `bench/baluns.sp` against stand-in baluns whose outputs have a pole and a gain each, with either output the worse, gain and bandwidth worse on different outputs, and a missing bias cell or an undriven output, which must void the run. `tests/test_det_bench.tcl` runs `bench/det.sp` on a square-law stand-in detector and an ideal hold with a known leak and offset, and holds each figure against its hand value, with twice the gain, a falling output, the least fall at the top and at the bottom of the staircase, and a hold without its held port, which must void the run; it also holds the deck's drive against the study's table in `doc/sizing.md`. `tests/test_det_hand.tcl` holds the bench's two-unit step on the schematic cells at tt against the hand calculation of `sizing/det_hand.tcl`. The four bench tests on stand-ins share the runner in `tests/common.tcl`. The ring check reads one rule file for each part (`check/rules/CELL_PART.toml`), since each part has its own ring. It does not check that the composed cell holds no device outside its parts.
 
 ## Test cells and their figures
 
