@@ -69,12 +69,12 @@ The specification allows -40 to 85 C and a supply 5 % low, and the locked corner
 
 | Figure | ss, -40 C, 1.14 V | ff, 85 C, 1.14 V | ss, own drive | ff, own drive |
 |---|---|---|---|---|
-| `step2_mv` | 1.32 | 3.65 | 1.63 | 1.69 |
+| `step2_mv` | 1.32 | 3.65 | 1.63 | 1.70 |
 | `range_fall_mv` | 1.51 | 4.01 | 1.86 | 1.89 |
-| `settle_ns` | 7.3 | 15.4 | 7.9 | 15.5 |
+| `settle_ns` | 7.3 | 15.4 | 7.9 | 7.5 |
 | `idd_ua` | 235 | 533 | 222 | 534 |
 
-At ss and -40 C the bias current falls to 61 % of tt and the first stage's tail runs short of headroom, so the step misses even with the crossing's larger residual per LSB. At ff and 85 C the detector meets both rows with the bench's drive, but the tile's own residual per LSB there is 0.378 mV, and with it the step is 1.69 mV. The rows det_step2_crossing and det_range_fall_crossing (ss and ff, each at -40 and 85 C and 1.14 V) run in CI with the bench's drive, and both stay open in `signoff/pending`. The figures with the crossing's own drive ran once with the detector as it stood before its last hold change; the hold does not move the step.
+At ss and -40 C the bias current falls to 61 % of tt and the first stage's tail runs short of headroom, so the step misses even with the crossing's larger residual per LSB. At ff and 85 C the detector meets both rows with the bench's drive, but the tile's own residual per LSB there is 0.378 mV, and with it the step is 1.70 mV. The rows det_step2_crossing and det_range_fall_crossing (ss and ff, each at -40 and 85 C and 1.14 V) run in CI with the bench's drive, and both stay open in `signoff/pending`.
 
 ## Hand check
 
