@@ -41,11 +41,8 @@ pigtail::guard_ring {name balun_rd4}
 
 # Mirror gate decoupling, top plate on nb, in rows of at most eight units
 set cnb_units [dict get $sizes cnb units]
-set per_row [expr {min($cnb_units, 8)}]
-if {$cnb_units % $per_row} {error "balun: cnb units $cnb_units do not fill rows of $per_row"}
-set map [lrepeat [expr {$cnb_units / $per_row}] [string repeat c $per_row]]
 pigtail::cmim_array [dict merge [dict filter [dict get $sizes cnb] key w l] [list \
-    name balun_cnb map $map \
+    name balun_cnb map [pigtail::cmim_rows c $cnb_units 8] \
     nets {c {top nb bot vss}} units [list c $cnb_units]]]
 pigtail::guard_ring {name balun_cnb}
 set parts {{balun_cnb cnb}}

@@ -92,13 +92,9 @@ foreach {part reference output nets} {
     pigtail::guard_ring [list name detector_$part]
 }
 
-# Draw the bias core and the start-up's pull-down. The core and O5 share
-# their units with mirrors, so they take the mirrors' source strips: the
-# kit hands back one cell for one device size, and a part without strips
-# would narrow the source columns under the mirror's strip cuts.
+# Draw the bias core and the start-up's pull-down
 pigtail::table_quad $sizes dma dmk {
     name detector_core
-    source_strips 1
     nets {
         A {g ng d ng s vss}
         B {g ng d pg s ns}
@@ -113,7 +109,7 @@ pigtail::guard_ring {name detector_su}
 pigtail::table_mirror $sizes dpo dpo {name detector_o3 nets {ref o1n out o1 source vdd}}
 pigtail::guard_ring {name detector_o3}
 
-pigtail::table_device $sizes dp5 {name detector_o5 source_strips 1 nets {g o1 d det_out s vdd}}
+pigtail::table_device $sizes dp5 {name detector_o5 nets {g o1 d det_out s vdd}}
 pigtail::guard_ring {name detector_o5}
 
 pigtail::table_mirror $sizes dpa dpb {name detector_pb nets {ref pg out ng source vdd}}
@@ -217,10 +213,8 @@ pigtail::guard_ring {name detector_cf}
 
 # Draw the Miller capacitor in rows of at most eight units
 set units [dict get $sizes dcm units]
-set per_row [expr {min($units, 8)}]
-if {$units % $per_row} {error "detector: dcm units $units do not fill rows of $per_row"}
 pigtail::cmim_array [dict merge [dict get $sizes cunit] [list \
-    name detector_cm map [lrepeat [expr {$units / $per_row}] [string repeat c $per_row]] \
+    name detector_cm map [pigtail::cmim_rows c $units 8] \
     nets {c {top o1 bot mz}} units [list c $units]]]
 pigtail::guard_ring {name detector_cm}
 

@@ -66,6 +66,17 @@ proc pigtail::cmim_check_unit {params} {
     }
 }
 
+# Map of one group's units in rows of at most most units each, every row
+# full; refuses a count that does not fill its rows
+proc pigtail::cmim_rows {letter units most} {
+    check_count cmim_rows units $units
+    set per_row [expr {min($units, $most)}]
+    if {$units % $per_row} {
+        error "pigtail::cmim_rows: $units units do not fill rows of $per_row"
+    }
+    return [lrepeat [expr {$units / $per_row}] [string repeat $letter $per_row]]
+}
+
 # Groups of a map: letters in first-seen order, bottom row first. D is a
 # dummy. Every row must be as long as the first.
 proc pigtail::cmim_groups {map} {

@@ -84,9 +84,13 @@ proc pigtail::unit_cell {type w l nf {dummy 0} {strips 0}} {
     set key [list $type $w $l $nf $dummy $strips]
     variable unit_cells
     set made [dict exists $unit_cells $key]
+    # A unit with strips keeps Metal1 that one without them loses, and the
+    # kit names a cell by its parameters alone, so the strips go into the
+    # parameters to give each kind its own cell
+    set variant [expr {$strips ? [list pigtail_strips 1] : {}}]
     set cell [kit_cell $key $device \
         w $w l $l nf $nf topc 1 botc 0 conn_gates 1 \
-        viagate 0 viadrn 0 viasrc $drain_vias doports 0 guard 0]
+        viagate 0 viadrn 0 viasrc $drain_vias doports 0 guard 0 {*}$variant]
     if {!$made && !$dummy} {narrow_columns $cell [unit_geometry $w $l $nf] $strips}
     return $cell
 }

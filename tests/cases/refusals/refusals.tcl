@@ -424,5 +424,18 @@ refused hold_switch_dummy_not_half {pigtail::table_hold_switch hdn has 3 units, 
     cell_with track_hold {hdn units 3}
 }
 
+# Rows of a cap_cmim group
+refused cmim_rows_unfilled {pigtail::cmim_rows 12 units do not fill rows of 8} {
+    pigtail::cmim_rows c 12 8
+}
+verdict [expr {[pigtail::cmim_rows c 16 8] eq {cccccccc cccccccc} && [pigtail::cmim_rows c 3 8] eq {ccc}}] \
+    cmim_rows_filled "([pigtail::cmim_rows c 16 8]; [pigtail::cmim_rows c 3 8])"
+
+# Units of one size with and without source strips are separate cells,
+# since only the plain one has its source columns narrowed
+set strip_unit [pigtail::unit_cell nmos 2.0 1.0 1 0 1]
+set plain_unit [pigtail::unit_cell nmos 2.0 1.0 1 0 0]
+verdict [expr {$strip_unit ne $plain_unit}] unit_strips_own_cell "($strip_unit against $plain_unit)"
+
 puts "refusals: finished $cases cases"
 quit -noprompt
