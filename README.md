@@ -39,7 +39,7 @@ The library lives in `layout/lib/` as the Tcl package `pigtail`, which Magic loa
 
 A generator refuses, with an error that names it, the parameter and the value, any size that it cannot draw exactly: a unit count that is not a whole number of 1 or more, an odd count in a quad or a pair, a pair row count that is odd or does not divide the pair's units, a mirror output that is not 1 to 8 whole times its reference, a mirror row count that does not divide both counts, or two odd counts in a row, an odd finger count other than 1, an odd hold switch count, a transistor, rppd or cap_cmim w or l below the kit's minimum or off the 0.005 um grid, a cap_cmim map that is not a rectangle of letters or a net used twice, and a listed rppd bar without both end nets. Transistor units also need w of 0.435 um or more. Below 0.3 um the kit's device generator dogbones the diffusion and moves the contacts off the columns that the routing uses, and below 0.435 um the drain pads under the via1 cuts break the Metal1 area rule (a quad at 0.43 um failed DRC; a quad, a pair and both mirror kinds at 0.435 um passed, on 2026-12-22 outside CI, before the track rule, the drain column's single via1 cut and the narrowed column Metal1 of 2026-12-23, and they were not drawn again since). A cap_cmim unit also needs w of 3.92 um or more and l of 2.04 um or more. Below 2.04 um the kit's top plate is narrower than the TopMetal1 minimum, and below 3.92 um a unit's top-plate tab comes closer than the TopMetal1 space to its left neighbour. `tests/test_refusals.sh` tries each limit with its drawable neighbour. Arrays of units at the corners of that range (3.92 x 2.04, 3.92 x 30, 30 x 2.04 and 30 x 30 um, map `bab bDb bab`) were drawn once on 2026-12-22 and passed the DRC and LVS checks of `signoff run` in a scratch configuration; CI does not repeat this.
 
-Each row of units has its own source track group below it and its own drain and gate group above it, on Metal3. Seen from the row, the drain tracks come first and the gate tracks last, with a space of `shield_space` (1.2 um) between them, so that no gate track runs beside a drain track. A gate rises from its unit's gate bar only at the unit's two outer columns, and every riser stops at its own track. Odd rows take their tracks in the reverse order, so that in an array of an even row count both devices see the same riser lengths and crossings over their units; in an array of an odd row count (one-row pairs and mirrors, such as the bias cell's PMOS mirror) the drain, gate and source risers instead run to the far edge of their part of the group. `drain_space` sets the space between two drain tracks (1.2 um in the balun's main pair and loads, 0.3 um by default). Tracks of one net in different groups are joined by Metal4 straps at both ends, in blocks of source, gate and drain nets with `shield_space` between blocks, each block mirrored at the right end. The Metal1 of every contact column is narrowed to the contact width between its ends, since beside the next column it is the largest coupling between a drain and its source. Each drain column has one via1 cut, at its top. A mirror's source columns (and any array given `source_strips 1`) also rise through a via1 cut every 0.42 um along the finger, and a mirror's source track is 2 um wide, since it carries the cell's whole supply current.
+Each row of units has its own source track group below it and its own drain and gate group above it, on Metal3. Seen from the row, the drain tracks come first and the gate tracks last, with a space of `shield_space` (1.2 um) between them, so that no gate track runs beside a drain track. A gate rises from its unit's gate bar only at the unit's two outer columns, and every riser stops at its own track. Odd rows take their tracks in the reverse order, so that in an array of an even row count both devices see the same riser lengths and crossings over their units; in an array of an odd row count (one-row pairs and mirrors, such as the bias cell's PMOS mirror) the drain, gate and source risers instead run to the far edge of their part of the group. `drain_space` sets the space between two drain tracks (1.2 um in the balun's main pair and loads, 0.3 um by default). Tracks of one net in different groups are joined by Metal4 straps at both ends, in blocks of source, gate and drain nets with `shield_space` between blocks, each block mirrored at the right end. The Metal1 of every contact column is narrowed to the contact width between its ends, since beside the next column it is the largest coupling between a drain and its source. Each drain column has one via1 cut, at its top. A mirror's source columns (and any array given `source_strips 1`) also rise through a via1 cut every 0.42 um along the finger, and a mirror's source track is 2 um wide, since it carries the cell's whole supply current. A unit with source strips is a kit cell of its own, apart from a plain unit of the same size, since only the plain one has its source columns narrowed.
 
 Ports are labelled on their track at the cell's centre line, with two exceptions. A supply net that has a source track is labelled on that track, not on the guard ring, so that no supply current flows through the ring and the ring's few cuts. In a pair whose devices have their own drains, each drain port is moved along its track until the A and B units see the same mean resistance to it, counting both the track and the risers (the outer A units are farther along the track, the B drain track is one pitch higher).
 
