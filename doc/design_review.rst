@@ -647,3 +647,11 @@ signoff/primitives.toml`` on 2026-12-22 unless the row names another run.
        the committed probe ``sizing/crossings_probe.tcl``.
      - Reading both documents against the repository.
      - Fixed.
+   * - L8
+     - The detector guide's wait after a code change suits its bench,
+       whose residual steps at once, not the tile, where VB5 and balun A's
+       bias settle slowly.
+     - High
+     - The guide gives none yet.
+     - The calibration bench.
+     - Open, ``vva:spec:calibrated_code``.

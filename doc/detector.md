@@ -31,11 +31,11 @@ Every size comes from the size table (`sizing/sizes.tcl`, entries d* and h*), wh
 
 ## Using it in the calibration
 
-Hold `det_en` high for the whole search. After each code change, wait `settle_ns` (see the table below) before the comparator reads `det_out` against `det_held`, then pulse `sample` so that the hold takes the new code's level. A level is taken only at the falling edge of `sample`, and the comparison is `det_out` below `det_held` for a fall. The detector's own offset is the same in both values of a comparison, so it cancels; it only moves where `det_out` sits in its range.
+Hold `det_en` high for the whole search. Start the search only after the tile has settled from power-up and `det_out` from `det_en` rising with the tone on. Both take far longer than a code step, and neither time is measured yet. After each code change, wait until `det_out` has settled (see Wait after a code change) before the comparator reads `det_out` against `det_held`, then pulse `sample` so that the hold takes the new code's level. A level is taken only at the falling edge of `sample`, and the comparison is `det_out` below `det_held` for a fall. The detector's own offset is the same in both values of a comparison, so it cancels; it only moves where `det_out` sits in its range.
 
 ## Measured figures
 
-The bench `bench/det.sp` drives `outp` and `outn` from an ideal source at the tile's output common mode (0.654 V) behind the tile's output impedance at 1 GHz (43.6 ohm and 0.96 nH), with a 1 GHz differential residual of |code - null| times 0.550 mV, the residual per LSB that the sizing study finds for the 100 mV calibration tone at `in` (doc/sizing.md, Residual at the detector). It holds code b+2 with the null midway between b and b+1 until the hold, then code b+1 for 80 ns, then a staircase from 16.5 to 0.5 LSB units in one-unit steps of 30 ns. The null sits half a code beyond the best code, so the last step of every sweep is the two-unit step, and the sweep from code 18 to a best code of 2 and the one from 16 to 29 share the staircase's levels.
+The bench `bench/det.sp` drives `outp` and `outn` from an ideal source at the tile's output common mode (0.654 V) behind the tile's output impedance at 1 GHz (43.6 ohm and 0.96 nH), with a 1 GHz differential residual of |code - null| times 0.550 mV, the residual per LSB that the sizing study finds on the tile schematic for the 100 mV calibration tone at `in` (doc/sizing.md, Residual at the detector). It holds code b+2 with the null midway between b and b+1 until the hold, then code b+1 for 80 ns, then a staircase from 16.5 to 0.5 LSB units in one-unit steps of 30 ns. The null sits half a code beyond the best code, so the last step of every sweep is the two-unit step, and the sweep from code 18 to a best code of 2 and the one from 16 to 29 share the staircase's levels.
 
 | Figure | Definition | Row |
 |---|---|---|
@@ -61,7 +61,7 @@ On 40 fixed-seed mismatch samples at tt (`signoff run signoff/vva.toml`, row det
 
 ## Wait after a code change
 
-The FSM must wait at least 25 ns after each code change before it reads the comparator: the longest `settle_ns` measured is 21 ns, on a mismatch sample at tt, and 18 ns at ss. The hold tracks through 2 um switches into 1 pF behind the detector's output, so keep `sample` high for at least 40 ns. From a hold capacitor at 0 V, 40 ns of tracking left 0.23 mV and 20 ns left 18 mV (the bench on the schematic cells at tt, a scratch variant of its `sample` source). The calibration's budget of one 10 ns FSM clock for the detector's settling is therefore not met. A step takes at least 65 ns, so the calibration transient of at most 350 ns that the architecture plans holds about five steps, and the calibration bench must be planned on these times.
+On the bench, whose residual steps at once, the longest `settle_ns` is 21 ns, on a mismatch sample at tt, and 18 ns at ss. On the tile a code step reaches the residual through VB5 and balun A's bias, which settle more slowly, and a 25 ns wait fails: after the step into the best code the comparison has the wrong sign at tt, ss and ff. The wait that the tile needs is not measured yet. The hold tracks through 2 um switches into 1 pF behind the detector's output, so keep `sample` high for at least 40 ns. From a hold capacitor at 0 V, 40 ns of tracking left 0.23 mV and 20 ns left 18 mV (the bench on the schematic cells at tt, a scratch variant of its `sample` source). The calibration's budget of one 10 ns FSM clock for the detector's settling is therefore not met. A step takes at least 65 ns, so the calibration transient of at most 350 ns that the architecture plans holds at most five steps, and the calibration bench must be planned on these times.
 
 ## Crossings
 
